@@ -1,0 +1,282 @@
+* sense amplifier offset on a loaded bitline pair
+
+* ------------------------------------------------------------------
+* sense.sp : sense amplifier offset and delay
+* ------------------------------------------------------------------
+
+.param dbl=0 dblb=0 qinit=0
+
+* ------------------------------------------------------------------
+* Supplies and idle inputs
+* ------------------------------------------------------------------
+VDD  VDD 0 {vdd}
+VSS  VSS 0 0
+VWL  WL  0 0
+VD   D   0 0
+VWEN WEN 0 0
+
+* ------------------------------------------------------------------
+* Bitline pair
+* ------------------------------------------------------------------
+XC0  BL BLB WL VDD VSS moiret_bitcell
+XC1  BL BLB WL VDD VSS moiret_bitcell
+XC2  BL BLB WL VDD VSS moiret_bitcell
+XC3  BL BLB WL VDD VSS moiret_bitcell
+XC4  BL BLB WL VDD VSS moiret_bitcell
+XC5  BL BLB WL VDD VSS moiret_bitcell
+XC6  BL BLB WL VDD VSS moiret_bitcell
+XC7  BL BLB WL VDD VSS moiret_bitcell
+XC8  BL BLB WL VDD VSS moiret_bitcell
+XC9  BL BLB WL VDD VSS moiret_bitcell
+XC10 BL BLB WL VDD VSS moiret_bitcell
+XC11 BL BLB WL VDD VSS moiret_bitcell
+XC12 BL BLB WL VDD VSS moiret_bitcell
+XC13 BL BLB WL VDD VSS moiret_bitcell
+XC14 BL BLB WL VDD VSS moiret_bitcell
+XC15 BL BLB WL VDD VSS moiret_bitcell
+
+XPRE BL BLB PRE_B VDD moiret_precharge
+XWD  BL BLB D WEN VDD VSS moiret_writedriver
+
+* Sixteen cells make a met1 line of about 30 um. Met1 of 0.14 um over the
+* cell contents, with the other bitline at minimum space, is about 0.2 fF/um
+* in the PDK extraction rules (area, fringe and sidewall), so 6 fF a side.
+CWBL  BL  0 6f
+CWBLB BLB 0 6f
+
+* ------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------
+XSA BL BLB SAE ISO SO SOB VDD VSS moiret_senseamp
+XOL SO SOB SAE Q VDD VSS moiret_outlatch
+
+* 10 fF of wire and one dfxtp_1 D pin (1.47 fF at ss_n40C_1v60), rounded up
+CQ Q 0 12f
+
+* ------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------
+* precharge off
+VPRE PRE_S 0 PWL(0 0 0.5n 0 0.6n {vdd})
+RPRE PRE_S PRE_B 1k
+
+* Each bitline hangs on its own 1 kOhm source, so both sides see the same
+* load. The trial pulls one of them down by dbl or dblb.
+VDBL  DBL_S  0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dbl})
+RDBL  DBL_S  BL  1k
+VDBLB DBLB_S 0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dblb})
+RDBLB DBLB_S BLB 1k
+
+* isolation and enable from one edge
+VISO ISO_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0)
+RISO ISO_S ISO_B 1k
+XISO ISO_B ISO VDD VSS moiret_inv wn=0.84 wp=1.68
+VSAE SAE_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0)
+RSAE SAE_S SAE_B 1k
+XSAE SAE_B SAE VDD VSS moiret_inv wn=0.84 wp=1.68
+
+* ------------------------------------------------------------------
+* Initial state
+* ------------------------------------------------------------------
+* Q starts opposite to the expected result (qinit is 0 or 1).
+.ic v(BL)={vdd} v(BLB)={vdd} v(SO)={vdd} v(SOB)={vdd}
+.ic v(XOL.X)={qinit*vdd} v(XOL.XB)={vdd-qinit*vdd} v(Q)={qinit*vdd}
+
+* eight cells store 1, eight store 0
+.ic v(XC0.Q)={vdd}  v(XC0.QB)=0  v(XC1.Q)=0  v(XC1.QB)={vdd}
+.ic v(XC2.Q)={vdd}  v(XC2.QB)=0  v(XC3.Q)=0  v(XC3.QB)={vdd}
+.ic v(XC4.Q)={vdd}  v(XC4.QB)=0  v(XC5.Q)=0  v(XC5.QB)={vdd}
+.ic v(XC6.Q)={vdd}  v(XC6.QB)=0  v(XC7.Q)=0  v(XC7.QB)={vdd}
+.ic v(XC8.Q)={vdd}  v(XC8.QB)=0  v(XC9.Q)=0  v(XC9.QB)={vdd}
+.ic v(XC10.Q)={vdd} v(XC10.QB)=0 v(XC11.Q)=0 v(XC11.QB)={vdd}
+.ic v(XC12.Q)={vdd} v(XC12.QB)=0 v(XC13.Q)=0 v(XC13.QB)={vdd}
+.ic v(XC14.Q)={vdd} v(XC14.QB)=0 v(XC15.Q)=0 v(XC15.QB)={vdd}
+
+.control
+set num_threads=1
+save v(VDD) v(SAE) v(Q) v(SO) v(SOB)
+
+* A vector first made after a tran belongs to that plot and is lost at
+* destroy, so every vector the loops keep is made here in the constant plot.
+let result  = vector(2)
+let delay   = vector(2)
+let resolve = vector(2)
+let side    = 0
+let lo      = 0
+let hi      = 0
+let diff    = 0
+let passhi  = 0
+let trial   = 0
+let run     = 0
+let valid   = 1
+let vs      = 0
+let nlow    = 0
+let idx     = 0
+let vq      = 0
+let vso     = 0
+let vsob    = 0
+let ok      = 0
+let nq      = 0
+let nsense  = 0
+let min_bl_high  = 0
+let min_blb_high = 0
+let min_diff_mv      = 0
+let sense_delay_ps   = 0
+let sense_resolve_ps = 0
+
+* ------------------------------------------------------------------
+* Bisection on the differential
+* ------------------------------------------------------------------
+* Side 0 pulls BLB down and expects Q high, side 1 pulls BL down and
+* expects Q low. The first trial is at 300 mV, so that a sample which
+* never resolves still prints a failing figure. Nine halvings follow.
+* Every trial is judged 2 ns after SAE crosses half supply, on a 1 ps
+* grid made by linearize.
+let side = 0
+while side < 2
+  let lo = 0
+  let hi = 0.3
+  let passhi = 0
+  let trial = 0
+  while trial < 10
+    if trial = 0
+      let diff = hi
+    else
+      let diff = (lo + hi) / 2
+    end
+    if side = 0
+      alterparam dbl = 0
+      alterparam dblb = $&diff
+      alterparam qinit = 0
+    else
+      alterparam dbl = $&diff
+      alterparam dblb = 0
+      alterparam qinit = 1
+    end
+    reset
+    tran 1p 3.8n 0 20p
+    linearize v(VDD) v(SAE) v(Q) v(SO) v(SOB)
+
+    let vs = v(VDD)[0]
+    let nlow = mean(v(SAE) lt vs/2) * length(time)
+    let idx = nlow + 2000
+    if (nlow lt 1) | (idx gt length(time) - 1)
+      let valid = 0
+      let idx = 0
+    end
+    let vq = v(Q)[idx]
+    let vso = v(SO)[idx]
+    let vsob = v(SOB)[idx]
+    if side = 0
+      let ok = (vq gt 0.9*vs) & (vso gt 0.9*vs) & (vsob lt 0.1*vs)
+    else
+      let ok = (vq lt 0.1*vs) & (vso lt 0.1*vs) & (vsob gt 0.9*vs)
+    end
+    destroy all
+
+    if trial = 0
+      if ok
+        let passhi = 1
+      else
+        let trial = 10
+      end
+    else
+      if ok
+        let hi = diff
+      else
+        let lo = diff
+      end
+    end
+    let trial = trial + 1
+  end
+
+  if passhi
+    let result[side] = hi * 1000
+  else
+    echo "sense: side $&side wrong at 300 mV"
+    let result[side] = 999
+  end
+  let side = side + 1
+end
+
+* ------------------------------------------------------------------
+* Delay and resolve time
+* ------------------------------------------------------------------
+* Delay runs from SAE to Q, both at half supply, at 100 mV. Resolve time
+* runs from SAE at half supply to the falling sense node at 10% of supply,
+* at 60 mV (twice the worst sample at ss_cold).
+let run = 0
+while run < 4
+  let side = run % 2
+  if run < 2
+    let diff = 0.1
+  else
+    let diff = 0.06
+  end
+  if side = 0
+    alterparam dbl = 0
+    alterparam dblb = $&diff
+    alterparam qinit = 0
+  else
+    alterparam dbl = $&diff
+    alterparam dblb = 0
+    alterparam qinit = 1
+  end
+  reset
+  tran 1p 3.8n 0 20p
+  linearize v(VDD) v(SAE) v(Q) v(SO) v(SOB)
+
+  let vs = v(VDD)[0]
+  let nlow = mean(v(SAE) lt vs/2) * length(time)
+  let idx = nlow + 2000
+  if (nlow lt 1) | (idx gt length(time) - 1)
+    let valid = 0
+    let idx = 0
+  end
+  if side = 0
+    let nq = mean(v(Q) lt vs/2) * length(time)
+    let nsense = mean(v(SOB) gt 0.1*vs) * length(time)
+    let ok = (v(Q)[idx] gt 0.9*vs) & (v(SOB)[idx] lt 0.1*vs)
+  else
+    let nq = mean(v(Q) gt vs/2) * length(time)
+    let nsense = mean(v(SO) gt 0.1*vs) * length(time)
+    let ok = (v(Q)[idx] lt 0.1*vs) & (v(SO)[idx] lt 0.1*vs)
+  end
+  destroy all
+
+  if ok
+    if run < 2
+      let delay[side] = nq - nlow
+    else
+      let resolve[side] = nsense - nlow
+    end
+  else
+    echo "sense: run $&run decided wrongly"
+    let delay[side] = 9999
+    let resolve[side] = 9999
+  end
+  let run = run + 1
+end
+
+* ------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------
+* A trial whose SAE never crossed, or crossed too late to judge, leaves
+* no figure, so that the run fails.
+if valid
+  let min_bl_high = result[0]
+  let min_blb_high = result[1]
+  let min_diff_mv = max(min_bl_high, min_blb_high)
+  let sense_delay_ps = max(delay[0], delay[1])
+  let sense_resolve_ps = max(resolve[0], resolve[1])
+  echo "min_diff_bl_high_mv = $&min_bl_high"
+  echo "min_diff_blb_high_mv = $&min_blb_high"
+  echo "min_diff_mv = $&min_diff_mv"
+  echo "sense_delay_ps = $&sense_delay_ps"
+  echo "sense_resolve_ps = $&sense_resolve_ps"
+else
+  echo "sense: SAE was not seen to rise in time, no figures"
+end
+.endc
+
+.end

@@ -1,0 +1,145 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : plan review findings and their tests
+.. ----------------------------------------------------------------------------
+
+====================
+Moiret design review
+====================
+
+1. Scope
+========
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported
+only faults that they could show with a failing case. A second reading of the
+plan and the specification added cases S1 and S2, which were not simulated
+when they were raised. Every finding was taken into the plan.
+
+2. Findings
+===========
+
+The table below gives each finding with its failing case, its severity, the
+fix and the test or run that covers it. A test named as "not built yet" is in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss_hot the address register, address line, NAND4 and inverter take
+       about 1.3 ns against WLEN at 0.35 ns, so writing word 8 after word 7
+       writes the inverse into row 7.
+     - high
+     - START follows a replica of the slowest decode path (a register whose
+       QB rises on every edge, an address-line load, the NAND4 input next to
+       ground and a row load) plus four gates of margin.
+     - Row ``word_line_isolation`` of the pattern bench: no unselected word
+       line passes 0.2 V in any cycle, including the reads from word 7 to 8
+       and back, where all four address bits change.
+   * - R2
+     - The shortest passing pulse is about 100 ps at ff_cold and 270 ps at
+       ss_hot, three times shorter than first assumed, so one plain inverter
+       used up the code-0 budget.
+     - high
+     - The pulse is the difference of matched set and reset chains,
+       pulse(k) = t_off + k LSB.
+     - The trim bench prints t_min and the pulse of every code for each die.
+       The delay-line bench prints t_off, the smallest and largest step and
+       pulse(15) at every corner.
+   * - R3
+     - A model that credits the slew from the start of the pulse gives code 0
+       about 170 mV, so no code fails and the search keeps code 1.
+     - high
+     - The model integrates the slew from word-line turn-on to isolation-off.
+     - Not built yet (model).
+   * - R4
+     - pulse(15) overran the 4 ns high phase, so the falling clock reset the
+       delay line before DLY.
+     - high
+     - pulse(15) is bounded. Precharge and the sense reset wait for DLY and
+       for the word lines to fall (control logic).
+     - Pattern at code 15 at ss_hot and ss_cold, run outside CI and recorded
+       in the datasheet. Search case not built yet.
+   * - R5
+     - A read bench with no sense offset lets every code pass, so the search
+       keeps code 1 and the access time reads short.
+     - high
+     - The read bench searches on a model die with 100 mV of offset against
+       each bit.
+     - Not built yet (search). The read bench runs at code 15 until then.
+   * - R6
+     - A model 0.5 LSB early with an LSB of 0.3 t_min gives a ratio of 1.15.
+     - medium
+     - Every step, carries included, is 0.30 to 0.60 of t_min.
+     - The trim bench prints the smallest and largest step over t_min for each
+       die. Search cases not built yet.
+   * - R7
+     - Checkerboard word 15 equals inverse word 0, so a read that leaves Q
+       unchanged could pass.
+     - medium
+     - The inverse is read from word 15 down to 0, so every read moves every
+       Q bit, and Q is checked at the end of every cycle.
+     - Pattern bench (``function_tt``). The planted fault is not built yet.
+   * - R8
+     - A write pulls the sense nodes low through open isolation and could move
+       Q without a read.
+     - medium
+     - The output latch is transparent only while SAE is high, and ISO falls
+       four gates after SAE, so the latch has closed before the bitlines reach
+       the sense nodes again.
+     - Pattern bench: Q is checked through the 16 write cycles that follow
+       the first read pass.
+   * - R9
+     - A trim deck with one cell on a word line reaches the pass-gate
+       threshold one step early.
+     - medium
+     - The word-line driver is sized for 32 pass-gate gates and 40 um of wire,
+       and every trim deck carries that load.
+     - The trim bench carries the full word-line load. The comparison of
+       word-line delay with the read bench is not built yet.
+   * - R10
+     - The kit's fs section is slow NMOS, so read SNM and write were at the
+       wrong skews.
+     - high
+     - read_snm runs at sf_cold (fast NMOS, slow PMOS), and the write flip is
+       budgeted at fs, 1.62 V, -40 C.
+     - ``read_snm`` at sf_cold over 30 samples. The write-flip bench comes
+       with the crossings run (not built yet).
+   * - R11
+     - Rows and fault reruns came to about 240 CPU minutes, over 120 minutes
+       on 2 cores.
+     - high
+     - Each bench's CPU time is recorded. Trim reads start from initial
+       conditions, and faults aim at short rows.
+     - The datasheet records the CPU time of every bench and the wall time
+       of ``.ci/run``.
+   * - R12
+     - 256 cells at ff, 1.98 V, 125 C leak about 2.9 uA, three times the
+       stretch row.
+     - medium
+     - Pull-ups are 0.30 um long.
+     - The leakage bench prints the cell-supply and bitline parts.
+   * - S1
+     - A die fused at 1.8 V and 27 C with code 3 (1.9 t_min) can read at
+       0.95 t_min at 1.62 V and another temperature, while every row still
+       passes because each corner searches again.
+     - high
+     - One fused code must keep pulse(code) above t_min over the whole supply
+       and temperature range.
+     - Not built yet: a row that trims at the test condition and reads at the
+       extremes, including a die with the largest offset.
+   * - S2
+     - The model passes a read whose Q settles after the falling clock has
+       closed the output latch, so it finds a low code where silicon fails
+       code 15 first.
+     - high
+     - The model must fail a read whose Q has not settled when the output
+       latch closes. The START to WLEN delay is part of the pulse(15) and
+       access budgets.
+     - Not built yet (model and its search case).

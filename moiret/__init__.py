@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# __init__.py : Moiret waveform measurement package
+# ----------------------------------------------------------------------------
+
+
+class MeasureError(ValueError):
+    """A waveform or a measurement that cannot give a trustworthy figure."""

@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------
+* moiret_control.spice : clock buffer and access phase logic
+* ------------------------------------------------------------------
+
+.subckt moiret_control CLK CE WE SET DLY CLKI CKN PRE_B WLEN SAE ISO WEN VDD VSS
+
+* clock buffer
+* 1.0/2.0 then 2.0/4.0: 23 register clock pins and 100 um of wire, about 60 fF
+XCK0 CLK CKN  VDD VSS moiret_inv wn=1.00 wp=2.00
+XCK1 CKN CLKI VDD VSS moiret_inv wn=2.00 wp=4.00
+
+* access type
+XWEB WE  WEB VDD VSS moiret_inv   wn=0.42 wp=0.84
+XRDB CE  WEB RDB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+XRD  RDB RD  VDD VSS moiret_inv   wn=0.42 wp=0.84
+XWRB CE  WE  WRB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+XWR  WRB WR  VDD VSS moiret_inv   wn=0.42 wp=0.84
+
+* trailing edge
+* DLY on a read ends the word-line enable and fires the sense amplifiers
+XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+
+* word-line enable
+* NAND4 2.52/1.26 with one input tied high, SET next to the output
+XWLG SET FIREB CE VDD WLENB VDD VSS moiret_nand4 wn=2.52 wp=1.26
+* 2.0/4.0: 16 word-line gates and 45 um of wire, about 47 fF
+XWLB WLENB WLEN VDD VSS moiret_inv wn=2.00 wp=4.00
+
+* sense enable
+XSE0 FIREB SE1  VDD VSS moiret_inv wn=0.84 wp=1.68
+XSE1 SE1   SE2B VDD VSS moiret_inv wn=1.50 wp=3.00
+* 3.0/6.0: 16 latch tails, 32 output-latch stacks and wire, about 100 fF
+XSE2 SE2B  SAE  VDD VSS moiret_inv wn=3.00 wp=6.00
+
+* isolation
+* ISO rises with SAE and falls four gates after it, so the output
+* latch has closed before the bitlines reach the sense nodes again
+XHLD0 SE1  HLD1 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD1 HLD1 HLD2 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD2 HLD2 HLD3 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD3 HLD3 HLD4 VDD VSS moiret_inv wn=0.42 wp=0.84
+XISB  SE1  HLD4 ISOB VDD VSS moiret_nor2 wn=0.84 wp=3.36
+* 2.5/5.0: 32 isolation gates and wire, about 55 fF
+XISO  ISOB ISO  VDD VSS moiret_inv wn=2.50 wp=5.00
+
+* precharge
+* Precharge stays off while the clock is high, while the bitlines are
+* isolated, and until the word lines have followed WLEN down (three
+* long-channel gates, against the driver's two with their heavy load).
+XWLD0 WLEN WLD1 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
+XWLD1 WLD1 WLD2 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
+XWLD2 WLD2 WLDB VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
+XPR0  CLKI ISO  IDLE VDD VSS moiret_nor2 wn=0.84 wp=3.36
+XPR1  WLDB IDLE PRB0 VDD VSS moiret_nand2 wn=0.84 wp=0.84
+XPR2  PRB0 PR1  VDD VSS moiret_inv wn=1.00 wp=2.00
+* 3.0/6.0: 48 precharge gates and wire, about 75 fF
+XPR3  PR1  PRE_B VDD VSS moiret_inv wn=3.00 wp=6.00
+
+* write enable
+XWE0 SET  WR  WENB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+* 2.5/5.0: 32 write-driver gates and wire, about 80 fF
+XWE1 WENB WEN VDD VSS moiret_inv wn=2.50 wp=5.00
+
+.ends moiret_control

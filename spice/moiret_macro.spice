@@ -1,0 +1,127 @@
+* ------------------------------------------------------------------
+* moiret_macro.spice : 16-word by 16-bit SRAM macro
+* ------------------------------------------------------------------
+
+.subckt moiret_macro CLK CE WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ T0 T1 T2 T3
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ VDD VSS
+
+* control
+XCTRL CLK CEQ WEQ SET DLY CLKI CKN PRE_B WLEN SAE ISO WEN VDD VSS moiret_control
+XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
+
+* control wires
+* 45 um each across the column pitch, 100 um of clock
+CCLKI  CLKI  VSS 15f
+CPRE_B PRE_B VSS 7f
+CWLEN  WLEN  VSS 7f
+CSAE   SAE   VSS 7f
+CISO   ISO   VSS 7f
+CWEN   WEN   VSS 7f
+
+* input registers
+XREGCE CE CLKI VSS CEQ CEQB VDD VSS moiret_dff
+XREGWE WE CLKI VSS WEQ WEQB VDD VSS moiret_dff
+XREGA0 A0 CLKI VSS AQ0 AQB0 VDD VSS moiret_dff
+XREGA1 A1 CLKI VSS AQ1 AQB1 VDD VSS moiret_dff
+XREGA2 A2 CLKI VSS AQ2 AQB2 VDD VSS moiret_dff
+XREGA3 A3 CLKI VSS AQ3 AQB3 VDD VSS moiret_dff
+XREGD0  D0  CLKI VSS DQ0  DQB0  VDD VSS moiret_dff
+XREGD1  D1  CLKI VSS DQ1  DQB1  VDD VSS moiret_dff
+XREGD2  D2  CLKI VSS DQ2  DQB2  VDD VSS moiret_dff
+XREGD3  D3  CLKI VSS DQ3  DQB3  VDD VSS moiret_dff
+XREGD4  D4  CLKI VSS DQ4  DQB4  VDD VSS moiret_dff
+XREGD5  D5  CLKI VSS DQ5  DQB5  VDD VSS moiret_dff
+XREGD6  D6  CLKI VSS DQ6  DQB6  VDD VSS moiret_dff
+XREGD7  D7  CLKI VSS DQ7  DQB7  VDD VSS moiret_dff
+XREGD8  D8  CLKI VSS DQ8  DQB8  VDD VSS moiret_dff
+XREGD9  D9  CLKI VSS DQ9  DQB9  VDD VSS moiret_dff
+XREGD10 D10 CLKI VSS DQ10 DQB10 VDD VSS moiret_dff
+XREGD11 D11 CLKI VSS DQ11 DQB11 VDD VSS moiret_dff
+XREGD12 D12 CLKI VSS DQ12 DQB12 VDD VSS moiret_dff
+XREGD13 D13 CLKI VSS DQ13 DQB13 VDD VSS moiret_dff
+XREGD14 D14 CLKI VSS DQ14 DQB14 VDD VSS moiret_dff
+XREGD15 D15 CLKI VSS DQ15 DQB15 VDD VSS moiret_dff
+
+* decode replica register
+* Set while the clock is low and loading 0, so its QB rises through
+* the slow path of every register on each rising edge.
+XREGREP VSS CLKI CKN REPQ REP VDD VSS moiret_dff
+
+* row decode
+XDEC AQ3 AQB3 AQ2 AQB2 AQ1 AQB1 AQ0 AQB0 REP
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
++ START VDD VSS moiret_decoder
+
+* word-line drivers
+* 40 um of poly and met1 each, about 8 fF
+XWLDRV0  ROW0  WLEN WL0  VDD VSS moiret_wldriver
+XWLDRV1  ROW1  WLEN WL1  VDD VSS moiret_wldriver
+XWLDRV2  ROW2  WLEN WL2  VDD VSS moiret_wldriver
+XWLDRV3  ROW3  WLEN WL3  VDD VSS moiret_wldriver
+XWLDRV4  ROW4  WLEN WL4  VDD VSS moiret_wldriver
+XWLDRV5  ROW5  WLEN WL5  VDD VSS moiret_wldriver
+XWLDRV6  ROW6  WLEN WL6  VDD VSS moiret_wldriver
+XWLDRV7  ROW7  WLEN WL7  VDD VSS moiret_wldriver
+XWLDRV8  ROW8  WLEN WL8  VDD VSS moiret_wldriver
+XWLDRV9  ROW9  WLEN WL9  VDD VSS moiret_wldriver
+XWLDRV10 ROW10 WLEN WL10 VDD VSS moiret_wldriver
+XWLDRV11 ROW11 WLEN WL11 VDD VSS moiret_wldriver
+XWLDRV12 ROW12 WLEN WL12 VDD VSS moiret_wldriver
+XWLDRV13 ROW13 WLEN WL13 VDD VSS moiret_wldriver
+XWLDRV14 ROW14 WLEN WL14 VDD VSS moiret_wldriver
+XWLDRV15 ROW15 WLEN WL15 VDD VSS moiret_wldriver
+CWL0  WL0  VSS 8f
+CWL1  WL1  VSS 8f
+CWL2  WL2  VSS 8f
+CWL3  WL3  VSS 8f
+CWL4  WL4  VSS 8f
+CWL5  WL5  VSS 8f
+CWL6  WL6  VSS 8f
+CWL7  WL7  VSS 8f
+CWL8  WL8  VSS 8f
+CWL9  WL9  VSS 8f
+CWL10 WL10 VSS 8f
+CWL11 WL11 VSS 8f
+CWL12 WL12 VSS 8f
+CWL13 WL13 VSS 8f
+CWL14 WL14 VSS 8f
+CWL15 WL15 VSS 8f
+
+* columns
+XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ0 SAE ISO Q0 VDD VSS moiret_column
+XCOL1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ1 SAE ISO Q1 VDD VSS moiret_column
+XCOL2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ2 SAE ISO Q2 VDD VSS moiret_column
+XCOL3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ3 SAE ISO Q3 VDD VSS moiret_column
+XCOL4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ4 SAE ISO Q4 VDD VSS moiret_column
+XCOL5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ5 SAE ISO Q5 VDD VSS moiret_column
+XCOL6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ6 SAE ISO Q6 VDD VSS moiret_column
+XCOL7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ7 SAE ISO Q7 VDD VSS moiret_column
+XCOL8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ8 SAE ISO Q8 VDD VSS moiret_column
+XCOL9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ9 SAE ISO Q9 VDD VSS moiret_column
+XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ10 SAE ISO Q10 VDD VSS moiret_column
+XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ11 SAE ISO Q11 VDD VSS moiret_column
+XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ12 SAE ISO Q12 VDD VSS moiret_column
+XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ13 SAE ISO Q13 VDD VSS moiret_column
+XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ14 SAE ISO Q14 VDD VSS moiret_column
+XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B WEN DQ15 SAE ISO Q15 VDD VSS moiret_column
+
+.ends moiret_macro
