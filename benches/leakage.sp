@@ -1,3 +1,4 @@
+Moiret idle leakage of the bit-cell array
 * ------------------------------------------------------------------
 * leakage.sp : idle leakage of the 256-cell array
 * ------------------------------------------------------------------

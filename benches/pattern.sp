@@ -1,3 +1,4 @@
+Moiret whole-macro checkerboard at code 15
 * ------------------------------------------------------------------
 * pattern.sp : whole-macro checkerboard at the reset trim code
 * ------------------------------------------------------------------

@@ -61,12 +61,13 @@ RT2 t2_src t2 1k
 RT3 t3_src t3 1k
 
 * control and delay line
-XCTRL clk ce we set dly clki ckn pre_b wlen sae iso wen vdd 0 moiret_control
+XCTRL clk we ce we set dly clki ckn clkw pre_b wlen sae iso wen vdd 0 moiret_control
 XDELAY start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 CTRIM xdelay.reset_ramp 0 1e-18
 
-* register clock load, 23 clock pins and wire
-CCLKI clki 0 60f
+* register clock loads: 8 clock pins and wire, 16 gated pins and wire
+CCLKI clki 0 25f
+CCLKW clkw 0 40f
 CPRE_B pre_b 0 7f
 CWLEN wlen 0 7f
 CSAE sae 0 7f

@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from moiret import MeasureError
 from moiret import measure
 from moiret.waves import load
 
@@ -130,10 +129,7 @@ def initial_conditions(prefix="xmacro"):
 # ----------------------------------------------------------------------------
 
 def q_matrix(waves):
-    try:
-        return np.vstack([waves[f"v(q{bit})"] for bit in range(BITS)])
-    except KeyError as missing:
-        raise MeasureError(f"the waveform file has no {missing.args[0]}") from None
+    return np.vstack([waves[f"v(q{bit})"] for bit in range(BITS)])
 
 
 def expected_q():
@@ -193,10 +189,7 @@ def unselected_word_line_peak(waves):
         for row in range(WORDS):
             if row == cycle.address and cycle.enable:
                 continue
-            try:
-                line = waves[f"v(xmacro.wl{row})"]
-            except KeyError:
-                raise MeasureError(f"the waveform file has no v(xmacro.wl{row})") from None
+            line = waves[f"v(xmacro.wl{row})"]
             if np.any(keep):
                 peak = max(peak, float(np.max(line[keep])))
     return peak
@@ -209,7 +202,7 @@ def figures(path, vdd):
     energy = read_energies(waves, vdd)
     return {
         "bit_errors": bit_errors(waves, vdd),
-        "t_access_ns": max(access) * 1e9,
+        "t_access_ns": measure.worst(access, "max") * 1e9,
         "energy_pj": float(np.mean(energy)) * 1e12,
         "unselected_wl_v": unselected_word_line_peak(waves),
     }

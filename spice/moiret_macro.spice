@@ -9,12 +9,13 @@
 + VDD VSS
 
 * control
-XCTRL CLK CEQ WEQ SET DLY CLKI CKN PRE_B WLEN SAE ISO WEN VDD VSS moiret_control
+XCTRL CLK WE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN VDD VSS moiret_control
 XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
 
 * control wires
-* 45 um each across the column pitch, 100 um of clock
-CCLKI  CLKI  VSS 15f
+* 45 um each across the column pitch, 60 um of clock
+CCLKI  CLKI  VSS 9f
+CCLKW  CLKW  VSS 7f
 CPRE_B PRE_B VSS 7f
 CWLEN  WLEN  VSS 7f
 CSAE   SAE   VSS 7f
@@ -28,22 +29,22 @@ XREGA0 A0 CLKI VSS AQ0 AQB0 VDD VSS moiret_dff
 XREGA1 A1 CLKI VSS AQ1 AQB1 VDD VSS moiret_dff
 XREGA2 A2 CLKI VSS AQ2 AQB2 VDD VSS moiret_dff
 XREGA3 A3 CLKI VSS AQ3 AQB3 VDD VSS moiret_dff
-XREGD0  D0  CLKI VSS DQ0  DQB0  VDD VSS moiret_dff
-XREGD1  D1  CLKI VSS DQ1  DQB1  VDD VSS moiret_dff
-XREGD2  D2  CLKI VSS DQ2  DQB2  VDD VSS moiret_dff
-XREGD3  D3  CLKI VSS DQ3  DQB3  VDD VSS moiret_dff
-XREGD4  D4  CLKI VSS DQ4  DQB4  VDD VSS moiret_dff
-XREGD5  D5  CLKI VSS DQ5  DQB5  VDD VSS moiret_dff
-XREGD6  D6  CLKI VSS DQ6  DQB6  VDD VSS moiret_dff
-XREGD7  D7  CLKI VSS DQ7  DQB7  VDD VSS moiret_dff
-XREGD8  D8  CLKI VSS DQ8  DQB8  VDD VSS moiret_dff
-XREGD9  D9  CLKI VSS DQ9  DQB9  VDD VSS moiret_dff
-XREGD10 D10 CLKI VSS DQ10 DQB10 VDD VSS moiret_dff
-XREGD11 D11 CLKI VSS DQ11 DQB11 VDD VSS moiret_dff
-XREGD12 D12 CLKI VSS DQ12 DQB12 VDD VSS moiret_dff
-XREGD13 D13 CLKI VSS DQ13 DQB13 VDD VSS moiret_dff
-XREGD14 D14 CLKI VSS DQ14 DQB14 VDD VSS moiret_dff
-XREGD15 D15 CLKI VSS DQ15 DQB15 VDD VSS moiret_dff
+XREGD0  D0  CLKW VSS DQ0  DQB0  VDD VSS moiret_dff
+XREGD1  D1  CLKW VSS DQ1  DQB1  VDD VSS moiret_dff
+XREGD2  D2  CLKW VSS DQ2  DQB2  VDD VSS moiret_dff
+XREGD3  D3  CLKW VSS DQ3  DQB3  VDD VSS moiret_dff
+XREGD4  D4  CLKW VSS DQ4  DQB4  VDD VSS moiret_dff
+XREGD5  D5  CLKW VSS DQ5  DQB5  VDD VSS moiret_dff
+XREGD6  D6  CLKW VSS DQ6  DQB6  VDD VSS moiret_dff
+XREGD7  D7  CLKW VSS DQ7  DQB7  VDD VSS moiret_dff
+XREGD8  D8  CLKW VSS DQ8  DQB8  VDD VSS moiret_dff
+XREGD9  D9  CLKW VSS DQ9  DQB9  VDD VSS moiret_dff
+XREGD10 D10 CLKW VSS DQ10 DQB10 VDD VSS moiret_dff
+XREGD11 D11 CLKW VSS DQ11 DQB11 VDD VSS moiret_dff
+XREGD12 D12 CLKW VSS DQ12 DQB12 VDD VSS moiret_dff
+XREGD13 D13 CLKW VSS DQ13 DQB13 VDD VSS moiret_dff
+XREGD14 D14 CLKW VSS DQ14 DQB14 VDD VSS moiret_dff
+XREGD15 D15 CLKW VSS DQ15 DQB15 VDD VSS moiret_dff
 
 * decode replica register
 * Set while the clock is low and loading 0, so its QB rises through

@@ -1,0 +1,63 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst : design failures met on the way, with cause and fix
+.. ----------------------------------------------------------------------------
+
+======================
+Moiret design failures
+======================
+
+Each failure below was seen in a simulation of this project. The run that
+showed it is named, and a failure whose fix is not done yet says so.
+
+1. Delay-line load nodes drifted
+================================
+
+A first delay line switched its trim capacitors onto the ramp node through
+NMOS switches alone. Each load node then sat a threshold below VDD at a level
+that drifted with idle time, so at ss_hot almost no charge was left to
+switch and the step depended on the history of the line (delay-line bench,
+ss_hot). A minimum PMOS gated by START now returns every load node to VDD
+while START is low.
+
+2. Sense offset with a 1.0/0.15 input pair
+==========================================
+
+With a 1.0/0.15 NMOS input pair the worst offset over 30 samples at ss_cold
+was 52 mV, against an aim of 50 mV (sense bench). A 1.0/0.30 pair gave 26 mV
+but resolved in 208 ps at ss_hot. The pair is 2.0/0.15, which gives 29 mV
+and resolves in 114 ps at ss_hot.
+
+3. Read energy above 6 pJ
+=========================
+
+The pattern bench at tt and code 15 drew 7.67 pJ for each read against the
+limit of 6 pJ, and a run of the same deck at code 3, a likely trimmed code at
+tt, still drew 6.93 pJ. A run with each block on its own supply gave, for
+each read at code 3: columns 2.79 pJ, registers 1.66 pJ, control 1.64 pJ,
+decoder 0.43 pJ, delay line 0.32 pJ and word-line drivers 0.12 pJ. The 16
+data registers took about 1.1 pJ of that on their clock pins alone,
+although a read never uses their data. The data registers now take a clock
+gated by the WE pin, latched while the clock is low. The figure at the
+trimmed code is known only once the trim search exists, so the read_energy
+row stays pending.
+
+4. No word-line pulse at codes 0 and 1
+======================================
+
+The trim bench at tt times the pulse as the time that the selected word line
+spends above half the supply. Codes 0 and 1 give no pulse at all, and code 2
+gives 243 ps, because the WLEN pulse that the control makes from SET and DLY
+is shorter than the rise time of the loaded word line. Measured from SET to
+DLY the same codes differ by 60 ps each. So the first steps of the trim are
+lost. Open: the delay line needs a designed offset t_off that gives a short
+but complete word-line pulse at code 0, and the step budget is then to be
+checked over the mismatch run.
+
+5. Set delay longer than the budget
+===================================
+
+The set chain takes about 0.55 ns from START at ss_hot (delay-line bench),
+mostly in the 15 off-switch junctions on its ramp node, which match the
+reset chain at code 0. The pulse(15) budget had left about 0.3 ns for it.
+Open: the access time at code 15 is recorded at every corner, and a smaller
+unit load is the first lever.
