@@ -16,7 +16,8 @@ BRACKET_STEPS = 5
 BISECTION_STEPS = 3
 FIRST_LOAD_FF = 4.0
 START_DELAY_NS = 0.5
-STOP_NS = 3.0
+SWEEP_STOP_NS = 5.0
+SEARCH_STOP_NS = 3.5
 
 # The die is one column with its row drivers at full word-line load, the
 # control and the delay line. Each read starts from initial conditions.
@@ -129,7 +130,7 @@ TRIAL = """  if pattern <> loaded
 {apply}
   end
 {apply}
-  tran 20p {stop}n
+  tran 20p $&stop
   let set_rise = -1
   let dly_rise = -1
   meas tran set_rise when v(set)=half rise=1
@@ -138,10 +139,16 @@ TRIAL = """  if pattern <> loaded
     echo "trim: SET or DLY did not rise, code $&code, load $&cextra fF"
     quit 1
   end
+  let wl_rise = -1
+  let wl_fall = -1
   meas tran wl_rise when v(wl$&row)=half rise=1
   meas tran wl_fall when v(wl$&row)=half fall=1
+  if wl_rise > 0 and wl_fall < wl_rise
+    echo "trim: the word line did not fall before the end, code $&code, load $&cextra fF"
+    quit 1
+  end
   let pulse = 0
-  if wl_rise > 0 and wl_fall > wl_rise
+  if wl_rise > 0
     let pulse = (wl_fall - wl_rise)*1e12
   end
   let last = length(v(xcol.so)) - 1
@@ -181,6 +188,7 @@ CONTROL = """* Every vector is made here, before the first transient, so that it
 * lives in the const plot and outlasts the plot of each trial.
 let vdd = {vdd}
 let half = vdd/2
+let stop = 0
 let level = 0
 let farads = 0
 let trials = 0
@@ -217,6 +225,7 @@ let step_min_ratio = 0
 let step_max_ratio = 0
 
 * pulse of every code
+let stop = {sweep_stop}e-9
 while code < 16
 {trial}
   let pulses[code] = pulse
@@ -224,6 +233,7 @@ while code < 16
 end
 
 * shortest passing pulse, on code 0 stretched by the bench load
+let stop = {search_stop}e-9
 let code = 0
 let cextra = 0
 {all_cases}
@@ -297,12 +307,11 @@ def initial_conditions():
 
 
 def deck(header, netlist, vdd):
-    apply = APPLY
-    trial = TRIAL.format(stop=STOP_NS, apply="\n".join("  " + line for line in apply.split("\n")))
-    trial = trial.replace("{apply}", apply)
+    trial = TRIAL.format(apply=APPLY)
     nested = "\n".join("  " + line for line in trial.split("\n"))
     all_cases = ALL_CASES.format(cases=CASES, words=WORDS, trial=nested)
-    control = CONTROL.format(vdd=vdd, trial=trial, all_cases=all_cases, first_load=FIRST_LOAD_FF,
+    control = CONTROL.format(vdd=vdd, sweep_stop=SWEEP_STOP_NS, search_stop=SEARCH_STOP_NS,
+                             trial=trial, all_cases=all_cases, first_load=FIRST_LOAD_FF,
                              bracket=BRACKET_STEPS, bisection=BISECTION_STEPS)
     return DECK.format(
         header=header, netlist=netlist, root=ROOT,
