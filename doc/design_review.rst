@@ -64,8 +64,9 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - pulse(15) is bounded. Precharge and the sense reset wait for DLY and
        for the word lines to fall (control logic).
-     - Pattern at code 15 at ss_hot and ss_cold, run outside CI and recorded
-       in the datasheet. Search case not built yet.
+     - The read bench runs the whole pattern at code 15 at every corner until
+       the search exists, with no bit error at ss_hot and ss_cold. The search
+       case is not built yet.
    * - R5
      - A read bench with no sense offset lets every code pass, so the search
        keeps code 1 and the access time reads short.
@@ -117,8 +118,8 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - Each bench's CPU time is recorded. Trim reads start from initial
        conditions, and faults aim at short rows.
-     - The datasheet records the CPU time of every bench and the wall time
-       of ``.ci/run``.
+     - The README records the CPU time of every bench and the wall time
+       of ``.ci/run`` (1425 s on 8 cores). A run on 2 cores is not done.
    * - R12
      - 256 cells at ff, 1.98 V, 125 C leak about 2.9 uA, three times the
        stretch row.

@@ -32,26 +32,31 @@ and resolves in 114 ps at ss_hot.
 
 The pattern bench at tt and code 15 drew 7.67 pJ for each read against the
 limit of 6 pJ, and a run of the same deck at code 3, a likely trimmed code at
-tt, still drew 6.93 pJ. A run with each block on its own supply gave, for
-each read at code 3: columns 2.79 pJ, registers 1.66 pJ, control 1.64 pJ,
+tt, still drew 6.93 pJ (runs of commit 4f141d7). A run at code 3 of a copy
+of the macro with each block on its own supply, made outside the
+repository, gave for each read: columns 2.79 pJ, registers 1.66 pJ, control 1.64 pJ,
 decoder 0.43 pJ, delay line 0.32 pJ and word-line drivers 0.12 pJ. The 16
-data registers took about 1.1 pJ of that on their clock pins alone,
-although a read never uses their data. The data registers now take a clock
-gated by the WE pin, latched while the clock is low. The figure at the
-trimmed code is known only once the trim search exists, so the read_energy
-row stays pending.
+data registers are two thirds of the registers, so about 1.1 pJ went into
+clocking them, although a read never uses their data. The data registers now take a clock
+gated by the WE pin, latched while the clock is low, and the read at code 15
+draws 6.50 pJ at tt (CI run of commit deea426). The figure at the trimmed
+code is known only once the trim search exists, so the read_energy row
+stays pending.
 
 4. No word-line pulse at codes 0 and 1
 ======================================
 
-The trim bench at tt times the pulse as the time that the selected word line
+The trim bench times the pulse as the time that the selected word line
 spends above half the supply. Codes 0 and 1 give no pulse at all, and code 2
-gives 243 ps, because the WLEN pulse that the control makes from SET and DLY
-is shorter than the rise time of the loaded word line. Measured from SET to
-DLY the same codes differ by 60 ps each. So the first steps of the trim are
-lost. Open: the delay line needs a designed offset t_off that gives a short
-but complete word-line pulse at code 0, and the step budget is then to be
-checked over the mismatch run.
+gives 240 ps at tt, because the WLEN pulse that the control makes from SET
+and DLY is shorter than the rise time of the loaded word line. Measured from
+SET to DLY the same codes differ by 57 to 71 ps each at tt. So the first
+steps of the trim are lost, and the step from code 1 to code 2 reaches
+1.25 (ss_cold) to 1.75 (tt) times the shortest passing pulse (CI run of commit deea426, 8 samples
+at each corner), against a budget of 0.30 to 0.60. Open: the word line must
+give a complete pulse at code 0 that still fails every die, which needs a
+faster word-line edge or a designed offset t_off, and the step budget is
+then to be checked over the mismatch run.
 
 5. Set delay longer than the budget
 ===================================
