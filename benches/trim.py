@@ -106,9 +106,9 @@ XPGH{r} vdd wl{r} vdd 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 p
 # ngspice control language. A reset reloads the whole netlist, which costs
 # twice a read, so it is done only to change the stored pattern. Code,
 # row and bench load change through alter, which a reset would undo, so
-# apply_settings is repeated after every reset. A trial reads the cell
-# of the present row and leaves ok = 1 where the sense nodes resolved to
-# the stored value, with the measured pulse in ps.
+# the settings are applied again after every reset. A trial reads the
+# cell of the present row and leaves ok = 1 where the sense nodes resolved
+# to the stored value, with the measured pulse in ps.
 APPLY = """  let level = vdd*(code - 2*floor(code/2))
   alter vt0 dc = $&level
   let level = vdd*(floor(code/2) - 2*floor(code/4))
