@@ -6,8 +6,9 @@
 Moiret design failures
 ======================
 
-Each failure below was seen in a simulation of this project. The run that
-showed it is named, and a failure whose fix is not done yet says so.
+Each failure below was seen in a simulation of this project, except where
+it says otherwise. The run that showed it is named, and a failure whose fix
+is not done yet says so.
 
 1. Delay-line load nodes drifted
 ================================
@@ -66,3 +67,14 @@ mostly in the 15 off-switch junctions on its ramp node, which match the
 reset chain at code 0. The pulse(15) budget had left about 0.3 ns for it.
 Open: the access time at code 15 is recorded at every corner, and a smaller
 unit load is the first lever.
+
+6. Clock-gate latch opened before the clock fell
+================================================
+
+The first write clock gate opened its WE latch on CKN, one inverter before
+CLKI falls. In that window the latch and the NAND2 that makes the gated
+clock were both open, so a WE pin changing just after the falling clock
+edge could put a glitch on the data register clock. This was found by
+reading the netlist, not in a simulation, because the pattern changes WE
+2 ns before the rising edge. The latch now takes both of its phases from
+CLKI (CLKI and its own inverse), so it opens only as CLKI falls.

@@ -12,14 +12,16 @@ XCK1 CKN CLKI VDD VSS moiret_inv wn=2.00 wp=4.00
 * data register clock gate
 * The data registers are clocked only on a write, because their clock
 * pins are about 1.1 pJ of every read. WEIN, the WE pin, is latched
-* while the clock is low, so the gated clock cannot glitch.
-XGLN0 WEIN CKN  WEL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGLP0 WEIN CLKI WEL  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* while the clock is low. The latch takes both phases from CLKI, so it
+* opens only after CLKI has fallen and the gated clock cannot glitch.
+XGLC  CLKI CLKIB VDD VSS moiret_inv wn=0.42 wp=0.84
+XGLN0 WEIN CLKIB WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLP0 WEIN CLKI  WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGLI  WEL  WELB VDD VSS moiret_inv wn=0.42 wp=0.84
 * keeper 0.42/0.30: weak, so the pin overrides it
 XGLK  WELB WELK VDD VSS moiret_inv wn=0.42 wp=0.42 l=0.30
-XGLN1 WELK CLKI WEL  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGLP1 WELK CKN  WEL  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLN1 WELK CLKI  WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLP1 WELK CLKIB WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGCK  CLKI WEL  CLKWB VDD VSS moiret_nand2 wn=0.84 wp=0.84
 * 1.5/3.0: 16 register clock pins and 45 um of wire, about 40 fF
 XGCB  CLKWB CLKW VDD VSS moiret_inv wn=1.50 wp=3.00
