@@ -119,7 +119,7 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - Each bench's CPU time is recorded. Trim reads start from initial
        conditions, and faults aim at short rows.
      - The README records the CPU time of every bench and the wall time
-       of ``.ci/run`` (1425 s on 8 cores). A run on 2 cores is not done.
+       of ``.ci/run`` (1628 s on 8 cores). A run on 2 cores is not done.
    * - R12
      - 256 cells at ff, 1.98 V, 125 C leak about 2.9 uA, three times the
        stretch row.

@@ -40,7 +40,7 @@ decoder 0.43 pJ, delay line 0.32 pJ and word-line drivers 0.12 pJ. The 16
 data registers are two thirds of the registers, so about 1.1 pJ went into
 clocking them, although a read never uses their data. The data registers now take a clock
 gated by the WE pin, latched while the clock is low, and the read at code 15
-draws 6.50 pJ at tt (CI run of commit deea426). The figure at the trimmed
+draws 6.51 pJ at tt (CI run of commit 5dadd44). The figure at the trimmed
 code is known only once the trim search exists, so the read_energy row
 stays pending.
 
@@ -48,13 +48,14 @@ stays pending.
 ======================================
 
 The trim bench times the pulse as the time that the selected word line
-spends above half the supply. Codes 0 and 1 give no pulse at all, and code 2
-gives 240 ps at tt, because the WLEN pulse that the control makes from SET
-and DLY is shorter than the rise time of the loaded word line. Measured from
-SET to DLY the same codes differ by 57 to 71 ps each at tt. So the first
-steps of the trim are lost, and the step from code 1 to code 2 reaches
-1.25 (ss_cold) to 1.75 (tt) times the shortest passing pulse (CI run of commit deea426, 8 samples
-at each corner), against a budget of 0.30 to 0.60. Open: the word line must
+spends above half the supply. On most dies codes 0 and 1 give no pulse at
+all, and code 2 gives 200 to 255 ps at tt, because the WLEN pulse that the
+control makes from SET and DLY is shorter than the rise time of the loaded
+word line. Measured from SET to DLY the same codes differ by 57 to 71 ps
+each at tt. So the first steps of the trim are lost, and the largest step
+reaches 1.30 (sf_cold) to 2.13 (ff_cold) times the shortest passing pulse
+(CI run of commit 5dadd44, 8 samples at each corner), against a budget of
+0.30 to 0.60. Open: the word line must
 give a complete pulse at code 0 that still fails every die, which needs a
 faster word-line edge or a designed offset t_off, and the step budget is
 then to be checked over the mismatch run.

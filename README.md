@@ -30,9 +30,9 @@ production test.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-22 on the sources of commit deea426, `.ci/run` in a
+The tables below are from the CI run of 2026-12-23 on the sources of commit 5dadd44, `.ci/run` in a
 fresh clone with an empty HOME (signoff 1.6c, schematic netlists with estimated junction areas and
-wire loads; no layout is drawn yet). The run ended `SIGNOFF OPEN` in 1425 s on 8 cores. Until the
+wire loads; no layout is drawn yet). The run ended `SIGNOFF OPEN` in 1628 s on 8 cores. Until the
 trim search exists, the read bench runs the whole macro at the reset code 15, the longest pulse,
 and not at a trimmed code. Rows marked pending are listed with their reasons in `signoff/pending`.
 
@@ -42,8 +42,8 @@ and not at a trimmed code. Rows marked pending are listed with their reasons in 
 | pattern_errors at code 15 | 0 | 0 bits | every corner | met at code 15 only |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
 | sense_offset, largest of 30 samples | at most 100 mV | 29.3 mV | ss_cold | met |
-| read_access at code 15 | at most 3.5 ns | 1.99 to 4.35 ns | ff_cold to ss_hot | pending |
-| read_energy at code 15 | at most 6 pJ | 6.50 pJ | tt | pending |
+| read_access at code 15 | at most 3.5 ns | 1.96 to 4.35 ns | ff_cold to ss_hot | pending |
+| read_energy at code 15 | at most 6 pJ | 6.51 pJ | tt | pending |
 | trim_ratio | 1.2 to 2.5 | not measured | every corner | pending |
 | model_agreement | at most 10% | not measured | every corner | pending |
 | read_access_stretch at code 15 | at most 2.5 ns | 4.35 ns | ss_hot | missed (stretch) |
@@ -55,8 +55,8 @@ The read bench gives the following at code 15 for each corner.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Access time (ns) | 2.87 | 4.35 | 4.24 | 1.99 | 3.49 |
-| Energy per read (pJ) | 6.50 | 5.60 | 4.80 | 7.81 | 4.65 |
+| Access time (ns) | 2.86 | 4.35 | 4.24 | 1.96 | 3.49 |
+| Energy per read (pJ) | 6.51 | 5.59 | 4.83 | 7.84 | 4.65 |
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
 
 The trim bench finds, for each die, the shortest word-line pulse (time above half the supply)
@@ -65,30 +65,32 @@ that reads all 32 cases of a column (16 cells, both values) on transistors. Its 
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Shortest passing pulse (ps) | 137 to 199 | 204 to 291 | 267 to 317 | 117 to 143 | 219 to 275 |
-| Word-line pulse at code 15 (ps) | 1022 to 1123 | 1614 to 1813 | 1407 to 1592 | 698 to 752 | 1131 to 1250 |
-| Largest step over the shortest pulse | 1.75 | 1.70 | 1.25 | 1.55 | 1.27 |
+| Shortest passing pulse (ps) | 124 to 192 | 172 to 283 | 245 to 317 | 88 to 136 | 230 to 290 |
+| Word-line pulse at code 15 (ps) | 1009 to 1114 | 1593 to 1807 | 1391 to 1560 | 692 to 750 | 1112 to 1218 |
+| Largest step over the shortest pulse | 1.62 | 1.48 | 1.32 | 2.13 | 1.30 |
 
-Codes 0 and 1 give no word-line pulse that reaches half the supply, so the smallest step is zero
-at every corner and the largest is the jump to code 2 (doc/failures.rst). Measured from SET to DLY
-(delay-line bench) the steps are even: 57 to 71 ps at tt, 86 to 112 ps at ss_hot, 83 to 90 ps at
-ss_cold, 38 to 47 ps at ff_cold and 64 to 72 ps at sf_cold, with t_off within 1 ps of zero.
+On most dies codes 0 and 1 give no word-line pulse that reaches half the supply, so the smallest
+step is zero at every corner and the largest is the jump to the first complete pulse
+(doc/failures.rst). Measured from SET to DLY (delay-line bench) the steps are even: 57 to 71 ps
+at tt, 86 to 112 ps at ss_hot, 83 to 90 ps at ss_cold, 38 to 47 ps at ff_cold and 64 to 72 ps at
+sf_cold, with t_off within 1 ps of zero.
 
 The CPU time of each bench in that run, taken from its run folder, is given below. The runs
 shared 8 cores, so the times include some contention.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| pattern | 1 | 480 | 480 | 8.0 |
-| read | 5 | 571 | 1037 | 47.6 |
-| trim | 40 | 156 | 702 | 104.2 |
-| sense | 30 | 7.0 | 7.8 | 3.5 |
-| rsnm | 30 | 4.7 | 5.2 | 2.4 |
-| delayline | 5 | 19 | 20 | 1.6 |
-| leakage | 1 | 8.6 | 8.6 | 0.1 |
+| pattern | 1 | 513 | 513 | 8.5 |
+| read | 5 | 647 | 1147 | 53.9 |
+| trim | 40 | 174 | 795 | 116.2 |
+| sense | 30 | 8.1 | 10.3 | 4.1 |
+| rsnm | 30 | 5.8 | 8.5 | 2.9 |
+| delayline | 5 | 20 | 21 | 1.6 |
+| leakage | 1 | 7.0 | 7.0 | 0.1 |
 
-The total is about 167 CPU minutes, so a machine with 2 cores should need about 85 minutes for
-the sign-off, within the 120 minutes that CI allows. That has not been run on 2 cores.
+The total is about 187 CPU minutes, so a machine with 2 cores should need about 95 minutes for
+the sign-off, within the 120 minutes that CI allows but with little margin. That has not been run
+on 2 cores, and the trim bench is the first place to save time.
 
 ## Use
 
