@@ -47,7 +47,7 @@ CWBLB BLB 0 6f
 * ------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------
-XSA BL BLB SAE ISO SO SOB VDD VSS moiret_senseamp
+XSA BL BLB SAE ISO PRE_B SO SOB VDD VSS moiret_senseamp
 XOL SO SOB SAE Q VDD VSS moiret_outlatch
 
 * 10 fF of wire and one dfxtp_1 D pin (1.47 fF at ss_n40C_1v60), rounded up
@@ -57,21 +57,23 @@ CQ Q 0 12f
 * Stimulus
 * ------------------------------------------------------------------
 * precharge off
-VPRE PRE_S 0 PWL(0 0 0.5n 0 0.6n {vdd})
+VPRE PRE_S 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.2n {vdd} 4.3n 0)
 RPRE PRE_S PRE_B 1k
 
 * Each bitline hangs on its own 1 kOhm source, so both sides see the same
 * load. The trial pulls one of them down by dbl or dblb.
-VDBL  DBL_S  0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dbl})
+VDBL  DBL_S  0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dbl} 3.9n {vdd-dbl} 4.0n {vdd})
 RDBL  DBL_S  BL  1k
-VDBLB DBLB_S 0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dblb})
+VDBLB DBLB_S 0 PWL(0 {vdd} 0.7n {vdd} 0.8n {vdd-dblb} 3.9n {vdd-dblb} 4.0n {vdd})
 RDBLB DBLB_S BLB 1k
 
 * isolation and enable from one edge
-VISO ISO_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0)
+* After the judged window the bitlines return to the rail, SAE and ISO
+* fall and precharge turns on, as in the low phase of the macro.
+VISO ISO_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0 3.9n 0 4.0n {vdd})
 RISO ISO_S ISO_B 1k
 XISO ISO_B ISO VDD VSS moiret_inv wn=0.84 wp=1.68
-VSAE SAE_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0)
+VSAE SAE_S 0 PWL(0 {vdd} 1.3n {vdd} 1.4n 0 3.9n 0 4.0n {vdd})
 RSAE SAE_S SAE_B 1k
 XSAE SAE_B SAE VDD VSS moiret_inv wn=0.84 wp=1.68
 
@@ -123,6 +125,9 @@ let min_blb_high = 0
 let min_diff_mv      = 0
 let sense_delay_ps   = 0
 let sense_resolve_ps = 0
+let so_end = 0
+let sob_end = 0
+let reset_diff_mv = 0
 
 * ------------------------------------------------------------------
 * Bisection on the differential
@@ -259,6 +264,23 @@ while run < 4
 end
 
 * ------------------------------------------------------------------
+* Reset after a full-swing read
+* ------------------------------------------------------------------
+* PRE_B falls at 4.25 ns. The pair is judged 1.5 ns later, well before
+* the next START would come in the macro at ss_cold.
+alterparam dbl = 0
+alterparam dblb = 0.1
+alterparam qinit = 0
+reset
+tran 1p 5.8n 0 20p
+let so_end = -1
+let sob_end = -1
+meas tran so_end find v(SO) at=5.75n
+meas tran sob_end find v(SOB) at=5.75n
+let reset_diff_mv = abs(so_end - sob_end)*1000
+destroy all
+
+* ------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------
 * A trial whose SAE never crossed, or crossed too late to judge, leaves
@@ -274,6 +296,7 @@ if valid
   echo "min_diff_mv = $&min_diff_mv"
   echo "sense_delay_ps = $&sense_delay_ps"
   echo "sense_resolve_ps = $&sense_resolve_ps"
+  echo "reset_diff_mv = $&reset_diff_mv"
 else
   echo "sense: SAE was not seen to rise in time, no figures"
 end

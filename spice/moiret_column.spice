@@ -23,15 +23,13 @@ XCELL13 BL BLB WL13 VDD VSS moiret_bitcell
 XCELL14 BL BLB WL14 VDD VSS moiret_bitcell
 XCELL15 BL BLB WL15 VDD VSS moiret_bitcell
 
-* bitline wire
-* 16 cells at 2.7 um in met1 with the cell's contacts, about 6 fF a line
-CBL  BL  VSS 6f
-CBLB BLB VSS 6f
+* The bitline wire is not in this netlist. Its capacitance comes with the
+* extracted layout, so a schematic run of the column lacks it.
 
 * periphery
 XPRE   BL BLB PRE_B VDD moiret_precharge
 XWRITE BL BLB D WEN VDD VSS moiret_writedriver
-XSENSE BL BLB SAE ISO SO SOB VDD VSS moiret_senseamp
+XSENSE BL BLB SAE ISO PRE_B SO SOB VDD VSS moiret_senseamp
 XOUT   SO SOB SAE Q VDD VSS moiret_outlatch
 
 .ends moiret_column

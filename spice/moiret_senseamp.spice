@@ -2,10 +2,8 @@
 * moiret_senseamp.spice : isolated latch sense amplifier
 * ------------------------------------------------------------------
 * Junction areas assume 0.29 um of drain or source diffusion per device.
-* There is no reset device. While ISO and SAE are low, SO and SOB follow
-* the precharged bitlines through the isolation devices.
 
-.subckt moiret_senseamp BL BLB SAE ISO SO SOB VDD VSS
+.subckt moiret_senseamp BL BLB SAE ISO PRE_B SO SOB VDD VSS
 
 * input isolation
 * 1.0/0.15: a resolved sense node returns to the bitline level within the precharge phase
@@ -26,5 +24,12 @@ XMP1 SOB SO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 as=0.244 ad=0.244 ps=
 * tail
 * 2.0/0.15: 60 mV resolves to 10% of supply in 114 ps from SAE at ss_hot
 XMTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 as=0.580 ad=0.580 ps=4.58 pd=4.58
+
+* reset
+* 0.42/0.15 each: a full-swing pair is equal within the precharge phase at ss_cold,
+* and the added sense-node load stays equal on both sides
+XMRS0 SO  PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMRS1 SOB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMREQ SO  PRE_B SOB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends moiret_senseamp
