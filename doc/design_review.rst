@@ -144,3 +144,78 @@ fix and the test or run that covers it. A test named as "not built yet" is in
        latch closes. The START to WLEN delay is part of the pulse(15) and
        access budgets.
      - Not built yet (model and its search case).
+
+3. Review of the first landing
+==============================
+
+The landed macro was reviewed as a whole: every netlist, the benches, the
+sign-off configuration, the pending list and the documents, with one pattern
+run at tt and code 15. The table below gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Codes 0 and 1 gave no word-line pulse at tt, so code 2 was the first
+       complete pulse and a fast die could be trimmed to 2.6 t_min.
+     - high
+     - The delay line has one starved stage with a designed offset. The
+       enable and word-line gates pass a short enable pulse whole, and the
+       word lines fall two gates after isolation closes, so code 0 gives a
+       complete pulse that still reads no die.
+     - Rows ``trim_offset`` and ``trim_code0_fails`` of the trim bench at
+       every corner over 8 dies, and ``trim_ratio``.
+   * - D2
+     - The NMOS-starved step followed the cell current, while t_min at
+       sf_cold followed the slow PMOS, so the step fell below 0.25 t_min.
+     - high
+     - The ramp is charged by a PMOS path and an NMOS path in parallel, so
+       the step follows both drives as t_min does.
+     - Rows ``trim_step_min`` and ``trim_step_max`` at every corner over
+       8 dies.
+   * - D3
+     - Dead time filled the read path: 1.02 ns from CLK to START, 0.36 ns in
+       the starved set chain and 0.32 ns from DLY to SAE at tt.
+     - high
+     - SET follows START through four plain inverters. START is the replica
+       row itself, without the margin chain, and the set path supplies the
+       margin of the enable over the decode. SAE and ISO are one gate after
+       the trailing-edge NAND2.
+     - The read-path table of the read bench at every corner, and
+       ``read_access`` at the searched code.
+   * - D4
+     - The sense amplifier had no reset device.
+     - medium
+     - Two PMOS to VDD and an equalizer on PRE_B.
+     - Row ``sense_reset``: SO and SOB within 50 mV 1.5 ns after precharge
+       starts, at ss_cold over 30 samples.
+   * - D5
+     - At code 15 the bitlines swing fully, so the read rows said nothing
+       about the truncated read.
+     - medium
+     - The read bench applies the search's rule on the trim die at its
+       corner and reads the whole macro at the chosen code.
+     - ``read_access``, ``pattern_errors`` and ``read_energy`` with the code
+       printed.
+   * - D6
+     - CI on 2 cores took 164 minutes.
+     - high
+     - The trim bench is a plain deck that bisects over the codes and saves
+       only the measured nodes.
+     - The CPU table of the README with its 2-core estimate.
+   * - D7
+     - The shortest clock low phase was not known.
+     - low
+     - To be measured and given in the datasheet.
+     - Not built yet (datasheet).
+   * - D8
+     - The leakage estimate of R12 was 35 times too high.
+     - note
+     - None needed.
+     - ``array_leakage``.

@@ -34,31 +34,32 @@ XWRB CE  WE  WRB VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XWR  WRB WR  VDD VSS moiret_inv   wn=0.42 wp=0.84
 
 * trailing edge
-* DLY on a read ends the word-line enable and fires the sense amplifiers
-XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+* NAND2 4.0/2.0: the sense enable driver, the isolation gate, the word-line
+* enable gate and the hold chain, about 30 fF
+XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=4.00 wp=2.00
 
 * word-line enable
-* NAND4 2.52/1.26 with one input tied high, SET next to the output
-XWLG SET FIREB CE VDD WLENB VDD VSS moiret_nand4 wn=2.52 wp=1.26
-* 2.0/4.0: 16 word-line gates and 45 um of wire, about 47 fF
-XWLB WLENB WLEN VDD VSS moiret_inv wn=2.00 wp=4.00
+* NAND4 4.0/2.52 with one input tied high, SET next to the output: both
+* edges of the enable are short, so a short code still gives a whole pulse
+XFD0 FIREB FIREBN  VDD VSS moiret_inv wn=0.84 wp=1.68
+XFD1 FIREBN FIREBD VDD VSS moiret_inv wn=1.50 wp=3.00
+XWLG SET FIREBD CE VDD WLENB VDD VSS moiret_nand4 wn=4.00 wp=2.52
+* 3.0/6.0: 16 word-line gates and 45 um of wire, about 70 fF
+XWLB WLENB WLEN VDD VSS moiret_inv wn=3.00 wp=6.00
 
 * sense enable
-XSE0 FIREB SE1  VDD VSS moiret_inv wn=0.84 wp=1.68
-XSE1 SE1   SE2B VDD VSS moiret_inv wn=1.50 wp=3.00
-* 3.0/6.0: 16 latch tails, 32 output-latch stacks and wire, about 100 fF
-XSE2 SE2B  SAE  VDD VSS moiret_inv wn=3.00 wp=6.00
+* 5.0/10.0: 16 latch tails, 32 output-latch stacks and wire, about 150 fF
+XSAE FIREB SAE VDD VSS moiret_inv wn=5.00 wp=10.00
 
 * isolation
 * ISO rises with SAE and falls four gates after it, so the output
 * latch has closed before the bitlines reach the sense nodes again
-XHLD0 SE1  HLD1 VDD VSS moiret_inv wn=0.42 wp=0.84
-XHLD1 HLD1 HLD2 VDD VSS moiret_inv wn=0.42 wp=0.84
-XHLD2 HLD2 HLD3 VDD VSS moiret_inv wn=0.42 wp=0.84
-XHLD3 HLD3 HLD4 VDD VSS moiret_inv wn=0.42 wp=0.84
-XISB  SE1  HLD4 ISOB VDD VSS moiret_nor2 wn=0.84 wp=3.36
-* 2.5/5.0: 32 isolation gates and wire, about 55 fF
-XISO  ISOB ISO  VDD VSS moiret_inv wn=2.50 wp=5.00
+XHLD0 FIREB HLD1 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD1 HLD1  HLD2 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD2 HLD2  HLD3 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLD3 HLD3  HLD4 VDD VSS moiret_inv wn=0.42 wp=0.84
+* NAND2 1.26/8.0: 32 isolation gates and wire, about 55 fF, on the rising edge
+XISO  FIREB HLD4 ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
 
 * precharge
 * Precharge stays off while the clock is high, while the bitlines are

@@ -5,15 +5,15 @@
 .subckt moiret_decoder A3 A3B A2 A2B A1 A1B A0 A0B REP ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 START VDD VSS
 
 * address lines
-* 45 um of met1 each, about 7 fF, besides 8 NAND4 gate loads
-CA3  A3  VSS 7f
-CA3B A3B VSS 7f
-CA2  A2  VSS 7f
-CA2B A2B VSS 7f
-CA1  A1  VSS 7f
-CA1B A1B VSS 7f
-CA0  A0  VSS 7f
-CA0B A0B VSS 7f
+* 92 um of met1 each along the 16 rows, about 18 fF, besides 8 NAND4 gate loads
+CA3  A3  VSS 18f
+CA3B A3B VSS 18f
+CA2  A2  VSS 18f
+CA2B A2B VSS 18f
+CA1  A1  VSS 18f
+CA1B A1B VSS 18f
+CA0  A0  VSS 18f
+CA0B A0B VSS 18f
 
 * row decode
 * NAND4 1.26/0.63: four in series, sized for 0.42-equivalent pull-down
@@ -70,8 +70,10 @@ CROW15   ROW15 VSS 2f
 * replica of the slowest decode path
 * REP is QB of a replica register whose QB rises on every clock edge.
 * It enters at the input next to ground, the slowest, and carries
-* the load of an address line.
-CREP REP VSS 7f
+* the load of an address line. The replica row is START itself. It
+* settles after the slowest real row, and the set path of the delay
+* line adds its own margin before the word-line enable.
+CREP REP VSS 18f
 XRNAND REPHI REPHI REPHI REP REPROWB VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM0 REPHI REPHI REPHI REP DUM0 VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM1 REPHI REPHI REPHI REP DUM1 VDD VSS moiret_nand4 wn=1.26 wp=0.63
@@ -80,16 +82,9 @@ XRDUM3 REPHI REPHI REPHI REP DUM3 VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM4 REPHI REPHI REPHI REP DUM4 VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM5 REPHI REPHI REPHI REP DUM5 VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM6 REPHI REPHI REPHI REP DUM6 VDD VSS moiret_nand4 wn=1.26 wp=0.63
-XRINV  REPROWB REPROW VDD VSS moiret_inv wn=0.84 wp=1.68
+XRINV  REPROWB START VDD VSS moiret_inv wn=0.84 wp=1.68
 XRTIE  VSS REPHI VDD VSS moiret_inv wn=0.42 wp=0.84
-XRLOAD REPROW VSS DUMWL VDD VSS moiret_nand2 wn=0.84 wp=0.84
-CROW   REPROW VSS 2f
-
-* margin
-* 0.42/0.30 and 0.84/0.30: long channels give about 100 ps in four stages at tt
-XMRG0 REPROW MRG0  VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
-XMRG1 MRG0   MRG1  VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
-XMRG2 MRG1   MRG2  VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
-XMRG3 MRG2   START VDD VSS moiret_inv wn=0.84 wp=1.68
+XRLOAD START VSS DUMWL VDD VSS moiret_nand2 wn=0.84 wp=0.84
+CROW   START VSS 2f
 
 .ends moiret_decoder

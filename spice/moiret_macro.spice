@@ -13,14 +13,16 @@ XCTRL CLK WE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN VDD VSS moiret
 XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
 
 * control wires
-* 45 um each across the column pitch, 60 um of clock
+* PRE_B, SAE, ISO and WEN cross the array inside each drawn column, so only
+* 10 um from the control to the first column is added here. WLEN runs the
+* 92 um height of the 16 word-line drivers. 60 um of clock.
 CCLKI  CLKI  VSS 9f
 CCLKW  CLKW  VSS 7f
-CPRE_B PRE_B VSS 7f
-CWLEN  WLEN  VSS 7f
-CSAE   SAE   VSS 7f
-CISO   ISO   VSS 7f
-CWEN   WEN   VSS 7f
+CPRE_B PRE_B VSS 2f
+CWLEN  WLEN  VSS 18f
+CSAE   SAE   VSS 2f
+CISO   ISO   VSS 2f
+CWEN   WEN   VSS 2f
 
 * input registers
 XREGCE CE CLKI VSS CEQ CEQB VDD VSS moiret_dff
@@ -57,7 +59,8 @@ XDEC AQ3 AQB3 AQ2 AQB2 AQ1 AQB1 AQ0 AQB0 REP
 + START VDD VSS moiret_decoder
 
 * word-line drivers
-* 40 um of poly and met1 each, about 8 fF
+* The word line inside the array is part of each drawn column. The wire from
+* the driver to the first column is about 10 um, 2 fF.
 XWLDRV0  ROW0  WLEN WL0  VDD VSS moiret_wldriver
 XWLDRV1  ROW1  WLEN WL1  VDD VSS moiret_wldriver
 XWLDRV2  ROW2  WLEN WL2  VDD VSS moiret_wldriver
@@ -74,22 +77,22 @@ XWLDRV12 ROW12 WLEN WL12 VDD VSS moiret_wldriver
 XWLDRV13 ROW13 WLEN WL13 VDD VSS moiret_wldriver
 XWLDRV14 ROW14 WLEN WL14 VDD VSS moiret_wldriver
 XWLDRV15 ROW15 WLEN WL15 VDD VSS moiret_wldriver
-CWL0  WL0  VSS 8f
-CWL1  WL1  VSS 8f
-CWL2  WL2  VSS 8f
-CWL3  WL3  VSS 8f
-CWL4  WL4  VSS 8f
-CWL5  WL5  VSS 8f
-CWL6  WL6  VSS 8f
-CWL7  WL7  VSS 8f
-CWL8  WL8  VSS 8f
-CWL9  WL9  VSS 8f
-CWL10 WL10 VSS 8f
-CWL11 WL11 VSS 8f
-CWL12 WL12 VSS 8f
-CWL13 WL13 VSS 8f
-CWL14 WL14 VSS 8f
-CWL15 WL15 VSS 8f
+CWL0  WL0  VSS 2f
+CWL1  WL1  VSS 2f
+CWL2  WL2  VSS 2f
+CWL3  WL3  VSS 2f
+CWL4  WL4  VSS 2f
+CWL5  WL5  VSS 2f
+CWL6  WL6  VSS 2f
+CWL7  WL7  VSS 2f
+CWL8  WL8  VSS 2f
+CWL9  WL9  VSS 2f
+CWL10 WL10 VSS 2f
+CWL11 WL11 VSS 2f
+CWL12 WL12 VSS 2f
+CWL13 WL13 VSS 2f
+CWL14 WL14 VSS 2f
+CWL15 WL15 VSS 2f
 
 * columns
 XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
