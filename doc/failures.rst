@@ -79,3 +79,69 @@ edge could put a glitch on the data register clock. This was found by
 reading the netlist, not in a simulation, because the pattern changes WE
 2 ns before the rising edge. The latch now takes both of its phases from
 CLKI (CLKI and its own inverse), so it opens only as CLKI falls.
+
+7. Code-0 enable pulse swallowed by the enable gates
+====================================================
+
+With the set path at six inverters, code 0 put SET and the trailing edge of
+DLY about 35 ps apart at tt. The NAND4 of the word-line enable and the NAND2
+of each word-line driver were too weak for so short a pulse, and the word
+line peaked at 0.54 V, so codes 0 and 1 again gave no pulse at tt, ss_hot and
+ff_cold (trim die, nominal, schematic column). The NAND4 is now 4.0/2.52, the
+enable inverter 3.0/6.0 and the word-line gate NAND2 1.68/1.26, so a short
+enable pulse reaches the word line whole.
+
+8. A complete code-0 pulse read every die
+=========================================
+
+With the word lines falling as isolation closed, any complete word-line
+pulse (about 150 ps above half the supply at tt) gave the sense amplifier
+enough signal. On four mismatch dies at tt with the extracted column, one die
+read every case at code 0 (t_min 186 ps against a code-0 pulse of 178 ps) and
+the others needed 300 to 316 ps. The word lines now fall two gates after
+isolation closes. Code 0 then gives a complete pulse of 165 to 171 ps at tt,
+and t_min is 349 to 399 ps on the same kind of dies (scratch trim runs, 10
+dies over the five corners, extracted column). The word lines stay high for
+about 0.3 ns after isolation at tt, which costs read energy (see the
+read_energy row).
+
+9. Offset of code 0 grew at the cold corners
+============================================
+
+With a PMOS-starved ramp and a set path of four equal inverters, the code-0
+pulse was 0.90 of t_min at ss_cold and 0.96 at sf_cold, against 0.83 at tt,
+because the ramp slows with the PMOS at -40 C and the inverters less. The
+second set inverter now has a 0.35 um PMOS, and the code-0 pulse is 0.47 to
+0.72 of t_min at every corner (the same 10 dies).
+
+10. Step did not follow t_min at ss_hot
+=======================================
+
+A ramp charged through PMOS alone gave steps of 0.25 t_min at ss_hot and
+0.23 at ff_cold, while sf_cold sat at 0.47. t_min follows a mix of the PMOS
+of the word-line rise and the NMOS of the cell. An NMOS charge path in
+parallel with the PMOS path fixed the split. The smallest step over the same
+10 dies is 0.28 of t_min (tt) and the largest 0.57 (ff_cold).
+
+11. Code 15 past the high phase
+===============================
+
+A unit load that gave 135 ps steps at tt gave about 225 ps at ss_cold, and
+the code-15 word line of one die did not fall within 5 ns of the start of the
+trim die's run. The unit load is smaller, and with the N and P mix code 15
+is 2.6 to 2.8 ns wide at the slow corners.
+
+12. First drawn column five times too large
+============================================
+
+The first drawn column placed every device of the kit's generators with its
+own guard ring. It was 13.86 um wide and 139.44 um tall, with bitlines of
+about 32 fF of wire and coupling each against the 6 fF that the schematic
+estimated. With it, a read at code 3 and tt drew about 10.2 pJ in a
+five-cycle run of the whole macro (run outside the repository), against
+5.3 pJ with the schematic column. The column was redrawn with the guard
+rings left out, the pull-ups in one shared well strip and shared taps. It is
+7.52 um by 79.85 um, with 10.6 fF on each bitline (signoff extraction of
+``signoff/column.toml``). The macro's word-line and control wire capacitors
+now count only the wire outside the columns, because the drawn column
+carries its own share.

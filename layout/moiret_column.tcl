@@ -2,9 +2,10 @@
 # moiret_column.tcl : Magic layout of one Moiret bit column
 # ----------------------------------------------------------------------------
 
-# Each device is a kit generator cell with its own guard ring as its bulk tie.
-# Gates leave upward on metal1, sources, drains and rings downward, onto metal2
-# tracks beside each row, and metal3 verticals join the rows.
+# Devices are kit generator cells without guard rings. Each periphery row shares
+# one tap strip under its devices, and the bit cell carries its own three taps.
+# Gates leave upward on metal1, sources and drains downward, onto metal2 tracks
+# beside each row, and metal3 verticals join the rows and the array.
 
 # Cells left by an earlier run would be loaded and drawn over, so clear them.
 set output_dir build/layout
@@ -32,32 +33,67 @@ proc square {layer x y size} {
 }
 
 # track and via sizes
-set track_pitch   0.50
-set track_width   0.32
-set stub_width    0.23
-set via1_size     0.26
-set via2_size     0.28
-set vertical_width 0.40
+set track_pitch    0.50
+set track_width    0.32
+set stub_width     0.23
+set via1_size      0.26
+set vertical_width 0.34
+set tap_height     0.41
+set column_half    3.71
 
-# Generator outlines for nf = 1, no lower gate contact, ring metal1 on the left.
-# Offsets are from the generator origin, measured on the kit's own cells.
+# contacts and pads
+proc mcon_at {x y} {
+    square mcon $x $y 0.17
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+}
+
+proc via1_at {x y} {
+    square via1 $x $y 0.26
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+}
+
+proc via2_at {x y} {
+    square via2 $x $y 0.28
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc poly_contact {x y} {
+    square pc $x $y 0.17
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
+}
+
+proc tap_contact {type x y} {
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cut [expr {$type eq "p" ? "psc" : "nsc"}]
+    rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+    square $cut $x $y 0.17
+    rect li [expr {$x - 0.085}] [expr {$y - 0.175}] [expr {$x + 0.085}] [expr {$y + 0.175}]
+}
+
+proc li_wire {x y1 y2} {
+    rect li [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
+}
+
+proc m1_wire {y x1 x2} {
+    rect metal1 [expr {min($x1, $x2) - 0.145}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.145}] [expr {$y + 0.115}]
+}
+
+# Generator outline for nf = 1 with the gate contact on top only, from the
+# device origin: diffusion bottom, gate contact centre and contact offset.
 proc outline {type w l} {
     if {$type eq "nfet"} {
-        set ring_y [expr {$w / 2.0 + 0.715}]
         set chan_lo [expr {-$w / 2.0 - 0.155}]
         set gate_y [expr {$chan_lo + $w + 0.275}]
     } else {
-        set ring_y [expr {$w / 2.0 + 0.74}]
         set chan_lo [expr {-$w / 2.0 - 0.18}]
         set gate_y [expr {$chan_lo + $w + 0.32}]
     }
-    dict set o ring_x  [expr {$l / 2.0 + 0.8}]
-    dict set o ring_y  $ring_y
     dict set o chan_lo $chan_lo
     dict set o gate_y  $gate_y
     dict set o sd_x    [expr {$l / 2.0 + 0.145}]
-    dict set o body_x  [expr {$l / 2.0 + 0.715}]
-    dict set o body_lo [expr {0.11 - $ring_y}]
     return $o
 }
 
@@ -65,16 +101,31 @@ proc outline {type w l} {
 # Device cells
 # ----------------------------------------------------------------------------
 
+# Periphery devices keep the top gate contact and metal1 on every contact.
 proc device_cell {type w l} {
     set name [format "moiret_%s_w%03d_l%03d" $type [expr {round($w * 100)}] [expr {round($l * 100)}]]
     if {![info exists ::device_drawn($name)]} {
         set ::device_drawn($name) 1
         load $name -silent
         set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p botc 0
-        dict set p viagl 100
+        foreach {key value} [list w $w l $l guard 0 botc 0] {
+            dict set p $key $value
+        }
+        sky130::sky130_fd_pr__${type}_01v8_draw $p
+    }
+    return $name
+}
+
+# Bit cell devices are bare: no gate contact and only li1 on the contacts.
+proc bare_cell {type w l} {
+    set name [format "moiret_bare_%s_w%03d_l%03d" $type [expr {round($w * 100)}] [expr {round($l * 100)}]]
+    if {![info exists ::device_drawn($name)]} {
+        set ::device_drawn($name) 1
+        load $name -silent
+        set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
+        foreach {key value} [list w $w l $l guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0] {
+            dict set p $key $value
+        }
         sky130::sky130_fd_pr__${type}_01v8_draw $p
     }
     return $name
@@ -84,13 +135,15 @@ proc device_cell {type w l} {
 # Rows
 # ----------------------------------------------------------------------------
 
-# A row is a list of devices {name type w l x gate left right flip}, where flip 1
-# mirrors the device so that its ring metal1 is on the right. Each channel entry
-# is {net level {vertical x ...} {track x ...}}; level 0 lies next to the devices.
-# A second track of one net in a channel takes a suffix (VDD/above).
+# A row is a list of devices {name type w l x gate left right}, with all
+# diffusions bottom-aligned above one tap strip. A source or drain on the bulk
+# net (VSS for nfet, VDD for pfet) is also tied by li1 to the strip below it.
+# Each channel entry is {net level {vertical x ...} {reach x ...}}; level 0 lies
+# next to the devices, and a second track of one net takes a suffix (VDD/above).
+# A tap strip is {type x1 x2}, p under nfets and n in a well under pfets.
 # Returns the top of the row.
-proc row {cell ybase devices lower upper {gap 0.2}} {
-    global track_pitch track_width stub_width via1_size via2_size
+proc row {cell ybase devices lower upper taps {gap 0}} {
+    global track_pitch track_width stub_width via1_size tap_height
 
     foreach device $devices {
         lassign $device name type w l
@@ -103,55 +156,76 @@ proc row {cell ybase devices lower upper {gap 0.2}} {
     set upper_levels 0
     foreach entry $upper { set upper_levels [expr {max($upper_levels, [lindex $entry 1] + 1)}] }
 
-    set y0 [expr {$ybase + 0.35 + ($lower_levels - 1) * $track_pitch + 0.45}]
-    set height 0
+    set track0 [expr {$ybase + 0.25 + ($lower_levels - 1) * $track_pitch}]
+    set diff_lo [expr {$track0 + 0.55}]
+    set tap_y [expr {$diff_lo - 0.27 - $tap_height / 2.0}]
+    set pad_hi 0
+    set well_hi $diff_lo
     foreach device $devices {
         lassign $device name type w l
-        set height [expr {max($height, 2 * [dict get [outline $type $w $l] ring_y])}]
+        set o [outline $type $w $l]
+        set pad_hi [expr {max($pad_hi, $diff_lo + [dict get $o gate_y] - [dict get $o chan_lo])}]
+        if {$type eq "pfet"} {
+            set well_hi [expr {max($well_hi, $diff_lo + [dict get $o gate_y] - [dict get $o chan_lo] + 0.165)}]
+        }
     }
     foreach entry $lower {
         lassign $entry net level
-        set lower_y($net) [expr {$y0 - 0.45 - $level * $track_pitch}]
+        set lower_y($net) [expr {$track0 - $level * $track_pitch}]
     }
     foreach entry $upper {
         lassign $entry net level
-        set upper_y($net) [expr {$y0 + $height + 0.45 + $level * $track_pitch}]
+        set upper_y($net) [expr {$pad_hi + 0.3 + $level * $track_pitch}]
+    }
+
+    # tap strips, with the n strips in their well
+    foreach strip $taps {
+        lassign $strip type x1 x2
+        set ty1 [expr {$tap_y - $tap_height / 2.0}]
+        rect [expr {$type eq "p" ? "psd" : "nsd"}] $x1 $ty1 $x2 [expr {$tap_y + $tap_height / 2.0}]
+        rect li $x1 [expr {$tap_y - 0.085}] $x2 [expr {$tap_y + 0.085}]
+        if {$type eq "n"} {
+            rect nwell [expr {$x1 - 0.18}] [expr {$ty1 - 0.18}] [expr {$x2 + 0.18}] [expr {$well_hi + 0.18}]
+        }
     }
 
     # devices and their stubs
     set half [expr {$stub_width / 2.0}]
     foreach device $devices {
-        lassign $device name type w l x gate left right flip
+        lassign $device name type w l x gate left right
         set o [outline $type $w $l]
-        set y [expr {$y0 + [dict get $o ring_y]}]
+        set y [expr {$diff_lo - [dict get $o chan_lo]}]
         box values [iu $x] [iu $y] [iu $x] [iu $y]
-        if {$flip} {
-            getcell [device_cell $type $w $l] h child 0 0
-        } else {
-            getcell [device_cell $type $w $l] child 0 0
-        }
+        getcell [device_cell $type $w $l] child 0 0
         identify $name
 
         set body [expr {$type eq "nfet" ? "VSS" : "VDD"}]
-        set side [expr {$flip ? 1 : -1}]
+        set strip_type [expr {$type eq "nfet" ? "p" : "n"}]
         set sd_x [dict get $o sd_x]
-        set terminals [list \
-            $left [expr {$x - $sd_x}] [expr {$y + [dict get $o chan_lo] + 0.1}] \
-            $right [expr {$x + $sd_x}] [expr {$y + [dict get $o chan_lo] + 0.1}] \
-            $body [expr {$x + $side * [dict get $o body_x]}] [expr {$y + [dict get $o body_lo] + 0.1}]]
-        foreach {net tx ty} $terminals {
+        foreach net [list $left $right] tx [list [expr {$x - $sd_x}] [expr {$x + $sd_x}]] {
+            if {$net eq $body} {
+                set inside 0
+                foreach strip $taps {
+                    lassign $strip st sx1 sx2
+                    if {$st eq $strip_type && $tx - 0.085 >= $sx1 && $tx + 0.085 <= $sx2} { set inside 1 }
+                }
+                if {!$inside} { error "$cell $name: no $strip_type tap strip under $tx" }
+                square [expr {$strip_type eq "p" ? "psc" : "nsc"}] $tx $tap_y 0.17
+                li_wire $tx [expr {$tap_y - 0.175}] [expr {$diff_lo + 0.1}]
+            }
             if {![info exists lower_y($net)]} { error "$cell $name: no lower track for $net" }
-            rect metal1 [expr {$tx - $half}] [expr {$lower_y($net) - 0.16}] [expr {$tx + $half}] $ty
+            rect metal1 [expr {$tx - $half}] [expr {$lower_y($net) - 0.16}] [expr {$tx + $half}] [expr {$diff_lo + 0.1}]
             lappend lower_stubs($net) $tx
         }
         if {![info exists upper_y($gate)]} { error "$cell $name: no upper track for $gate" }
         set gy [expr {$y + [dict get $o gate_y]}]
-        rect metal1 [expr {$x - $half}] $gy [expr {$x + $half}] [expr {$upper_y($gate) + 0.16}]
+        rect metal1 [expr {$x - $via1_size / 2.0}] $gy [expr {$x + $via1_size / 2.0}] [expr {$upper_y($gate) + 0.16}]
         lappend upper_stubs($gate) $x
     }
 
     # tracks
     foreach channel {lower upper} {
+        set spans {}
         foreach entry [set $channel] {
             lassign $entry net level verticals reach
             set ty [set ${channel}_y($net)]
@@ -170,7 +244,7 @@ proc row {cell ybase devices lower upper {gap 0.2}} {
                 foreach sx $stubs {
                     if {abs($vx - $sx) < 0.27} { error "$cell $net: via2 at $vx on the via1 at $sx" }
                 }
-                square via2 $vx $ty $via2_size
+                via2_at $vx $ty
                 lappend ::vertical_y($cell,$net,$vx) $ty
                 set lo [expr {min($lo, $vx - 0.2)}]
                 set hi [expr {max($hi, $vx + 0.2)}]
@@ -179,18 +253,26 @@ proc row {cell ybase devices lower upper {gap 0.2}} {
                 set lo [expr {min($lo, $rx)}]
                 set hi [expr {max($hi, $rx)}]
             }
+            foreach other $spans {
+                lassign $other other_net other_level other_lo other_hi
+                if {$other_level == $level && $lo < $other_hi + 0.14 && $hi > $other_lo - 0.14} {
+                    error "$cell: $net and $other_net meet on $channel level $level"
+                }
+            }
+            lappend spans [list $net $level $lo $hi]
             rect metal2 $lo [expr {$ty - $track_width / 2.0}] $hi [expr {$ty + $track_width / 2.0}]
             set ::track_y($cell,$net,$channel) $ty
         }
     }
 
-    return [expr {$y0 + $height + 0.45 + ($upper_levels - 1) * $track_pitch + 0.35 + $gap}]
+    return [expr {$pad_hi + 0.3 + ($upper_levels - 1) * $track_pitch + 0.25 + $gap}]
 }
 
 # A vertical runs between its outermost via2, or further to the given ends.
 proc verticals {cell {ends {}}} {
     global vertical_width
     load $cell
+    set runs {}
     foreach key [array names ::vertical_y $cell,*] {
         lassign [split $key ,] - net x
         set ys $::vertical_y($key)
@@ -201,6 +283,13 @@ proc verticals {cell {ends {}}} {
             set lo [expr {min($lo, $end_lo)}]
             set hi [expr {max($hi, $end_hi)}]
         }
+        foreach run $runs {
+            lassign $run other_net other_x other_lo other_hi
+            if {abs($other_x - $x) < 0.64 && $lo < $other_hi + 0.3 && $hi > $other_lo - 0.3} {
+                error "$cell: verticals $net and $other_net meet at $x"
+            }
+        }
+        lappend runs [list $net $x $lo $hi]
         rect metal3 [expr {$x - $vertical_width / 2.0}] $lo [expr {$x + $vertical_width / 2.0}] $hi
     }
 }
@@ -220,188 +309,266 @@ proc pin {name layer x y index} {
 # Bit cell
 # ----------------------------------------------------------------------------
 
-set cell_half_width 6.9
+# The pull-ups share one well strip down the middle of the column, and the
+# pull-downs face it from either side. Each storage node crosses on metal1, Q
+# above the devices and QB below, and the poly bars join the inverter gates.
+set cell_height 2.75
+set device_y    1.37
+set upper_y     1.99
+set lower_y     0.75
+set tap_y       0.25
+set word_y      2.45
 
 load moiret_bitcell -silent
-set cell_top [row moiret_bitcell 0 {
-    {XMPG0 nfet 0.42 0.15 -5.825 WL BL  Q   0}
-    {XMPD0 nfet 0.70 0.15 -3.675 QB Q   VSS 0}
-    {XMPU0 pfet 0.42 0.30 -1.100 QB Q   VDD 0}
-    {XMPU1 pfet 0.42 0.30  1.100 Q  VDD QB  1}
-    {XMPD1 nfet 0.70 0.15  3.675 Q  VSS QB  1}
-    {XMPG1 nfet 0.42 0.15  5.825 WL QB  BLB 1}
+foreach {name type w l x} {
+    XMPG0 nfet 0.42 0.15 -2.62
+    XMPD0 nfet 0.70 0.15 -1.62
+    XMPU0 pfet 0.42 0.30 -0.295
+    XMPU1 pfet 0.42 0.30  0.295
+    XMPD1 nfet 0.70 0.15  1.62
+    XMPG1 nfet 0.42 0.15  2.62
 } {
-    {Q   0 {-0.8}}
-    {QB  0 {0.8}}
-    {VSS 1 {1.6}}
-    {BL  2 {-4.8}}
-    {VDD 2 {-1.6}}
-    {BLB 2 {4.8}}
-} {
-    {Q  0 {-0.8}}
-    {QB 1 {0.8}}
-    {WL 2 {} {-6.9 6.9}}
-} 0]
-verticals moiret_bitcell [dict create BL [list 0 $cell_top] BLB [list 0 $cell_top] \
-    VDD [list 0 $cell_top] VSS [list 0 $cell_top]]
+    set device [bare_cell $type $w $l]
+    load moiret_bitcell
+    box values [iu $x] [iu $device_y] [iu $x] [iu $device_y]
+    getcell $device child 0 0
+    identify $name
+}
 load moiret_bitcell
-pin BL  metal3 -4.8 [expr {$cell_top / 2.0}] 1
-pin BLB metal3  4.8 [expr {$cell_top / 2.0}] 2
-pin WL  metal2 -6.6 $::track_y(moiret_bitcell,WL,upper) 3
-pin VDD metal3 -1.6 [expr {$cell_top / 2.0}] 4
-pin VSS metal3  1.6 [expr {$cell_top / 2.0}] 5
+
+# well and taps
+rect nwell -0.915 -0.2 0.915 $cell_height
+tap_contact p -1.4 $tap_y
+tap_contact n  0.0 $tap_y
+tap_contact p  1.4 $tap_y
+
+# inverter gates
+rect poly -1.695 0.70 -0.145 0.90
+rect poly -1.695 0.70 -1.545 0.95
+rect poly -0.445 0.70 -0.145 1.10
+poly_contact -1.0 $lower_y
+rect poly 0.145 1.84 1.695 2.04
+rect poly 0.145 1.62 0.445 2.04
+poly_contact 1.0 $upper_y
+
+# pass gates, contacted inward of the bitlines
+rect poly -2.695 1.65 -2.545 $word_y
+rect poly  2.545 1.65  2.695 $word_y
+rect poly -2.695 [expr {$word_y - 0.135}] -2.3 [expr {$word_y + 0.135}]
+rect poly  2.3 [expr {$word_y - 0.135}] 2.695 [expr {$word_y + 0.135}]
+poly_contact -2.3 $word_y
+poly_contact  2.3 $word_y
+
+# storage nodes
+rect li -2.485 1.285 -1.755 1.455
+rect li  1.755 1.285  2.485 1.455
+li_wire -1.84 $device_y 2.075
+li_wire -0.59 $device_y 2.075
+li_wire  0.59 0.665 $device_y
+li_wire  1.84 0.665 $device_y
+foreach x {-1.84 -0.59 1.0} { mcon_at $x $upper_y }
+foreach x {-1.0 0.59 1.84} { mcon_at $x $lower_y }
+m1_wire $upper_y -1.84 1.0
+m1_wire $lower_y -1.0 1.84
+
+# supplies
+foreach x {-1.4 0.0 1.4} { li_wire $x $tap_y $device_y }
+foreach {x y} [list -1.4 $tap_y 1.4 $tap_y 0.0 $device_y] {
+    mcon_at $x $y
+    via1_at $x $y
+    via2_at $x $y
+}
+
+# bitlines on metal1, to save the via stack in every cell
+foreach x {-2.84 2.84} {
+    mcon_at $x $device_y
+    rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $cell_height
+}
+
+# word line
+foreach x {-2.3 2.3} {
+    mcon_at $x $word_y
+    via1_at $x $word_y
+}
+rect metal2 [expr {-$column_half}] [expr {$word_y - 0.13}] $column_half [expr {$word_y + 0.13}]
+
+foreach x {-1.4 0.0 1.4} {
+    rect metal3 [expr {$x - $vertical_width / 2.0}] 0 [expr {$x + $vertical_width / 2.0}] $cell_height
+}
+pin BL  metal1 -2.84 [expr {$cell_height / 2.0}] 1
+pin BLB metal1  2.84 [expr {$cell_height / 2.0}] 2
+pin WL  metal2 -3.4 $word_y 3
+pin VDD metal3  0.0 [expr {$cell_height / 2.0}] 4
+pin VSS metal3 -1.4 [expr {$cell_height / 2.0}] 5
 
 # ----------------------------------------------------------------------------
-# Periphery, from the output latch up to the precharge
+# Periphery, from the output latch up to the write driver
 # ----------------------------------------------------------------------------
 
+# Metal3 columns: VDD at 0 and VSS at 1.4 either side run the whole column.
+# SAE, Q, PRE_B and DB use 0.7, SO and SOB 2.1, X, XB and the bitlines 2.84,
+# and SON and SOBN 3.54, each on its own rows.
 set top moiret_column
 load $top -silent
 set y 0
 
 # output latch: buffer NMOS and storage NMOS
 set y [row $top $y {
-    {XOUT_XMLN0 nfet 0.42 0.15 -2.15 XB X   VSS 0}
-    {XOUT_XMBN  nfet 1.00 0.15  0.00 XB Q   VSS 0}
-    {XOUT_XMLN1 nfet 0.42 0.15  2.15 X  VSS XB  1}
+    {XOUT_XMLN0 nfet 0.42 0.15 -1.1 XB X   VSS}
+    {XOUT_XMBN  nfet 1.00 0.15  0.0 XB Q   VSS}
+    {XOUT_XMLN1 nfet 0.42 0.15  1.1 X  VSS XB}
 } {
-    {X   0 {-4.0}}
-    {XB  0 {4.0}}
-    {Q   1 {-2.4 2.4}}
-    {VSS 2 {1.6}}
+    {X   0 {-2.84}}
+    {Q   0 {-0.7}}
+    {XB  0 {2.84}}
+    {VSS 1 {-1.4 1.4}}
 } {
-    {XB 0 {4.0}}
-    {X  1 {-4.0}}
-}]
-
-# output latch: sense node inverters and write stacks, NMOS
-set y [row $top $y {
-    {XOUT_XMSN0 nfet 0.84 0.15 -5.375 SO   VSS SON  0}
-    {XOUT_XMD0  nfet 2.00 0.15 -3.225 SON  X   N0   0}
-    {XOUT_XME0  nfet 2.00 0.15 -1.075 SAE  N0  VSS  0}
-    {XOUT_XME1  nfet 2.00 0.15  1.075 SAE  VSS N1   0}
-    {XOUT_XMD1  nfet 2.00 0.15  3.225 SOBN N1  XB   1}
-    {XOUT_XMSN1 nfet 0.84 0.15  5.375 SOB  SOBN VSS 1}
+    {XB 0 {2.84}}
+    {X  1 {-2.84}}
 } {
-    {SON  0 {-4.8}}
-    {X    0 {-4.0}}
-    {N0   0 {}}
-    {N1   0 {}}
-    {XB   0 {4.0}}
-    {SOBN 0 {4.8}}
-    {VSS  1 {1.6}}
-} {
-    {SO   0 {-3.2}}
-    {SAE  0 {-0.8 0.8}}
-    {SOB  0 {3.2}}
-    {SON  1 {-4.8}}
-    {SOBN 1 {4.8}}
+    {p -1.6 1.6}
 }]
 
 # output latch: PMOS
 set y [row $top $y {
-    {XOUT_XMSP0 pfet 0.84 0.15 -4.10 SO  SON VDD  0}
-    {XOUT_XMLP0 pfet 1.26 0.15 -2.05 XB  VDD X    0}
-    {XOUT_XMBP  pfet 3.00 0.15  0.00 XB  Q   VDD  0}
-    {XOUT_XMLP1 pfet 1.26 0.15  2.05 X   XB  VDD  1}
-    {XOUT_XMSP1 pfet 0.84 0.15  4.10 SOB VDD SOBN 1}
+    {XOUT_XMSP0 pfet 0.84 0.15 -2.6 SO  SON VDD}
+    {XOUT_XMLP0 pfet 1.26 0.15 -1.3 XB  X   VDD}
+    {XOUT_XMBP  pfet 3.00 0.15  0.5 XB  Q   VDD}
+    {XOUT_XMLP1 pfet 1.26 0.15  1.5 X   VDD XB}
+    {XOUT_XMSP1 pfet 0.84 0.15  2.6 SOB VDD SOBN}
 } {
-    {X    0 {-4.0}}
-    {XB   0 {4.0}}
-    {SON  1 {-4.8}}
-    {Q    1 {-2.4 2.4}}
-    {SOBN 1 {4.8}}
-    {VDD  2 {-1.6}}
+    {SON  0 {-3.54}}
+    {Q    0 {-0.7}}
+    {SOBN 0 {3.54}}
+    {X    1 {-2.84}}
+    {XB   1 {2.84}}
+    {VDD  2 {0}}
 } {
-    {SO  0 {-3.2}}
-    {SOB 0 {3.2}}
-    {XB  1 {4.0}}
-    {X   2 {-4.0}}
+    {SO  0 {-2.1}}
+    {SOB 0 {2.1}}
+    {XB  1 {2.84} {-3.04}}
+    {X   2 {-2.84} {3.04}}
+} {
+    {n -3.0 3.0}
 }]
 
-# sense amplifier: reset devices, input pair and tail
+# output latch: sense node inverters and write stacks, NMOS
+set y [row $top $y {
+    {XOUT_XMSN0 nfet 0.84 0.15 -3.1  SO   VSS SON}
+    {XOUT_XMD0  nfet 2.00 0.15 -2.05 SON  X   N0}
+    {XOUT_XME0  nfet 2.00 0.15 -1.0  SAE  N0  VSS}
+    {XOUT_XME1  nfet 2.00 0.15  1.0  SAE  VSS N1}
+    {XOUT_XMD1  nfet 2.00 0.15  2.05 SOBN N1  XB}
+    {XOUT_XMSN1 nfet 0.84 0.15  3.1  SOB  SOBN VSS}
+} {
+    {SON  0 {-3.54}}
+    {N0   0 {}}
+    {N1   0 {}}
+    {SOBN 0 {3.54}}
+    {X    1 {-2.84}}
+    {XB   1 {2.84}}
+    {VSS  2 {-1.4 1.4}}
+} {
+    {SAE  0 {-0.7 0.7}}
+    {SON  0 {-3.54}}
+    {SOBN 0 {3.54}}
+    {SO   1 {-2.1}}
+    {SOB  1 {2.1}}
+} {
+    {p -3.5 3.5}
+}]
+
+# sense amplifier: input pair and tail
 # SO and SOB cross on neighbouring tracks between two VDD shields, so that
 # SAE, ISO and PRE_B edges couple equally into both sense nodes.
 set y [row $top $y {
-    {XSENSE_XMRS0  pfet 0.42 0.15 -4.60 PRE_B VDD  SO   0}
-    {XSENSE_XMN0   nfet 2.00 0.15 -2.15 SOB   SO   TAIL 0}
-    {XSENSE_XMTAIL nfet 2.00 0.15  0.00 SAE   TAIL VSS  0}
-    {XSENSE_XMN1   nfet 2.00 0.15  2.15 SO    TAIL SOB  1}
-    {XSENSE_XMRS1  pfet 0.42 0.15  4.60 PRE_B SOB  VDD  1}
+    {XSENSE_XMN0   nfet 2.00 0.15 -1.1 SOB SO   TAIL}
+    {XSENSE_XMTAIL nfet 2.00 0.15  0.0 SAE TAIL VSS}
+    {XSENSE_XMN1   nfet 2.00 0.15  1.1 SO  TAIL SOB}
 } {
-    {SO   0 {-3.2}}
+    {SO   0 {-2.1}}
     {TAIL 0 {}}
-    {SOB  0 {3.2}}
-    {VSS  1 {1.6}}
-    {VDD  2 {-1.6}}
+    {SOB  0 {2.1}}
+    {VSS  1 {-1.4 1.4}}
 } {
-    {SAE        0 {-0.8 0.8}}
-    {VDD/below  1 {-1.6} {-3.6 3.6}}
-    {SOB        2 {3.2}}
-    {SO         3 {-3.2}}
-    {VDD/above  4 {-1.6} {-3.6 3.6}}
-    {PRE_B      5 {-0.8 0.8}}
+    {SAE       0 {-0.7 0.7}}
+    {VDD/below 1 {0} {-2.3 2.3}}
+    {SOB       2 {2.1}}
+    {SO        3 {-2.1}}
+    {VDD/above 4 {0} {-2.3 2.3}}
+} {
+    {p -1.6 1.6}
 }]
 
-# sense amplifier: isolation, restoring loads and equalizer
+# sense amplifier: restoring loads and reset
 set y [row $top $y {
-    {XSENSE_XMISO0 pfet 1.00 0.15 -4.250 ISO   SO  BL   0}
-    {XSENSE_XMP0   pfet 0.84 0.30 -2.125 SOB   VDD SO   0}
-    {XSENSE_XMREQ  pfet 0.42 0.15  0.000 PRE_B SO  SOB  0}
-    {XSENSE_XMP1   pfet 0.84 0.30  2.125 SO    SOB VDD  1}
-    {XSENSE_XMISO1 pfet 1.00 0.15  4.250 ISO   BLB SOB  1}
+    {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 PRE_B SO  VDD}
+    {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB   SO  VDD}
+    {XSENSE_XMREQ pfet 0.42 0.15  0.0 PRE_B SO  SOB}
+    {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO    VDD SOB}
+    {XSENSE_XMRS1 pfet 0.42 0.15  2.4 PRE_B VDD SOB}
 } {
-    {SO  0 {-3.2}}
-    {SOB 0 {3.2}}
-    {VDD 1 {-1.6}}
-    {BL  2 {-4.8}}
-    {BLB 2 {4.8}}
+    {SO  0 {-2.1}}
+    {SOB 0 {2.1}}
+    {VDD 1 {0}}
 } {
-    {ISO        0 {}}
-    {VDD/below  1 {-1.6} {-3.6 3.6}}
-    {SO         2 {-3.2}}
-    {SOB        3 {3.2}}
-    {VDD/above  4 {-1.6} {-3.6 3.6}}
-    {PRE_B      5 {-0.8 0.8}}
+    {PRE_B     0 {-0.7 0.7}}
+    {VDD/below 1 {0} {-2.5 2.5}}
+    {SO        2 {-2.1}}
+    {SOB       3 {2.1}}
+    {VDD/above 4 {0} {-2.5 2.5}}
+} {
+    {n -2.8 2.8}
+}]
+
+# isolation, precharge and equalize
+set y [row $top $y {
+    {XSENSE_XMISO0 pfet 1.00 0.15 -2.3  ISO   SO  BL}
+    {XPRE_XMPRE0   pfet 1.00 0.15 -1.15 PRE_B BL  VDD}
+    {XPRE_XMEQ     pfet 0.84 0.15  0.0  PRE_B BL  BLB}
+    {XPRE_XMPRE1   pfet 1.00 0.15  1.15 PRE_B VDD BLB}
+    {XSENSE_XMISO1 pfet 1.00 0.15  2.3  ISO   BLB SOB}
+} {
+    {SO  0 {-2.1}}
+    {SOB 0 {2.1}}
+    {BL  1 {-2.84}}
+    {BLB 1 {2.84}}
+    {VDD 2 {0}}
+} {
+    {PRE_B 0 {-0.7 0.7}}
+    {ISO   1 {}}
+} {
+    {n -2.8 2.8}
 }]
 set iso_y $::track_y($top,ISO,upper)
 
-# write driver
+# write driver, with the data inverter PMOS in a well of its own
 set y [row $top $y {
-    {XWRITE_XMD0 nfet 1.50 0.15 -5.90 DB  BL  N0  0}
-    {XWRITE_XME0 nfet 1.50 0.15 -3.75 WEN N0  VSS 0}
-    {XWRITE_XMDN nfet 0.42 0.15 -1.60 D   DB  VSS 0}
-    {XWRITE_XMDP pfet 0.84 0.15  0.85 D   DB  VDD 0}
-    {XWRITE_XME1 nfet 1.50 0.15  3.30 WEN VSS N1  0}
-    {XWRITE_XMD1 nfet 1.50 0.15  5.45 D   N1  BLB 0}
+    {XWRITE_XMD0 nfet 1.50 0.15 -2.6  DB  N0  BL}
+    {XWRITE_XME0 nfet 1.50 0.15 -1.6  WEN VSS N0}
+    {XWRITE_XMDN nfet 0.42 0.15 -0.6  D   VSS DB}
+    {XWRITE_XMDP pfet 0.84 0.15  0.85 D   VDD DB}
+    {XWRITE_XME1 nfet 1.50 0.15  2.25 WEN VSS N1}
+    {XWRITE_XMD1 nfet 1.50 0.15  3.25 D   N1  BLB}
 } {
     {N0  0 {}}
-    {DB  0 {-2.4}}
+    {DB  0 {0.7}}
     {N1  0 {}}
-    {VSS 1 {1.6}}
-    {BL  2 {-4.8}}
-    {VDD 2 {-1.6}}
-    {BLB 2 {4.8}}
+    {BL  1 {-2.84}}
+    {VSS 1 {-1.4 1.4}}
+    {BLB 1 {2.84}}
+    {VDD 2 {0}}
 } {
-    {WEN 0 {}}
-    {DB  1 {-2.4}}
+    {DB  0 {0.7}}
     {D   1 {}}
+    {WEN 2 {}}
+} {
+    {p -3.0 -0.6}
+    {n 0.4 1.3}
+    {p 1.93 3.65}
 }]
 set wen_y $::track_y($top,WEN,upper)
 set d_y $::track_y($top,D,upper)
-
-# precharge and equalize
-set y [row $top $y {
-    {XPRE_XMPRE0 pfet 1.00 0.15 -2.05 PRE_B VDD BL  0}
-    {XPRE_XMEQ   pfet 0.84 0.15  0.00 PRE_B BL  BLB 0}
-    {XPRE_XMPRE1 pfet 1.00 0.15  2.05 PRE_B BLB VDD 1}
-} {
-    {BL  0 {-4.8}}
-    {BLB 0 {4.8}}
-    {VDD 1 {-1.6}}
-} {
-    {PRE_B 0 {-0.8 0.8}}
-}]
 set array_y $y
 
 # ----------------------------------------------------------------------------
@@ -410,14 +577,20 @@ set array_y $y
 
 load $top
 for {set i 0} {$i < 16} {incr i} {
-    set cy [expr {$array_y + $i * $cell_top}]
+    set cy [expr {$array_y + $i * $cell_height}]
     box values 0 [iu $cy] 0 [iu $cy]
     getcell moiret_bitcell child 0 0
     identify XCELL$i
 }
 
-# The rail and bitline verticals end where the array's own begin.
-verticals $top [dict create BL [list $array_y $array_y] BLB [list $array_y $array_y] \
+# The rail verticals end where the array's own begin, and the bitlines step
+# down to the array's metal1 just inside the first cell.
+set step_y [expr {$array_y + 0.3}]
+foreach x {-2.84 2.84} {
+    via1_at $x $step_y
+    via2_at $x $step_y
+}
+verticals $top [dict create BL [list $array_y $step_y] BLB [list $array_y $step_y] \
     VDD [list 0 $array_y] VSS [list 0 $array_y]]
 
 # ----------------------------------------------------------------------------
@@ -425,24 +598,23 @@ verticals $top [dict create BL [list $array_y $array_y] BLB [list $array_y $arra
 # ----------------------------------------------------------------------------
 
 load $top
-set wl_y $::track_y(moiret_bitcell,WL,upper)
 for {set i 0} {$i < 16} {incr i} {
-    set ty [expr {$array_y + $i * $cell_top + $wl_y}]
-    rect metal2 [expr {-$cell_half_width}] [expr {$ty - 0.16}] [expr {0.5 - $cell_half_width}] [expr {$ty + 0.16}]
-    pin WL$i metal2 [expr {0.25 - $cell_half_width}] $ty [expr {$i + 1}]
+    set ty [expr {$array_y + $i * $cell_height + $word_y}]
+    rect metal2 [expr {-$column_half}] [expr {$ty - 0.13}] [expr {0.5 - $column_half}] [expr {$ty + 0.13}]
+    pin WL$i metal2 [expr {0.25 - $column_half}] $ty [expr {$i + 1}]
 }
-pin PRE_B metal3  0.8 [lindex $::vertical_y($top,PRE_B,0.8) end] 17
+pin PRE_B metal3  0.7 [lindex $::vertical_y($top,PRE_B,0.7) end] 17
 pin WEN   metal2  0.0 $wen_y 18
 pin D     metal2  2.0 $d_y 19
-pin SAE   metal3 -0.8 [lindex $::vertical_y($top,SAE,-0.8) 0] 20
+pin SAE   metal3 -0.7 [lindex $::vertical_y($top,SAE,-0.7) 0] 20
 pin ISO   metal2  0.0 $iso_y 21
-pin Q     metal3  2.4 [lindex $::vertical_y($top,Q,2.4) 0] 22
-pin VDD   metal3 -1.6 [expr {$array_y / 2.0}] 23
-pin VSS   metal3  1.6 [expr {$array_y / 2.0}] 24
+pin Q     metal3 -0.7 [lindex $::vertical_y($top,Q,-0.7) 0] 22
+pin VDD   metal3  0.0 [expr {$array_y / 2.0}] 23
+pin VSS   metal3 -1.4 [expr {$array_y / 2.0}] 24
 
 # bitline names for benches that probe the pair
-tag BL  metal3 -4.8 [expr {$array_y - 1.0}]
-tag BLB metal3  4.8 [expr {$array_y - 1.0}]
+tag BL  metal3 -2.84 [expr {$array_y - 0.3}]
+tag BLB metal3  2.84 [expr {$array_y - 0.3}]
 
 # ----------------------------------------------------------------------------
 # Output

@@ -5,15 +5,15 @@
 .subckt moiret_decoder A3 A3B A2 A2B A1 A1B A0 A0B REP ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 START VDD VSS
 
 * address lines
-* 92 um of met1 each along the 16 rows, about 18 fF, besides 8 NAND4 gate loads
-CA3  A3  VSS 18f
-CA3B A3B VSS 18f
-CA2  A2  VSS 18f
-CA2B A2B VSS 18f
-CA1  A1  VSS 18f
-CA1B A1B VSS 18f
-CA0  A0  VSS 18f
-CA0B A0B VSS 18f
+* 44 um of met1 each along the 16 rows, about 9 fF, besides 8 NAND4 gate loads
+CA3  A3  VSS 9f
+CA3B A3B VSS 9f
+CA2  A2  VSS 9f
+CA2B A2B VSS 9f
+CA1  A1  VSS 9f
+CA1B A1B VSS 9f
+CA0  A0  VSS 9f
+CA0B A0B VSS 9f
 
 * row decode
 * NAND4 1.26/0.63: four in series, sized for 0.42-equivalent pull-down
@@ -73,7 +73,7 @@ CROW15   ROW15 VSS 2f
 * the load of an address line. The replica row is START itself. It
 * settles after the slowest real row, and the set path of the delay
 * line adds its own margin before the word-line enable.
-CREP REP VSS 18f
+CREP REP VSS 9f
 XRNAND REPHI REPHI REPHI REP REPROWB VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM0 REPHI REPHI REPHI REP DUM0 VDD VSS moiret_nand4 wn=1.26 wp=0.63
 XRDUM1 REPHI REPHI REPHI REP DUM1 VDD VSS moiret_nand4 wn=1.26 wp=0.63

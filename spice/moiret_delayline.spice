@@ -2,7 +2,7 @@
 * moiret_delayline.spice : trimmed read pulse delay line
 * ----------------------------------------------------------------------------
 
-.subckt moiret_delayline START T0 T1 T2 T3 SET DLY VDD VSS wunit=3.36 lunit=0.84
+.subckt moiret_delayline START T0 T1 T2 T3 SET DLY VDD VSS wunit=3.86 lunit=0.84
 
 * ----------------------------------------------------------------------------
 * Set path

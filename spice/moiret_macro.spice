@@ -15,11 +15,11 @@ XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
 * control wires
 * PRE_B, SAE, ISO and WEN cross the array inside each drawn column, so only
 * 10 um from the control to the first column is added here. WLEN runs the
-* 92 um height of the 16 word-line drivers. 60 um of clock.
+* 44 um height of the 16 word-line drivers. 60 um of clock.
 CCLKI  CLKI  VSS 9f
 CCLKW  CLKW  VSS 7f
 CPRE_B PRE_B VSS 2f
-CWLEN  WLEN  VSS 18f
+CWLEN  WLEN  VSS 9f
 CSAE   SAE   VSS 2f
 CISO   ISO   VSS 2f
 CWEN   WEN   VSS 2f
