@@ -1,6 +1,6 @@
-Moiret whole-macro checkerboard at code 15
+Moiret whole-macro checkerboard, idle cycles and closing write and read
 * ------------------------------------------------------------------
-* pattern.sp : whole-macro checkerboard at the reset trim code
+* pattern.sp : whole-macro test pattern at one trim code
 * ------------------------------------------------------------------
 
 .include $ROOT/spice/moiret_decoder.spice
@@ -10,7 +10,7 @@ Moiret whole-macro checkerboard at code 15
 .include $ROOT/spice/moiret_macro.spice
 .include $ROOT/benches/pattern_stimulus.sp
 
-* supply and trim
+* supply and trim, the reset code unless the read bench sets it
 .param trim0=1 trim1=1 trim2=1 trim3=1
 VDD vdd 0 {vdd}
 VT0 t0_src 0 {vdd*trim0}
@@ -43,7 +43,8 @@ save v(clk) i(vdd)
 + v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
-tran 0.1n 514.5n
++ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
+tran 0.1n $&pattern_stop
 wrdata pattern.txt v(clk) i(vdd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -51,6 +52,7 @@ wrdata pattern.txt v(clk) i(vdd)
 + v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
++ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
 .endc
 
 .end

@@ -38,11 +38,9 @@ XC15 BL BLB WL VDD VSS moiret_bitcell
 XPRE BL BLB PRE_B VDD moiret_precharge
 XWD  BL BLB D WEN VDD VSS moiret_writedriver
 
-* Sixteen cells make a met1 line of about 30 um. Met1 of 0.14 um over the
-* cell contents, with the other bitline at minimum space, is about 0.2 fF/um
-* in the PDK extraction rules (area, fringe and sidewall), so 6 fF a side.
-CWBL  BL  0 6f
-CWBLB BLB 0 6f
+* bitline wire as the drawn column extracts it, 10.6 fF a side
+CWBL  BL  0 10.6f
+CWBLB BLB 0 10.6f
 
 * ------------------------------------------------------------------
 * Device under test

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from moiret import measure
+from moiret import MeasureError, measure
 from moiret.waves import load
 
 WORDS = 16
@@ -18,6 +18,14 @@ SETUP = 2e-9
 SOURCE_OHMS = 1000
 Q_LOAD = "12f"
 SAMPLE_BEFORE_EDGE = 0.2e-9
+CLOSING_WORD = 6
+
+# The first read gets transient breakpoints every GRID_STEP from GRID_START
+# to GRID_STOP after its edge, so that its word-line edge is resolved.
+GRID_CYCLE = 16
+GRID_START = 0.6e-9
+GRID_STOP = 2.6e-9
+GRID_STEP = 20e-12
 
 
 @dataclass(frozen=True)
@@ -37,10 +45,13 @@ def checkerboard(address, inverse=False):
 
 
 def cycles():
-    """Checkerboard written and read upwards, then its inverse read downwards.
+    """Checkerboard written and read upwards, then its inverse read downwards,
+    then idle cycles around a write and a read of one word.
 
     Each word of the checkerboard is the inverse of its neighbours, so every
-    read of both passes moves every Q bit.
+    read of both passes moves every Q bit. The closing write stores the
+    inverse of the Q then held, so its read moves every bit too. Idle cycles
+    change the address, data and WE with CE low.
     """
     sequence = []
     for address in range(WORDS):
@@ -51,6 +62,14 @@ def cycles():
         sequence.append(Cycle(1, 1, address, checkerboard(address, inverse=True)))
     for address in reversed(range(WORDS)):
         sequence.append(Cycle(1, 0, address, checkerboard(address, inverse=True)))
+
+    held = sequence[-1].data
+    flipped = tuple(1 - bit for bit in held)
+    sequence.append(Cycle(0, 1, CLOSING_WORD ^ 0b1111, flipped))
+    sequence.append(Cycle(0, 0, CLOSING_WORD, held))
+    sequence.append(Cycle(1, 1, CLOSING_WORD, flipped))
+    sequence.append(Cycle(1, 0, CLOSING_WORD, flipped))
+    sequence.append(Cycle(0, 1, CLOSING_WORD ^ 0b1111, held))
     return sequence
 
 
@@ -89,6 +108,14 @@ def _clock(count, vdd_text):
     return f"PWL({body})"
 
 
+def _grid():
+    """A PWL at 0 V whose corners force time points, driving only its resistor."""
+    count = int(round((GRID_STOP - GRID_START) / GRID_STEP))
+    start = edge_time(GRID_CYCLE) + GRID_START
+    body = " ".join(f"{(start + step * GRID_STEP) * 1e9:.4f}n 0" for step in range(count + 1))
+    return f"PWL(0 0 {body})"
+
+
 def stimulus(vdd_text="vdd"):
     """Bench sources for every macro input, each through 1 kOhm."""
     sequence = cycles()
@@ -104,23 +131,32 @@ def stimulus(vdd_text="vdd"):
         lines.append(f"V{name.upper()} {name}_src 0 {wave}")
         lines.append(f"R{name.upper()} {name}_src {name} {SOURCE_OHMS}")
     lines.append("")
+    lines.append(f"VGRID grid 0 {_grid()}")
+    lines.append(f"RGRID grid 0 {SOURCE_OHMS}")
+    lines.append("")
     for bit in range(BITS):
         lines.append(f"CQ{bit} q{bit} 0 {Q_LOAD}")
+    lines.append("")
+    lines.append(f".csparam pattern_stop = {stop_time():.4e}")
     lines.append("")
     return "\n".join(lines)
 
 
 def initial_conditions(prefix="xmacro"):
-    """Cells start as the inverse of the checkerboard, so every write flips them."""
+    """Cells start as the inverse of the checkerboard, so every write flips them.
+
+    The macro benches simulate the drawn column, whose extraction is flat, so a
+    node inside a column is named xcell0_q and not xcell0.q.
+    """
     level = {0: "0", 1: "{vdd}"}
     lines = []
     for column in range(BITS):
         for row in range(WORDS):
             bit = 1 - checkerboard(row)[column]
             cell = f"{prefix}.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={level[bit]} v({cell}.qb)={level[1 - bit]}")
+            lines.append(f".ic v({cell}_q)={level[bit]} v({cell}_qb)={level[1 - bit]}")
         latch = f"{prefix}.xcol{column}.xout"
-        lines.append(f".ic v({latch}.x)=0 v({latch}.xb)={{vdd}}")
+        lines.append(f".ic v({latch}_x)=0 v({latch}_xb)={{vdd}}")
     return "\n".join(lines) + "\n"
 
 
@@ -193,6 +229,86 @@ def unselected_word_line_peak(waves):
             if np.any(keep):
                 peak = max(peak, float(np.max(line[keep])))
     return peak
+
+
+def read_path(waves, vdd):
+    """Segments of the slowest read, in ns, from the clock edge to Q settled.
+
+    The word-line pulse is the time the selected word line spends above half
+    the supply, and the last segment runs from SAE to the last Q bit settled.
+    """
+    t = waves["time"]
+    access = access_times(waves, vdd)
+    reads = [index for index, cycle in enumerate(cycles()) if cycle.read]
+    slowest = reads[int(np.argmax(access))]
+    cycle = cycles()[slowest]
+    start = edge_time(slowest) - EDGE
+    half = 0.5 * vdd
+
+    clock = measure.crossing(t, waves["v(clk)"], half, "rise", after=start)
+    begin = measure.crossing(t, waves["v(xmacro.start)"], half, "rise", after=clock)
+    enable = measure.crossing(t, waves["v(xmacro.wlen)"], half, "rise", after=begin)
+    line = waves[f"v(xmacro.wl{cycle.address})"]
+    line_up = measure.crossing(t, line, half, "rise", after=enable)
+    line_down = measure.crossing(t, line, half, "fall", after=line_up)
+    delayed = measure.crossing(t, waves["v(xmacro.dly)"], half, "rise", after=begin)
+    sense = measure.crossing(t, waves["v(xmacro.sae)"], half, "rise", after=delayed)
+    settled = clock + max(access)
+    if settled < sense:
+        raise MeasureError(f"Q settled at {settled:g} s, before SAE rose at {sense:g} s")
+    ns = 1e9
+    return {
+        "read_cycle": slowest,
+        "clk_to_start_ns": (begin - clock) * ns,
+        "start_to_wlen_ns": (enable - begin) * ns,
+        "wlen_to_wl_ns": (line_up - enable) * ns,
+        "wl_pulse_ns": (line_down - line_up) * ns,
+        "dly_to_sae_ns": (sense - delayed) * ns,
+        "sae_to_q_ns": (settled - sense) * ns,
+        "read_path_ns": (settled - clock) * ns,
+    }
+
+
+def word_line_edge(waves, vdd, index=GRID_CYCLE, finest=25e-12):
+    """WLEN at 50% to the word line at 50%, and the word line's 10 to 90%
+    rise, in ps, for the read of cycle index."""
+    t = waves["time"]
+    cycle = cycles()[index]
+    if not cycle.read:
+        raise MeasureError(f"cycle {index} is not a read")
+    half = 0.5 * vdd
+    line = waves[f"v(xmacro.wl{cycle.address})"]
+    enable = measure.crossing(t, waves["v(xmacro.wlen)"], half, "rise", after=edge_time(index) - EDGE)
+    low = measure.crossing(t, line, 0.1 * vdd, "rise", after=enable - 0.5e-9)
+    line_up = measure.crossing(t, line, half, "rise", after=low)
+    high = measure.crossing(t, line, 0.9 * vdd, "rise", after=line_up)
+    inside = t[(t >= low) & (t <= high)]
+    steps = np.diff(np.concatenate(([low], inside, [high])))
+    if steps.max() > finest:
+        raise MeasureError(f"the word-line edge of cycle {index} has a time step of "
+                           f"{steps.max() * 1e12:.0f} ps, more than {finest * 1e12:.0f} ps")
+    return {"wl_delay_ps": (line_up - enable) * 1e12, "wl_rise_ps": (high - low) * 1e12}
+
+
+def load_match_pct(macro, die):
+    """Larger relative difference, in %, of word-line delay and rise between
+    the macro and the trim die, taken against the macro."""
+    worst = 0.0
+    for name in ("wl_delay_ps", "wl_rise_ps"):
+        reference = _positive(macro[name], f"macro {name}")
+        other = _positive(die[name], f"die {name}")
+        worst = max(worst, abs(other - reference) / reference * 100)
+    return worst
+
+
+def _positive(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not number > 0 or number == float("inf"):
+        raise MeasureError(f"{name} must be a positive number, is {number}")
+    return number
 
 
 def figures(path, vdd):

@@ -19,13 +19,16 @@ IDLE_AMPS = 1e-4
 # Ideal macro
 # ----------------------------------------------------------------------------
 
-def ideal_run(q_delay=Q_DELAY, wrong_read=None, stray_row=None, stray_volts=0.3):
+def ideal_run(q_delay=Q_DELAY, wrong_read=None, stray_row=None, stray_volts=0.3, idle_flip=None,
+              slow_read=None):
     """Waveforms of a macro that does exactly what the pattern expects.
 
     Q takes each read word q_delay after its rising edge. The supply draws
     READ_AMPS through the first nanosecond of a read cycle and IDLE_AMPS
-    otherwise. A read listed in wrong_read returns its word inverted, and
-    stray_row lifts that word line to stray_volts in the first cycle.
+    otherwise. A read listed in wrong_read returns its word inverted,
+    stray_row lifts that word line to stray_volts in the first cycle, and
+    idle_flip inverts Q in the middle of that cycle, and the read listed in
+    slow_read gives its Q 0.5 ns late.
     """
     sequence = pattern.cycles()
     t = np.arange(0.0, pattern.stop_time(), STEP)
@@ -33,31 +36,54 @@ def ideal_run(q_delay=Q_DELAY, wrong_read=None, stray_row=None, stray_volts=0.3)
     current = np.full_like(t, -IDLE_AMPS)
     bits = np.zeros((pattern.BITS, t.size))
     lines = np.zeros((pattern.WORDS, t.size))
+    control = {name: np.zeros_like(t) for name in ("start", "wlen", "dly", "sae")}
 
     for index, cycle in enumerate(sequence):
         edge = pattern.edge_time(index)
         clock[(t >= edge) & (t < edge + pattern.PERIOD / 2)] = VDD
-        lines[cycle.address, (t >= edge + 1e-9) & (t < edge + 2e-9)] = VDD
+        if cycle.enable:
+            lines[cycle.address] += word_line(t, edge)
         if not cycle.read:
             continue
+        for name, (rise, fall) in EVENTS.items():
+            control[name][(t >= edge + rise) & (t < edge + fall)] = VDD
         current[(t >= edge) & (t < edge + 1e-9)] = -READ_AMPS
         word = cycle.data
         if wrong_read is not None and index == wrong_read:
             word = tuple(1 - bit for bit in word)
-        start = t >= edge + q_delay
+        start = t >= edge + q_delay + (0.5e-9 if index == slow_read else 0.0)
         for bit in range(pattern.BITS):
             bits[bit, start] = VDD * word[bit]
 
     if stray_row is not None:
         edge = pattern.edge_time(0)
         lines[stray_row, (t >= edge + 1e-9) & (t < edge + 2e-9)] = stray_volts
+    if idle_flip is not None:
+        middle = pattern.edge_time(idle_flip) + pattern.PERIOD / 2
+        bits[:, t >= middle] = VDD - bits[:, t >= middle]
 
     columns = {"time": t, "v(clk)": clock, "i(vdd)": current}
     for bit in range(pattern.BITS):
         columns[f"v(q{bit})"] = bits[bit]
     for row in range(pattern.WORDS):
         columns[f"v(xmacro.wl{row})"] = lines[row]
+    for name, wave in control.items():
+        columns[f"v(xmacro.{name})"] = wave
     return Waves("ideal", columns)
+
+
+# Control edges of a read after its clock edge (rise, fall), and a word line
+# that ramps up in WL_RAMP from WL_UP and down from WL_DOWN.
+EVENTS = {"start": (0.5e-9, 3e-9), "wlen": (0.7e-9, 1.7e-9), "dly": (1.6e-9, 3e-9), "sae": (1.8e-9, 3e-9)}
+WL_UP = 0.8e-9
+WL_DOWN = 1.8e-9
+WL_RAMP = 100e-12
+
+
+def word_line(t, edge):
+    times = edge + np.array([WL_UP - WL_RAMP / 2, WL_UP + WL_RAMP / 2,
+                             WL_DOWN - WL_RAMP / 2, WL_DOWN + WL_RAMP / 2])
+    return np.interp(t, times, [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -72,7 +98,7 @@ def test_checkerboard_and_inverse():
 
 def test_sequence_order():
     sequence = pattern.cycles()
-    assert len(sequence) == 64
+    assert len(sequence) == 69
     assert [cycle.address for cycle in sequence[16:32]] == list(range(16))
     assert [cycle.address for cycle in sequence[48:64]] == list(reversed(range(16)))
     assert all(cycle.write for cycle in sequence[:16] + sequence[32:48])
@@ -89,6 +115,33 @@ def test_every_read_moves_every_bit():
         held = cycle.data
 
 
+def test_idle_cycles_change_address_data_and_write_enable():
+    idle = [index for index, cycle in enumerate(pattern.cycles()) if not cycle.enable]
+    assert len(idle) == 3
+    sequence = pattern.cycles()
+    for index in idle:
+        before = sequence[index - 1]
+        assert sequence[index].address != before.address
+        assert sequence[index].data != before.data
+    assert {sequence[index].write for index in idle} == {0, 1}
+
+
+def test_closing_write_is_read_back_and_moves_every_bit():
+    sequence = pattern.cycles()
+    write, read = sequence[-3], sequence[-2]
+    assert write.enable and write.write and read.read
+    assert write.address == read.address and write.data == read.data
+    held = sequence[63].data
+    assert all(a != b for a, b in zip(held, read.data))
+
+
+def test_q_expected_unchanged_through_idle_and_write():
+    expected = pattern.expected_q()
+    assert expected[64] == expected[65] == expected[66] == expected[63]
+    assert expected[67] == pattern.cycles()[67].data
+    assert expected[68] == expected[67]
+
+
 def test_read_after_all_address_bits_change():
     addresses = [cycle.address for cycle in pattern.cycles() if cycle.read]
     assert any((a ^ b) == 0b1111 for a, b in zip(addresses, addresses[1:]))
@@ -103,8 +156,8 @@ def test_stimulus_has_every_input_through_source_resistance():
 
 def test_initial_conditions_are_inverse_checkerboard():
     text = pattern.initial_conditions()
-    assert ".ic v(xmacro.xcol0.xcell0.q)={vdd} v(xmacro.xcol0.xcell0.qb)=0" in text
-    assert ".ic v(xmacro.xcol0.xcell1.q)=0 v(xmacro.xcol0.xcell1.qb)={vdd}" in text
+    assert ".ic v(xmacro.xcol0.xcell0_q)={vdd} v(xmacro.xcol0.xcell0_qb)=0" in text
+    assert ".ic v(xmacro.xcol0.xcell1_q)=0 v(xmacro.xcol0.xcell1_qb)={vdd}" in text
 
 
 # ----------------------------------------------------------------------------
@@ -120,9 +173,13 @@ def test_one_wrong_read_counts_every_bit():
     assert pattern.bit_errors(ideal_run(wrong_read=third_read), VDD) == 16
 
 
+def test_q_moving_in_an_idle_cycle_counts_every_bit():
+    assert pattern.bit_errors(ideal_run(idle_flip=65), VDD) == 16 * 4
+
+
 def test_access_time_known():
     times = pattern.access_times(ideal_run(), VDD)
-    assert len(times) == 32
+    assert len(times) == 33
     assert max(times) == pytest.approx(Q_DELAY, abs=2 * STEP)
 
 
@@ -145,6 +202,77 @@ def test_unselected_word_line_peak():
 
 def test_selected_word_line_is_not_counted():
     assert pattern.unselected_word_line_peak(ideal_run(stray_row=0, stray_volts=1.0)) == 0
+
+
+def test_read_path_known():
+    path = pattern.read_path(ideal_run(), VDD)
+    tolerance = 2 * STEP * 1e9
+    assert path["clk_to_start_ns"] == pytest.approx(0.5, abs=tolerance)
+    assert path["start_to_wlen_ns"] == pytest.approx(0.2, abs=tolerance)
+    assert path["wlen_to_wl_ns"] == pytest.approx(0.1, abs=tolerance)
+    assert path["wl_pulse_ns"] == pytest.approx(1.0, abs=tolerance)
+    assert path["dly_to_sae_ns"] == pytest.approx(0.2, abs=tolerance)
+    assert path["sae_to_q_ns"] == pytest.approx(0.2, abs=tolerance)
+    assert path["read_path_ns"] == pytest.approx(2.0, abs=tolerance)
+
+
+def test_word_line_edge_known():
+    edge = pattern.word_line_edge(ideal_run(), VDD)
+    assert edge["wl_delay_ps"] == pytest.approx(100.0, abs=2 * STEP * 1e12)
+    assert edge["wl_rise_ps"] == pytest.approx(0.8 * WL_RAMP * 1e12, abs=2 * STEP * 1e12)
+
+
+def test_word_line_edge_coarse_steps_fail():
+    run = ideal_run()
+    coarse = Waves("coarse", {name: wave[::10] for name, wave in run.items()})
+    with pytest.raises(MeasureError, match="time step"):
+        pattern.word_line_edge(coarse, VDD)
+
+
+def test_word_line_edge_needs_a_read():
+    with pytest.raises(MeasureError, match="not a read"):
+        pattern.word_line_edge(ideal_run(), VDD, index=0)
+
+
+def test_stimulus_grid_covers_the_first_read():
+    text = pattern.stimulus()
+    grid = next(line for line in text.splitlines() if line.startswith("VGRID"))
+    times = [float(word[:-1]) * 1e-9 for word in grid.split()[5::2]]
+    edge = pattern.edge_time(pattern.GRID_CYCLE)
+    assert pattern.cycles()[pattern.GRID_CYCLE].read
+    assert times[0] == pytest.approx(edge + pattern.GRID_START)
+    assert times[-1] == pytest.approx(edge + pattern.GRID_STOP)
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(pattern.GRID_STEP)
+
+
+@pytest.mark.parametrize("slow", [17, 60])
+def test_read_path_takes_the_slowest_read(slow):
+    path = pattern.read_path(ideal_run(slow_read=slow), VDD)
+    assert path["read_cycle"] == slow
+    assert path["sae_to_q_ns"] == pytest.approx(0.7, abs=2 * STEP * 1e9)
+
+
+def test_read_path_missing_control_signal_fails():
+    run = ideal_run()
+    del run["v(xmacro.sae)"]
+    with pytest.raises(MeasureError, match="sae"):
+        pattern.read_path(run, VDD)
+
+
+def test_load_match_known_and_both_orders():
+    macro = {"wl_delay_ps": 100.0, "wl_rise_ps": 80.0}
+    assert pattern.load_match_pct(macro, {"wl_delay_ps": 104.0, "wl_rise_ps": 80.0}) == pytest.approx(4.0)
+    assert pattern.load_match_pct(macro, {"wl_delay_ps": 100.0, "wl_rise_ps": 72.0}) == pytest.approx(10.0)
+    assert pattern.load_match_pct(macro, {"wl_delay_ps": 90.0, "wl_rise_ps": 84.0}) == pytest.approx(10.0)
+
+
+def test_load_match_garbled_fails():
+    with pytest.raises(MeasureError):
+        pattern.load_match_pct({"wl_delay_ps": 0.0, "wl_rise_ps": 80.0}, {"wl_delay_ps": 1.0, "wl_rise_ps": 80.0})
+    with pytest.raises(MeasureError):
+        pattern.load_match_pct({"wl_delay_ps": 100.0, "wl_rise_ps": 80.0}, {"wl_delay_ps": "x", "wl_rise_ps": 80.0})
+    with pytest.raises(KeyError):
+        pattern.load_match_pct({"wl_delay_ps": 100.0}, {"wl_delay_ps": 100.0, "wl_rise_ps": 80.0})
 
 
 def test_missing_signal_fails():
