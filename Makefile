@@ -67,7 +67,7 @@ pattern read sense rsnm trim leakage delayline: stimulus layout
 .PHONY: crossings
 
 # Runs for one to two hours, two simulations at a time, and writes doc/crossings.rst.
-crossings: stimulus
+crossings: stimulus layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m moiret.crossings
 
 clean:
