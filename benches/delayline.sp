@@ -18,7 +18,8 @@ moiret delay line: read pulse against trim code
 VDD       VDD       0         {vdd}
 
 * START driver
-VCLK      clock     0         PWL(0 {vdd} 0.2n {vdd} 0.3n 0 3.2n 0 3.3n {vdd})
+* START is high for 4 ns, as for a read in the 4 ns high phase of the clock
+VCLK      clock     0         PWL(0 {vdd} 0.2n {vdd} 0.3n 0 4.2n 0 4.3n {vdd})
 RCLK      clock     start_in  1k
 XDRV      start_in  START     VDD  0  moiret_inv wn=0.84 wp=1.68
 CSTART    START     0         2f
@@ -67,7 +68,7 @@ let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  tran 2p 4n
+  tran 2p 5n
 
   * A failed measure keeps its old value, so every result starts from -1.
   let start_rise = -1

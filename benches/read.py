@@ -39,8 +39,27 @@ def drawn(text, netlist):
 
 
 def die_deck(header, netlist):
-    return (f"* moiret trim die, nominal\n"
-            f".include {header}\n.include {netlist}\n{drawn(body('trim.sp'), netlist)}")
+    text, count = re.subn(r"(?m)^\.csparam\s+search_only\s*=\s*0\s*$", ".csparam search_only = 1",
+                          drawn(body("trim.sp"), netlist))
+    if count != 1:
+        sys.exit("read: benches/trim.sp has no single search_only line")
+    return (f"* moiret trim die 1, code search only\n"
+            f".include {header}\n.include {netlist}\n{text}")
+
+
+def die_header(folder, header):
+    """The corner's models with mismatch on, so that the die is sample 1 of the trim bench.
+
+    A die with no mismatch reads even a code-0 pulse from the word line's own
+    coupling into the bitlines, so the search would find no failing code.
+    """
+    text, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1",
+                          Path(header).read_text())
+    if count != 1 or not re.search(r"(?m)^\.option seed=1\s*$", text):
+        sys.exit(f"read: {header} has no single MC_MM_SWITCH=0 line and seed 1")
+    path = folder / "die_header.spice"
+    path.write_text(text)
+    return path
 
 
 def macro_deck(header, netlist, code):
@@ -70,7 +89,7 @@ def main():
 
     # search's rule on the die at this corner
     try:
-        die = die_result(simulate(folder, "die", die_deck(header, netlist)))
+        die = die_result(simulate(folder, "die", die_deck(die_header(folder, header), netlist)))
     except MeasureError as error:
         sys.exit(f"read: trim die: {error}")
     code = die["trim_code"]

@@ -15,6 +15,9 @@ Moiret trim die: pulse of every code, shortest passing pulse and trim code
 .param    pattern = 0
 .csparam  supply  = {vdd}
 
+* 1 stops after the trim code, for a bench that needs only the code
+.csparam  search_only = 0
+
 VDD       vdd       0          {vdd}
 
 * clock high through the whole read, START one inverter after its source
@@ -321,6 +324,7 @@ let c           = 0
 let seen_pass   = 0
 let entry       = 0
 let nonmonotonic = 0
+let only_code   = search_only
 
 save v(dly) v(wlen) v(xcol.so) v(xcol.sob)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
@@ -394,6 +398,10 @@ while phase < 4
         let cextra = 0
         let stop = dlys[code] + margin
       end
+    end
+
+    if phase = 3 and only_code = 1
+      let phase = 4
     end
 
     * shortest passing pulse: code f stretched by the bench load
@@ -820,9 +828,13 @@ echo "code0_fails = $&code0_fails"
 
 * The bench load only lengthens a pulse, so where code 0 reads every case
 * the shortest passing pulse lies below pulse(0) and is not printed.
-if t_min_floor = 1
+if only_code = 1
+  echo "trim: code search only, the shortest passing pulse is not searched"
+end
+if t_min_floor = 1 and only_code = 0
   echo "trim: code 0 reads every case, so the shortest passing pulse is below $&t_off_ps ps and not measured"
-else
+end
+if t_min_floor = 0 and only_code = 0
   let steps = pulses[1,15] - pulses[0,14]
   let step_min_ratio = vecmin(steps)/t_min
   let step_max_ratio = vecmax(steps)/t_min

@@ -64,22 +64,24 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - pulse(15) is bounded. Precharge and the sense reset wait for DLY and
        for the word lines to fall (control logic).
-     - The read bench runs the whole pattern at code 15 at every corner until
-       the search exists, with no bit error at ss_hot and ss_cold. The search
-       case is not built yet.
+     - ``make crossings`` runs the whole pattern at code 15 at ss_hot and
+       ss_cold (``doc/crossings.rst``). The delay-line bench holds START for
+       the 4 ns high phase. The search case is not built yet.
    * - R5
      - A read bench with no sense offset lets every code pass, so the search
        keeps code 1 and the access time reads short.
      - high
      - The read bench searches on a model die with 100 mV of offset against
        each bit.
-     - Not built yet (search). The read bench runs at code 15 until then.
+     - Not built yet (model). Until then the read bench picks its code on
+       trim die 1 at its corner, and the case is on the pending list as
+       ``largest_offset_die``.
    * - R6
      - A model 0.5 LSB early with an LSB of 0.3 t_min gives a ratio of 1.15.
      - medium
      - Every step, carries included, is 0.30 to 0.60 of t_min.
-     - The trim bench prints the smallest and largest step over t_min for each
-       die. Search cases not built yet.
+     - Rows ``trim_step_min`` and ``trim_step_max`` of the trim bench, each
+       die against its own t_min. Search cases not built yet.
    * - R7
      - Checkerboard word 15 equals inverse word 0, so a read that leaves Q
        unchanged could pass.
@@ -94,32 +96,34 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - The output latch is transparent only while SAE is high, and ISO falls
        four gates after SAE, so the latch has closed before the bitlines reach
        the sense nodes again.
-     - Pattern bench: Q is checked through the 16 write cycles that follow
-       the first read pass.
+     - Pattern bench: Q is checked through every write and idle cycle. Row
+       ``stopped_clock``: Q holds for 25 ns after a read and after a write
+       with the bitlines leaking, at tt and ff_cold.
    * - R9
      - A trim deck with one cell on a word line reaches the pass-gate
        threshold one step early.
      - medium
      - The word-line driver is sized for 32 pass-gate gates and 40 um of wire,
        and every trim deck carries that load.
-     - The trim bench carries the full word-line load. The comparison of
-       word-line delay with the read bench is not built yet.
+     - Row ``word_line_load_match`` of the read bench: WLEN to word-line
+       delay and rise of the trim die within 5% of the macro's at ss_hot and
+       ss_cold.
    * - R10
      - The kit's fs section is slow NMOS, so read SNM and write were at the
        wrong skews.
      - high
      - read_snm runs at sf_cold (fast NMOS, slow PMOS), and the write flip is
        budgeted at fs, 1.62 V, -40 C.
-     - ``read_snm`` at sf_cold over 30 samples. The write-flip bench comes
-       with the crossings run (not built yet).
+     - ``read_snm`` at sf_cold over 30 samples, and the write flip at fs,
+       1.62 V, -40 C over 30 samples in ``make crossings``.
    * - R11
      - Rows and fault reruns came to about 240 CPU minutes, over 120 minutes
        on 2 cores.
      - high
      - Each bench's CPU time is recorded. Trim reads start from initial
        conditions, and faults aim at short rows.
-     - The README records the CPU time of every bench and the wall time
-       of ``.ci/run`` (1628 s on 8 cores). A run on 2 cores is not done.
+     - The README records the CPU time of every bench, its 2-core estimate
+       and the wall time of ``.ci/run``.
    * - R12
      - 256 cells at ff, 1.98 V, 125 C leak about 2.9 uA, three times the
        stretch row.
@@ -133,8 +137,9 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - One fused code must keep pulse(code) above t_min over the whole supply
        and temperature range.
-     - Not built yet: a row that trims at the test condition and reads at the
-       extremes, including a die with the largest offset.
+     - ``make crossings`` reads each tt die at its 1.8 V, 27 C code at 1.62
+       and 1.98 V, -40 and 125 C. The largest-offset die and the guard codes
+       are open (``fused_code_range``).
    * - S2
      - The model passes a read whose Q settles after the falling clock has
        closed the output latch, so it finds a low code where silicon fails

@@ -145,3 +145,23 @@ rings left out, the pull-ups in one shared well strip and shared taps. It is
 ``signoff/column.toml``). The macro's word-line and control wire capacitors
 now count only the wire outside the columns, because the drawn column
 carries its own share.
+
+13. Read energy above 6 pJ with the drawn column
+================================================
+
+The specification's read energy at tt is 6 pJ. Three attempts have been
+made, and the row stays open with its best figure.
+
+The first landing drew 7.67 pJ for a read at code 15 on the schematic, and
+the clock gate of the data registers (failure 3) brought that to 6.51 pJ. At
+the searched code the schematic column drew 5.59 pJ at tt (read bench, code
+3). The first drawn column raised a five-cycle read at code 3 to 10.2 pJ
+(failure 12), and the compact redraw brought the read bench to 8.74 pJ at tt
+and code 2 (read bench on the extracted column, ``signoff sim``). The
+compact column still carries 161 fF of wiring, and PRE_B, SAE, ISO, SO, SOB,
+Q and one bitline of every column switch on each read, which accounts for
+most of the 3 pJ over the schematic. The word lines also stay high for about
+0.3 ns after isolation closes (failure 8), which discharges the bitlines
+further. A hand-drawn cell with shared contacts and a word-line driver fast
+enough to keep a short code-0 pulse whole with a shorter tail are the next
+steps.

@@ -560,6 +560,12 @@ def snapshot(root=ROOT, destination=SNAPSHOT):
             shutil.copytree(Path(root) / folder, target / folder,
                             ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
     shutil.copy2(Path(root) / "Makefile", target / "Makefile")
+
+    # the benches that place the column simulate its drawn layout
+    layout = Path(root) / "build" / "layout"
+    if not (layout / "moiret_column.gds").is_file():
+        raise MeasureError(f"{layout / 'moiret_column.gds'} is missing; run make layout first")
+    shutil.copytree(layout, target / "build" / "layout")
     return target
 
 

@@ -380,12 +380,23 @@ def test_snapshot_and_digest_follow_the_sources(tmp_path):
         (tmp_path / folder).mkdir()
     (tmp_path / "spice" / "cell.spice").write_text(".subckt cell a\n.ends\n")
     (tmp_path / "Makefile").write_text("all:\n")
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    (tmp_path / "build" / "layout" / "moiret_column.gds").write_bytes(b"gds")
     before = crossings.digest(tmp_path)
     copy = crossings.snapshot(tmp_path, "build/source")
     assert (copy / "spice" / "cell.spice").read_text() == ".subckt cell a\n.ends\n"
+    assert (copy / "build" / "layout" / "moiret_column.gds").read_bytes() == b"gds"
     assert crossings.digest(copy) == before
     (tmp_path / "spice" / "cell.spice").write_text(".subckt cell b\n.ends\n")
     assert crossings.digest(tmp_path) != before
+
+
+def test_snapshot_without_the_drawn_column_fails(tmp_path):
+    for folder in crossings.SOURCE_FOLDERS:
+        (tmp_path / folder).mkdir()
+    (tmp_path / "Makefile").write_text("all:\n")
+    with pytest.raises(MeasureError, match="moiret_column.gds is missing"):
+        crossings.snapshot(tmp_path, "build/source")
 
 
 def test_missing_figure_message_carries_the_bench_line(tmp_path):
