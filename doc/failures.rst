@@ -165,3 +165,16 @@ most of the 3 pJ over the schematic. The word lines also stay high for about
 further. A hand-drawn cell with shared contacts and a word-line driver fast
 enough to keep a short code-0 pulse whole with a shorter tail are the next
 steps.
+
+14. Code 15 ends after the falling clock edge at the slow corners
+=================================================================
+
+With steps of at least a quarter of the slowest die's t_min, code 15 is
+about 3.2 ns wide at ss_hot, and the read at code 15 settles 5.07 ns
+(ss_hot) and 5.09 ns (ss_cold) after the rising clock edge, after the
+falling edge at 4 ns (``make crossings``). It reads every bit, because the
+output latch closes only when START falls, about a gate path after the
+falling clock edge. The plan's budget that pulse(15) ends within the high
+phase is missed, and the case stays open (``code15_high_phase``). A step
+that follows t_min more closely at the slow corners, or a 3-bit trim with a
+larger offset, would bring code 15 inside the high phase.

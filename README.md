@@ -3,10 +3,17 @@
 Moiret is a 16-word by 16-bit SRAM hard macro for SKY130 at 1.8 V, written as hand-made SPICE with
 the kit's nfet_01v8 and pfet_01v8. It holds the sequencer table and telemetry buffer of a
 power-management chip. A read holds the word line high for a pulse set by a current-starved delay
-line with a 4-bit trim. The trailing edge of that pulse lowers the word line and fires a
-cross-coupled latch sense amplifier whose inputs are isolated from the bitlines, so the latch
-finishes resolving after the word line has fallen. The trim code is found once for each die at
-production test.
+line with a 4-bit trim. The trailing edge of that pulse closes the isolation devices and fires a
+cross-coupled latch sense amplifier, and the word lines fall two gates later, so the latch
+finishes resolving on the charge that the bitlines held when isolation closed. The trim code is
+found once for each die at production test.
+
+The delay line starts its ramp on START, the output of the decode replica. SET follows START through
+four plain inverters and opens the word-line enable. DLY follows START through one starved stage
+whose ramp is charged by a PMOS path and an NMOS path in parallel and carries the binary-weighted
+load that TRIM switches in, so each step follows both device types as the shortest passing pulse
+does. Code 0 gives a complete word-line pulse that reads no die. The column is drawn in Magic from
+the kit's device generators, and every bench that places the column simulates its extraction.
 
 ## Block diagram
 
@@ -21,8 +28,8 @@ production test.
                  |  PRE_B  WEN  SAE  ISO  WLEN                                                 |
                  v                                                                             v
    +---------------------------------------------------------------------------------------------+
-   | 16 columns: 16 bit cells, precharge and equalize, write driver, isolated latch sense       |
-   | amplifier, output latch                                                                    |
+   | 16 drawn columns: 16 bit cells, precharge and equalize, write driver, isolated latch sense  |
+   | amplifier with reset, output latch                                                         |
    +---------------------------------------------------------------------------------------------+
                                           |
                                        Q[15:0]
@@ -30,67 +37,101 @@ production test.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-23 on the sources of commit 5dadd44, `.ci/run` in a
-fresh clone with an empty HOME (signoff 1.6c, schematic netlists with estimated junction areas and
-wire loads; no layout is drawn yet). The run ended `SIGNOFF OPEN` in 1628 s on 8 cores. Until the
-trim search exists, the read bench runs the whole macro at the reset code 15, the longest pulse,
-and not at a trimmed code. Rows marked pending are listed with their reasons in `signoff/pending`.
+The tables below are from the CI run of 2026-12-23 on the sources of commit b1e5bf0, `.ci/run` in a
+fresh clone with an empty HOME (signoff 1.6c). The macro benches simulate the extracted drawn
+column inside the schematic rest of the macro, with estimated wire loads outside the columns. The
+sense, read-SNM, leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in
+1306 s on 8 cores, while the crossings run below shared the machine. Rows marked pending are
+listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, pattern bit errors at code 15 | 0 | 0 bits | tt | met |
-| pattern_errors at code 15 | 0 | 0 bits | every corner | met at code 15 only |
+| pattern_errors at the searched code | 0 | 0 bits | every corner | met |
+| read_access at the searched code | at most 3.5 ns | 1.32 to 3.09 ns | ff_cold to ss_cold | met |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
-| sense_offset, largest of 30 samples | at most 100 mV | 29.3 mV | ss_cold | met |
-| read_access at code 15 | at most 3.5 ns | 1.96 to 4.35 ns | ff_cold to ss_hot | pending |
-| read_energy at code 15 | at most 6 pJ | 6.51 pJ | tt | pending |
-| trim_ratio | 1.2 to 2.5 | not measured | every corner | pending |
+| sense_offset, largest of 30 samples | at most 100 mV | 28.7 mV | ss_cold | met |
+| trim_ratio, 8 dies a corner | 1.2 to 2.5 | 1.33 to 1.98 | every corner | met |
+| read_energy at the searched code | at most 6 pJ | 8.74 pJ | tt | pending |
 | model_agreement | at most 10% | not measured | every corner | pending |
-| read_access_stretch at code 15 | at most 2.5 ns | 4.35 ns | ss_hot | missed (stretch) |
+| read_access_stretch | at most 2.5 ns | 2.93 and 3.09 ns | ss_hot, ss_cold | missed (stretch) |
 | array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
-| word_line_isolation (project) | at most 0.2 V | 0.013 V | tt | met |
+| column_area | none | 600 um2 | drawn column | measured (stretch) |
+| trim_offset (project), code-0 pulse | at least 1 ps | 104 to 267 ps | every corner | met |
+| trim_code0_fails (project) | 1 | 1 on every die | every corner | met |
+| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.307 | ss_cold | met |
+| trim_step_max (project), largest step over t_min | at most 0.75 | 0.741 | tt | met |
+| word_line_load_match (project) | at most 5% | 0.76 and 1.13% | ss_hot, ss_cold | met |
+| sense_reset (project), SO and SOB apart | at most 50 mV | 0.09 mV | ss_cold, 30 samples | met |
+| stopped_clock (project) | 1 | 1 | tt, ff_cold | met |
+| word_line_isolation (project) | at most 0.2 V | 0.016 V | tt | met |
 | delay_line_reset (project) | 1 | 1 | every corner | met |
+| bitline_equalize (column, extracted) | at most 5 mV | 0.70 to 0.86 mV | tt, ss_cold, ff_cold | met |
 
-The read bench gives the following at code 15 for each corner.
-
-| Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
-|---|---|---|---|---|---|
-| Access time (ns) | 2.86 | 4.35 | 4.24 | 1.96 | 3.49 |
-| Energy per read (pJ) | 6.51 | 5.59 | 4.83 | 7.84 | 4.65 |
-| Bit errors | 0 | 0 | 0 | 0 | 0 |
-
-The trim bench finds, for each die, the shortest word-line pulse (time above half the supply)
-that reads all 32 cases of a column (16 cells, both values) on transistors. Its figures over the
-8 samples of each corner are given below.
+The read bench picks its code on trim die 1 at its corner by the search's rule (from code 15
+down, the first code f with a wrong bit, then f + 2) and runs the whole 69-cycle pattern at that
+code. The read path of its slowest read is given below, in ns.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Shortest passing pulse (ps) | 124 to 192 | 172 to 283 | 245 to 317 | 88 to 136 | 230 to 290 |
-| Word-line pulse at code 15 (ps) | 1009 to 1114 | 1593 to 1807 | 1391 to 1560 | 692 to 750 | 1112 to 1218 |
-| Largest step over the shortest pulse | 1.62 | 1.48 | 1.32 | 2.13 | 1.30 |
+| Code | 2 | 3 | 3 | 2 | 2 |
+| CLK to START | 0.72 | 1.06 | 1.15 | 0.50 | 0.93 |
+| START to WLEN | 0.39 | 0.55 | 0.58 | 0.26 | 0.48 |
+| WLEN to word line at 50% | 0.14 | 0.18 | 0.19 | 0.08 | 0.18 |
+| Word-line pulse | 0.42 | 0.82 | 0.81 | 0.32 | 0.54 |
+| DLY to SAE | 0.18 | 0.24 | 0.25 | 0.13 | 0.24 |
+| SAE to the last Q bit | 0.51 | 0.73 | 0.76 | 0.37 | 0.67 |
+| Access (CLK to every Q bit within 10%) | 1.89 | 2.93 | 3.09 | 1.32 | 2.46 |
+| Energy per read (pJ) | 8.74 | 7.35 | 6.92 | 10.46 | 6.69 |
 
-On most dies codes 0 and 1 give no word-line pulse that reaches half the supply, so the smallest
-step is zero at every corner and the largest is the jump to the first complete pulse
-(doc/failures.rst). Measured from SET to DLY (delay-line bench) the steps are even: 57 to 71 ps
-at tt, 86 to 112 ps at ss_hot, 83 to 90 ps at ss_cold, 38 to 47 ps at ff_cold and 64 to 72 ps at
-sf_cold, with t_off within 1 ps of zero.
+The word-line pulse runs on past DLY, SAE and the closing of isolation, so the segments overlap
+and do not add up to the access time. The trim bench finds each die's shortest passing word-line pulse t_min (time
+above half the supply, all 32 cases of the column) and the code that the rule picks. Its figures
+over the 8 dies of each corner are given below.
 
-The CPU time of each bench in that run, taken from its run folder, is given below. The runs
-shared 8 cores, so the times include some contention.
+| Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| t_min (ps) | 233 to 358 | 391 to 524 | 363 to 518 | 181 to 256 | 288 to 434 |
+| Code-0 pulse (ps) | 144 to 167 | 224 to 266 | 239 to 267 | 104 to 119 | 143 to 183 |
+| Code-15 pulse (ps) | 2095 to 2245 | 3081 to 3237 | 2820 to 2998 | 1369 to 1482 | 2269 to 2487 |
+| Chosen code | 2 (6 dies), 3 (2) | 2 (4), 3 (4) | 2 (5), 3 (3) | 2 (6), 3 (2) | 2 (6), 3 (2) |
+| Pulse over t_min | 1.46 to 1.98 | 1.43 to 1.78 | 1.33 to 1.77 | 1.44 to 1.88 | 1.41 to 1.81 |
+
+Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
+temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
+at ss_hot and ss_cold, the stopped clock, and the tt dies at their fused code over supply and
+temperature. Its results, failures included, are in `doc/crossings.rst` with the sources that it
+ran on.
+
+## CI time
+
+The time of each bench in that run, taken from its run folders (first to last file written), is
+given below. The runs shared 8 cores with each other and with the crossings run, so the times
+include contention. The 2-core estimate takes each run at 1.75 times its figure here, as measured
+at the review of the first landing.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| pattern | 1 | 513 | 513 | 8.5 |
-| read | 5 | 647 | 1147 | 53.9 |
-| trim | 40 | 174 | 795 | 116.2 |
-| sense | 30 | 8.1 | 10.3 | 4.1 |
-| rsnm | 30 | 5.8 | 8.5 | 2.9 |
-| delayline | 5 | 20 | 21 | 1.6 |
-| leakage | 1 | 7.0 | 7.0 | 0.1 |
+| column (column.toml) | 3 | 4 | 4 | 0.2 |
+| delayline | 5 | 13 | 17 | 1.1 |
+| leakage | 1 | 8 | 8 | 0.1 |
+| pattern | 1 | 686 | 686 | 11.4 |
+| read | 5 | 882 | 1252 | 73.5 |
+| rsnm | 30 | 7 | 9 | 3.3 |
+| sense | 30 | 10 | 12 | 4.8 |
+| stopped | 2 | 14 | 17 | 0.5 |
+| trim | 40 | 94 | 154 | 62.5 |
+| fault sense_pair_unequal (sense at ss_cold) | 30 | 10 | 12 | 4.8 |
+| fault sense_gate_swap (LVS) | 1 | 2 | 2 | 0.0 |
 
-The total is about 187 CPU minutes, so a machine with 2 cores should need about 95 minutes for
-the sign-off, within the 120 minutes that CI allows but with little margin. That has not been run
-on 2 cores, and the trim bench is the first place to save time.
+The total is about 162 minutes, and the longest run (read at ff_cold) took 20.9 minutes. On 2
+cores that comes to about 142 minutes, over the 120 minutes that CI allows, and the longest run
+to about 37 minutes. The limits of 120 minutes in this table and 20 minutes for one run are
+missed, and the case is on the pending list (`ci_time`). The fault's rerun of the sense row is
+taken at the sense bench's own run time, because it runs in a copy of the project. Each of the six
+whole-macro runs spends about 250 s of its time expanding the kit's device subcircuits before the
+transient starts, and the trim dies spend most of theirs in the two 32-case confirmations of each
+die.
 
 ## Use
 
@@ -102,25 +143,27 @@ and the test command, which CI runs, is
 
     make test
 
-`make test` runs the measurement tests with pytest and then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. A single bench at one corner runs with, for example,
-`make pattern CORNER=ss_hot`.
+`make test` runs the measurement tests with pytest, draws the column (`make layout`), then runs
+`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A single bench at
+one corner runs with, for example, `make read CORNER=ss_hot`. `make crossings` runs outside CI, two
+simulations at a time, for about an hour on 8 cores, and writes `doc/crossings.rst`.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every figure against the specification, and
-ngspice 45, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. Only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
-pending list. The specification names scipy for the measurements. The measurements use numpy alone,
-so scipy is not installed.
+ngspice 45, Magic and Netgen, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
+item is on the pending list. The specification names scipy for the measurements. The measurements
+use numpy alone, so scipy is not installed.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| benches/ | ngspice decks and the command benches |
-| moiret/ | measurement package and the test pattern |
-| tests/ | pytest cases, with inputs written here in tests/cases |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review, design failures |
+| layout/ | the Magic script of the drawn column and its plot script |
+| benches/ | ngspice decks, the command bench of the read, and the crossings configuration |
+| moiret/ | measurement package, the test pattern, the search's rule and the crossings runner |
+| tests/ | pytest cases, and the planted faults in tests/faults |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review, design failures, the crossings record and the column plot |
