@@ -6,6 +6,7 @@ import math
 import re
 
 from moiret import MeasureError
+from moiret.measure import _scalar
 
 CODES = 16
 HIGHEST = CODES - 1
@@ -68,10 +69,10 @@ def _tried_list(tried):
 
 def pulse_figures(pulses, t_min, code):
     """Ratios of the pulse curve to the shortest passing pulse of one die."""
-    pulses = [_number(value, f"pulse of code {index}") for index, value in enumerate(pulses)]
+    pulses = [_scalar(value, f"pulse of code {index}") for index, value in enumerate(pulses)]
     if len(pulses) != CODES:
         raise MeasureError(f"{len(pulses)} pulses, there are {CODES} codes")
-    t_min = _number(t_min, "t_min")
+    t_min = _scalar(t_min, "t_min")
     if t_min <= 0:
         raise MeasureError(f"t_min must be positive, is {t_min:g}")
     if code not in range(CODES):
@@ -83,16 +84,6 @@ def pulse_figures(pulses, t_min, code):
         "step_min_ratio": min(steps) / t_min,
         "step_max_ratio": max(steps) / t_min,
     }
-
-
-def _number(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is {number}")
-    return number
 
 
 # ----------------------------------------------------------------------------
