@@ -212,8 +212,10 @@ run at tt and code 15. The table below gives each finding in the same form.
      - CI on 2 cores took 164 minutes.
      - high
      - The trim bench is a plain deck that bisects over the codes and saves
-       only the measured nodes.
-     - The CPU table of the README with its 2-core estimate.
+       only the measured nodes, and the read bench's die stops at the code.
+     - The CPU table of the README with its 2-core estimate. The budget is
+       still missed (about 162 run-minutes and a longest run of 20.9
+       minutes) and stands as ``ci_time`` on the pending list.
    * - D7
      - The shortest clock low phase was not known.
      - low

@@ -39,10 +39,12 @@ XWR  WRB WR  VDD VSS moiret_inv   wn=0.42 wp=0.84
 XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=4.00 wp=2.00
 
 * word-line enable
-* NAND4 4.0/2.52 with one input tied high, SET next to the output: both
-* edges of the enable are short, so a short code still gives a whole pulse
+* The word lines fall two gates after isolation closes, so that code 0
+* gives a whole word-line pulse that still reads no die.
 XFD0 FIREB FIREBN  VDD VSS moiret_inv wn=0.84 wp=1.68
 XFD1 FIREBN FIREBD VDD VSS moiret_inv wn=1.50 wp=3.00
+* NAND4 4.0/2.52 with one input tied high, SET next to the output: both
+* edges of the enable are short, so a short code still gives a whole pulse
 XWLG SET FIREBD CE VDD WLENB VDD VSS moiret_nand4 wn=4.00 wp=2.52
 * 3.0/6.0: 16 word-line gates and 45 um of wire, about 70 fF
 XWLB WLENB WLEN VDD VSS moiret_inv wn=3.00 wp=6.00
