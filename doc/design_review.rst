@@ -204,8 +204,8 @@ run at tt and code 15. The table below gives each finding in the same form.
      - At code 15 the bitlines swing fully, so the read rows said nothing
        about the truncated read.
      - medium
-     - The read bench applies the search's rule on the trim die at its
-       corner and reads the whole macro at the chosen code.
+     - The read bench applies the search's rule on trim die 1 at its corner
+       and reads the whole macro at the chosen code.
      - ``read_access``, ``pattern_errors`` and ``read_energy`` with the code
        printed.
    * - D6
@@ -214,8 +214,8 @@ run at tt and code 15. The table below gives each finding in the same form.
      - The trim bench is a plain deck that bisects over the codes and saves
        only the measured nodes, and the read bench's die stops at the code.
      - The CPU table of the README with its 2-core estimate. The budget is
-       still missed (about 162 run-minutes and a longest run of 20.9
-       minutes) and stands as ``ci_time`` on the pending list.
+       still missed (about 130 run-minutes against 120, with the longest run
+       at 17.2 minutes) and stands as ``ci_time`` on the pending list.
    * - D7
      - The shortest clock low phase was not known.
      - low
