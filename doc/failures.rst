@@ -157,7 +157,7 @@ the clock gate of the data registers (failure 3) brought that to 6.51 pJ. At
 the searched code the schematic column drew 5.59 pJ at tt (read bench, code
 3). The first drawn column raised a five-cycle read at code 3 to 10.2 pJ
 (failure 12), and the compact redraw brought the read bench to 8.74 pJ at tt
-and code 2 (read bench on the extracted column, ``signoff sim``). The
+and code 2 (read bench on the extracted column, CI run of d107e59). The
 compact column still carries 161 fF of wiring, and PRE_B, SAE, ISO, SO, SOB,
 Q and one bitline of every column switch on each read, which accounts for
 most of the 3 pJ over the schematic. The word lines also stay high for about
