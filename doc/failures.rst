@@ -8,7 +8,10 @@ Moiret design failures
 
 Each failure below was seen in a simulation of this project, except where
 it says otherwise. The run that showed it is named, and a failure whose fix
-is not done yet says so.
+is not done yet says so. Failures 7 to 11 were seen in runs of the trim die
+made outside the repository, without the ngspice settings that signoff
+applies, so their figures differ somewhat from the trim bench's. The figures
+of the design as it stands are those of the README.
 
 1. Delay-line load nodes drifted
 ================================
@@ -100,8 +103,8 @@ enough signal. On four mismatch dies at tt with the extracted column, one die
 read every case at code 0 (t_min 186 ps against a code-0 pulse of 178 ps) and
 the others needed 300 to 316 ps. The word lines now fall two gates after
 isolation closes. Code 0 then gives a complete pulse of 165 to 171 ps at tt,
-and t_min is 349 to 399 ps on the same kind of dies (scratch trim runs, 10
-dies over the five corners, extracted column). The word lines stay high for
+and t_min is 349 to 399 ps on the same kind of dies (trim runs outside the
+repository, 10 dies over the five corners, first drawn column). The word lines stay high for
 about 0.3 ns after isolation at tt, which costs read energy (see the
 read_energy row).
 
