@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError
-from moiret.pattern import figures, load_match_pct, read_path, word_line_edge
+from moiret.pattern import load_match_pct, read_path, wave_figures, word_line_edge
 from moiret.trim import die_result
 from moiret.waves import load
 
@@ -99,8 +99,8 @@ def main():
     # whole macro at that code
     simulate(folder, "read", macro_deck(header, netlist, code))
     try:
-        result = figures(folder / "pattern.txt", vdd)
         waves = load(folder / "pattern.txt")
+        result = wave_figures(waves, vdd)
         path = read_path(waves, vdd)
         edge = word_line_edge(waves, vdd)
         match = load_match_pct(edge, die["figures"])

@@ -313,7 +313,11 @@ def _positive(value, name):
 
 def figures(path, vdd):
     """The pattern's figures from one wrdata file."""
-    waves = load(path)
+    return wave_figures(load(path), vdd)
+
+
+def wave_figures(waves, vdd):
+    """The pattern's figures from waveforms already loaded."""
     access = access_times(waves, vdd)
     energy = read_energies(waves, vdd)
     return {
