@@ -92,6 +92,8 @@ XSAE SAE_B SAE VDD VSS moiret_inv wn=0.84 wp=1.68
 .ic v(XC12.Q)={vdd} v(XC12.QB)=0 v(XC13.Q)=0 v(XC13.QB)={vdd}
 .ic v(XC14.Q)={vdd} v(XC14.QB)=0 v(XC15.Q)=0 v(XC15.QB)={vdd}
 
+.csparam supply = {vdd}
+
 .control
 set num_threads=1
 save v(VDD) v(SAE) v(Q) v(SO) v(SOB)
@@ -110,6 +112,11 @@ let trial   = 0
 let run     = 0
 let valid   = 1
 let vs      = 0
+let half    = supply/2
+let high    = 0.9*supply
+let low     = 0.1*supply
+let last    = 0
+let early   = 0
 let nlow    = 0
 let idx     = 0
 let vq      = 0
@@ -157,19 +164,38 @@ while side < 2
       alterparam qinit = 1
     end
     reset
+
+    * A trial whose latch and Q have settled right stops there, since
+    * nothing moves them again before SAE falls.
+    delete all
+    save v(VDD) v(SAE) v(Q) v(SO) v(SOB)
+    if side = 0
+      stop when v(SAE) > $&half when v(Q) > $&high when v(SO) > $&high when v(SOB) < $&low
+    else
+      stop when v(SAE) > $&half when v(Q) < $&low when v(SO) < $&low when v(SOB) > $&high
+    end
     tran 1p 3.8n 0 20p
+    let last = length(time) - 1
+    let early = time[last] lt 3.79e-9
+    if early
+      let vq = v(Q)[last]
+      let vso = v(SO)[last]
+      let vsob = v(SOB)[last]
+    end
     linearize v(VDD) v(SAE) v(Q) v(SO) v(SOB)
 
     let vs = v(VDD)[0]
-    let nlow = mean(v(SAE) lt vs/2) * length(time)
-    let idx = nlow + 2000
-    if (nlow lt 1) | (idx gt length(time) - 1)
-      let valid = 0
-      let idx = 0
+    if early = 0
+      let nlow = mean(v(SAE) lt vs/2) * length(time)
+      let idx = nlow + 2000
+      if (nlow lt 1) | (idx gt length(time) - 1)
+        let valid = 0
+        let idx = 0
+      end
+      let vq = v(Q)[idx]
+      let vso = v(SO)[idx]
+      let vsob = v(SOB)[idx]
     end
-    let vq = v(Q)[idx]
-    let vso = v(SO)[idx]
-    let vsob = v(SOB)[idx]
     if side = 0
       let ok = (vq gt 0.9*vs) & (vso gt 0.9*vs) & (vsob lt 0.1*vs)
     else
@@ -208,6 +234,8 @@ end
 * Delay runs from SAE to Q, both at half supply, at 100 mV. Resolve time
 * runs from SAE at half supply to the falling sense node at 10% of supply,
 * at 60 mV (twice the worst sample at ss_cold).
+delete all
+save v(VDD) v(SAE) v(Q) v(SO) v(SOB)
 let run = 0
 while run < 4
   let side = run % 2

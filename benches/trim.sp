@@ -196,27 +196,30 @@ XCOL      wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 CQ        q         0          12f
 
 * each read starts from the stored pattern
-.ic v(xcol.xcell0.q)={vdd*(pattern)} v(xcol.xcell0.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell1.q)={vdd*(1 - pattern)} v(xcol.xcell1.qb)={vdd*(pattern)}
-.ic v(xcol.xcell2.q)={vdd*(pattern)} v(xcol.xcell2.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell3.q)={vdd*(1 - pattern)} v(xcol.xcell3.qb)={vdd*(pattern)}
-.ic v(xcol.xcell4.q)={vdd*(pattern)} v(xcol.xcell4.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell5.q)={vdd*(1 - pattern)} v(xcol.xcell5.qb)={vdd*(pattern)}
-.ic v(xcol.xcell6.q)={vdd*(pattern)} v(xcol.xcell6.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell7.q)={vdd*(1 - pattern)} v(xcol.xcell7.qb)={vdd*(pattern)}
-.ic v(xcol.xcell8.q)={vdd*(pattern)} v(xcol.xcell8.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell9.q)={vdd*(1 - pattern)} v(xcol.xcell9.qb)={vdd*(pattern)}
-.ic v(xcol.xcell10.q)={vdd*(pattern)} v(xcol.xcell10.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell11.q)={vdd*(1 - pattern)} v(xcol.xcell11.qb)={vdd*(pattern)}
-.ic v(xcol.xcell12.q)={vdd*(pattern)} v(xcol.xcell12.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell13.q)={vdd*(1 - pattern)} v(xcol.xcell13.qb)={vdd*(pattern)}
-.ic v(xcol.xcell14.q)={vdd*(pattern)} v(xcol.xcell14.qb)={vdd*(1 - pattern)}
-.ic v(xcol.xcell15.q)={vdd*(1 - pattern)} v(xcol.xcell15.qb)={vdd*(pattern)}
+.ic v(xcol.xcell0.q)={vdd*(pattern)}
+.ic v(xcol.xcell1.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell2.q)={vdd*(pattern)}
+.ic v(xcol.xcell3.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell4.q)={vdd*(pattern)}
+.ic v(xcol.xcell5.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell6.q)={vdd*(pattern)}
+.ic v(xcol.xcell7.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell8.q)={vdd*(pattern)}
+.ic v(xcol.xcell9.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell10.q)={vdd*(pattern)}
+.ic v(xcol.xcell11.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell12.q)={vdd*(pattern)}
+.ic v(xcol.xcell13.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell14.q)={vdd*(pattern)}
+.ic v(xcol.xcell15.q)={vdd*(1 - pattern)}
 
 * The output latch and the write-enable latch of the control start defined,
 * because an operating point across their open loops needs gmin stepping.
-.ic v(xcol.xout.x)=0 v(xcol.xout.xb)={vdd}
-.ic v(xctrl.wel)=0 v(xctrl.welb)={vdd} v(xctrl.welk)=0
+* Only one node of each loop is held, because ngspice clears the row of
+* every held node in each iteration of the operating point, and at -40 C
+* that point takes hundreds of iterations.
+.ic v(xcol.xout.x)=0
+.ic v(xctrl.wel)=0
 
 .options klu
 
@@ -325,10 +328,6 @@ let seen_pass   = 0
 let entry       = 0
 let nonmonotonic = 0
 let only_code   = search_only
-
-save v(dly) v(wlen) v(xcol.so) v(xcol.sob)
-+ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-+ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
 * ------------------------------------------------------------------------
 * Main loop
@@ -512,9 +511,6 @@ while phase < 4
         reset
         let loaded = pattern
         let resets = resets + 1
-        save v(dly) v(wlen) v(xcol.so) v(xcol.sob)
-        + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-        + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
       end
 
       * code, bench load and row
@@ -531,6 +527,16 @@ while phase < 4
       alter vsel$&selected dc = 0
       alter vsel$&row dc = $&vdd
       let selected = row
+
+      * The trial ends where the word line is down and the sense nodes have
+      * resolved, as the latch holds its decision until the next precharge.
+      * delete also drops the saved nodes, so they are named again.
+      delete all
+      save v(dly) v(wlen) v(xcol.so) v(xcol.sob)
+      + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+      + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+      stop when v(xcol.so) > $&high_level when v(xcol.sob) < $&low_level when v(wl$&row) < $&half
+      stop when v(xcol.sob) > $&high_level when v(xcol.so) < $&low_level when v(wl$&row) < $&half
 
       * A failed transient leaves no plot, so n and peak stay 0 and stop the run.
       let n = 0

@@ -154,9 +154,9 @@ def initial_conditions(prefix="xmacro"):
         for row in range(WORDS):
             bit = 1 - checkerboard(row)[column]
             cell = f"{prefix}.xcol{column}.xcell{row}"
-            lines.append(f".ic v({cell}_q)={level[bit]} v({cell}_qb)={level[1 - bit]}")
+            lines.append(f".ic v({cell}_q)={level[bit]}")
         latch = f"{prefix}.xcol{column}.xout"
-        lines.append(f".ic v({latch}_x)=0 v({latch}_xb)={{vdd}}")
+        lines.append(f".ic v({latch}_x)=0")
     return "\n".join(lines) + "\n"
 
 

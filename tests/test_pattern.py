@@ -156,8 +156,9 @@ def test_stimulus_has_every_input_through_source_resistance():
 
 def test_initial_conditions_are_inverse_checkerboard():
     text = pattern.initial_conditions()
-    assert ".ic v(xmacro.xcol0.xcell0_q)={vdd} v(xmacro.xcol0.xcell0_qb)=0" in text
-    assert ".ic v(xmacro.xcol0.xcell1_q)=0 v(xmacro.xcol0.xcell1_qb)={vdd}" in text
+    assert ".ic v(xmacro.xcol0.xcell0_q)={vdd}\n" in text
+    assert ".ic v(xmacro.xcol0.xcell1_q)=0\n" in text
+    assert "_qb)" not in text
 
 
 # ----------------------------------------------------------------------------
