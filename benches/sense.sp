@@ -174,7 +174,14 @@ while side < 2
     else
       stop when v(SAE) > $&half when v(Q) < $&low when v(SO) < $&low when v(SOB) > $&high
     end
+
+    * A stop met on the last point of a transient leaves a pause pending,
+    * and the next transient ends on its first point, so it runs again.
     tran 1p 3.8n 0 20p
+    if length(time) = 1
+      destroy all
+      tran 1p 3.8n 0 20p
+    end
     let last = length(time) - 1
     let early = time[last] lt 3.79e-9
     if early
@@ -255,6 +262,10 @@ while run < 4
   end
   reset
   tran 1p 3.8n 0 20p
+  if length(time) = 1
+    destroy all
+    tran 1p 3.8n 0 20p
+  end
   linearize v(VDD) v(SAE) v(Q) v(SO) v(SOB)
 
   let vs = v(VDD)[0]
@@ -299,6 +310,10 @@ alterparam dblb = 0.1
 alterparam qinit = 0
 reset
 tran 1p 5.8n 0 20p
+if length(time) = 1
+  destroy all
+  tran 1p 5.8n 0 20p
+end
 let so_end = -1
 let sob_end = -1
 meas tran so_end find v(SO) at=5.75n

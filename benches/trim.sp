@@ -543,6 +543,15 @@ while phase < 4
       let peak = 0
       tran 20p $&stop
       let n = length(time)
+
+      * A stop met on the last point of a transient leaves a pause pending,
+      * and the next transient ends on its first point, so that trial runs
+      * again.
+      if n = 1
+        destroy all
+        tran 20p $&stop
+        let n = length(time)
+      end
       if n < 2
         echo "trim: the transient failed, code $&code, load $&cextra fF"
         quit 1
