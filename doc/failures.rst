@@ -181,3 +181,42 @@ falling clock edge. The plan's budget that pulse(15) ends within the high
 phase is missed, and the case stays open (``code15_high_phase``). A step
 that follows t_min more closely at the slow corners, or a 3-bit trim with a
 larger offset, would bring code 15 inside the high phase.
+
+15. CI over its time budget
+===========================
+
+The CI run of d107e59 took about 130 run-minutes in the README's CPU table,
+against the 120 that the table may hold. The reads and the trim dies at
+ff_cold and sf_cold took about twice as long as those at tt. Single runs,
+timed with ngspice's rusage, showed two causes.
+
+At ff and sf and -40 C, an NMOS of length 0.15 um that conducts with almost
+no drain voltage keeps ngspice's Newton iteration from converging, so every
+operating point at those corners goes through gmin stepping. One such
+device with its drain pulled up through 1 GOhm takes 130 iterations at -40
+C and 12 at -20 C, and 7 at a length of 0.5 um. The whole macro's operating
+point takes about 450 iterations there, and the trim die's about 410 on each
+trial, and each time point of the transient needs about 1.5 times the
+Newton iterations that it needs at tt. This comes from the kit's models and
+stays.
+
+In each iteration of an operating point, ngspice clears the matrix row of
+every node that has an initial condition by searching every node of the
+circuit. With 544 held nodes in the macro that took about 0.27 s an
+iteration, so the operating point at ff_cold took 123 s.
+
+Each bit cell, output latch and write-enable latch now holds one node, and
+its own inverters set the other, which halves that cost. Each trim trial
+stops once its word line is down and its sense nodes have resolved, and each
+sense bisection trial once SO, SOB and Q have settled, since the latch holds
+its decision until the next precharge. On single dies and samples at tt,
+ss_hot, ss_cold, ff_cold and sf_cold, and on the read at ff_cold, every
+figure came out the same as in the CI run of d107e59.
+
+The first CI run with these stops (148cb67) lost four of the 40 trim dies.
+A stop that is met on the last point of a transient leaves a pause pending
+in ngspice, and the next transient ends on its first point. Such a trial now
+runs again, in the trim and sense benches. The CI run of 4fc5750 took about
+100 run-minutes, with the read at ff_cold the longest at 13.5 minutes, and
+gave every figure of the run of d107e59 but word_line_isolation, which moved
+by 1.3 uV.

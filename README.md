@@ -37,12 +37,13 @@ the kit's device generators, and every bench that places the column simulates it
 
 ## Results
 
-The tables below are from the CI run of 2026-12-23 on commit d107e59, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-23 on commit 4fc5750, `.ci/run` in a fresh clone
 with an empty HOME (signoff 1.6c). The macro benches simulate the extracted drawn column inside the
 schematic rest of the macro, with estimated wire loads outside the columns. The sense, read-SNM,
-leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in 1087 s on 8 cores.
-An earlier CI run on commit b1e5bf0, whose circuits and benches are the same, gave every figure
-identically. Rows marked pending are listed with their reasons in `signoff/pending`.
+leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in 851 s on 8 cores.
+Its circuits are those of the CI run on commit d107e59, and its benches differ only in how long
+each trial runs and how many nodes start held, so every figure came out the same as in that run
+but word_line_isolation, which moved by 1.3 uV. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -100,9 +101,10 @@ picks. Its figures over the 8 dies of each corner are given below.
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
 at ss_hot and ss_cold, the stopped clock, and the tt dies at their fused code over supply and
-temperature. Its 81 runs, on the sources of this landing's benches and circuits, all met their
-limits: the write flip took at most 366 ps against 1 ns, and each tt die kept its pulse at 1.37 to
-1.98 times its t_min with no bit error at 1.62 and 1.98 V, -40 and 125 C. The pattern at code 15
+temperature. Its 81 runs, on this landing's circuits and on the benches before the trial stops of
+commit 148cb67, all met their limits: the write flip took at most 366 ps against 1 ns, and each tt
+die kept its pulse at 1.37 to 1.98 times its t_min with no bit error at 1.62 and 1.98 V, -40 and
+125 C. The pattern at code 15
 read every bit at both slow corners, but its Q settled 5.07 and 5.09 ns after the rising edge,
 after the falling edge (`code15_high_phase` on the pending list). The record is
 `doc/crossings.rst`.
@@ -116,25 +118,27 @@ at 1.75 times its figure here, as measured at the review of the first landing.
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
 | column (column.toml) | 3 | 4 | 4 | 0.2 |
-| delayline | 5 | 10 | 10 | 0.9 |
-| leakage | 1 | 8 | 8 | 0.1 |
-| pattern | 1 | 574 | 574 | 9.6 |
-| read | 5 | 716 | 1035 | 59.6 |
-| rsnm | 30 | 5 | 6 | 2.5 |
-| sense | 30 | 8 | 13 | 4.0 |
+| delayline | 5 | 10 | 10 | 0.8 |
+| leakage | 1 | 6 | 6 | 0.1 |
+| pattern | 1 | 494 | 494 | 8.2 |
+| read | 5 | 575 | 810 | 47.9 |
+| rsnm | 30 | 5 | 5 | 2.3 |
+| sense | 30 | 6 | 6 | 2.9 |
 | stopped | 2 | 10 | 12 | 0.3 |
-| trim | 40 | 73 | 126 | 48.7 |
-| fault sense_pair_unequal (sense at ss_cold) | 30 | 8 | 13 | 4.0 |
-| fault sense_gate_swap (LVS) | 1 | 2 | 2 | 0.0 |
+| trim | 40 | 52 | 92 | 34.7 |
+| fault sense_pair_unequal (sense at ss_cold) | 30 | 6 | 6 | 3.0 |
+| fault sense_gate_swap (LVS) | 1 | 1 | 1 | 0.0 |
 
-The total is about 130 minutes, and the longest run (read at ff_cold) took 17.2 minutes. On 2
-cores that comes to about 114 minutes for the whole of CI and 30 minutes for the longest run. The
-longest run is within its 20 minutes, but the total is over the 120 minutes that this table may
-hold, so the case stays on the pending list (`ci_time`). The fault's rerun of the sense row is
-taken at the sense bench's own run time, because it runs in a copy of the project. Each of the six
-whole-macro runs spends about 250 s of its time expanding the kit's device subcircuits before the
-transient starts, and the trim dies spend most of theirs in the two 32-case confirmations of each
-die.
+The total is about 100 minutes, and the longest run (read at ff_cold) took 13.5 minutes. On 2
+cores that comes to about 88 minutes for the whole of CI and 24 minutes for the longest run. The
+CI run of d107e59 took 130 minutes in the same table. Two causes were found and the second was
+removed (failure note 'CI over its time budget'). At ff and sf and -40 C, the kit's NMOS of length
+0.15 um keeps Newton's iteration from converging where it conducts with almost no drain voltage,
+so every operating point there goes through gmin stepping and each transient time point takes
+about 1.5 times the iterations that it takes at tt. ngspice also clears the row of every node
+with an initial condition by searching all nodes in each iteration of an operating point. Each
+bit cell and latch now holds one node, and each trim trial and sense bisection trial ends once its
+read has resolved.
 
 ## Use
 
