@@ -261,6 +261,8 @@ while run < 4
     alterparam qinit = 1
   end
   reset
+
+  * the last bisection trial can leave a pause pending for the first run
   tran 1p 3.8n 0 20p
   if length(time) = 1
     destroy all
@@ -310,10 +312,6 @@ alterparam dblb = 0.1
 alterparam qinit = 0
 reset
 tran 1p 5.8n 0 20p
-if length(time) = 1
-  destroy all
-  tran 1p 5.8n 0 20p
-end
 let so_end = -1
 let sob_end = -1
 meas tran so_end find v(SO) at=5.75n
