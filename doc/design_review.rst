@@ -213,9 +213,9 @@ run at tt and code 15. The table below gives each finding in the same form.
      - high
      - The trim bench is a plain deck that bisects over the codes and saves
        only the measured nodes, and the read bench's die stops at the code.
-     - The CPU table of the README with its 2-core estimate: about 100
-       run-minutes against 120, with the longest run at 13.5 minutes (CI run
-       of 4fc5750), after each stored loop was held at one node and each trim
+     - The CPU table of the README with its 2-core estimate: about 106
+       run-minutes against 120, with the longest run at 14.8 minutes (CI run
+       of 8f3ef05), after each stored loop was held at one node and each trim
        and sense trial was ended once its read resolved.
    * - D7
      - The shortest clock low phase was not known.

@@ -219,4 +219,5 @@ in ngspice, and the next transient ends on its first point. Such a trial now
 runs again, in the trim and sense benches. The CI run of 4fc5750 took about
 100 run-minutes, with the read at ff_cold the longest at 13.5 minutes, and
 gave every figure of the run of d107e59 but word_line_isolation, which moved
-by 1.3 uV.
+by 1.3 uV. The CI run of 8f3ef05 gave the same figures in about 106
+run-minutes, with the read at ff_cold at 14.8 minutes.

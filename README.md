@@ -37,13 +37,14 @@ the kit's device generators, and every bench that places the column simulates it
 
 ## Results
 
-The tables below are from the CI run of 2026-12-23 on commit 4fc5750, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-23 on commit 8f3ef05, `.ci/run` in a fresh clone
 with an empty HOME (signoff 1.6c). The macro benches simulate the extracted drawn column inside the
 schematic rest of the macro, with estimated wire loads outside the columns. The sense, read-SNM,
-leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in 851 s on 8 cores.
+leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in 930 s on 8 cores.
 Its circuits are those of the CI run on commit d107e59, and its benches differ only in how long
 each trial runs and how many nodes start held, so every figure came out the same as in that run
-but word_line_isolation, which moved by 1.3 uV. Rows marked pending are listed with their reasons in `signoff/pending`.
+but word_line_isolation, which moved by 1.3 uV. The CI run on commit 4fc5750 gave the same figures
+as this one. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -104,10 +105,9 @@ at ss_hot and ss_cold, the stopped clock, and the tt dies at their fused code ov
 temperature. Its 81 runs, on this landing's circuits and on the benches before the trial stops of
 commit 148cb67, all met their limits: the write flip took at most 366 ps against 1 ns, and each tt
 die kept its pulse at 1.37 to 1.98 times its t_min with no bit error at 1.62 and 1.98 V, -40 and
-125 C. The pattern at code 15
-read every bit at both slow corners, but its Q settled 5.07 and 5.09 ns after the rising edge,
-after the falling edge (`code15_high_phase` on the pending list). The record is
-`doc/crossings.rst`.
+125 C. The pattern at code 15 read every bit at both slow corners, but its Q settled 5.07 and
+5.09 ns after the rising edge, after the falling edge (`code15_high_phase` on the pending list).
+The record is `doc/crossings.rst`.
 
 ## CI time
 
@@ -117,28 +117,29 @@ at 1.75 times its figure here, as measured at the review of the first landing.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 4 | 4 | 0.2 |
-| delayline | 5 | 10 | 10 | 0.8 |
-| leakage | 1 | 6 | 6 | 0.1 |
-| pattern | 1 | 494 | 494 | 8.2 |
-| read | 5 | 575 | 810 | 47.9 |
+| column (column.toml) | 3 | 4 | 5 | 0.2 |
+| delayline | 5 | 11 | 11 | 0.9 |
+| leakage | 1 | 7 | 7 | 0.1 |
+| pattern | 1 | 525 | 525 | 8.8 |
+| read | 5 | 610 | 886 | 50.8 |
 | rsnm | 30 | 5 | 5 | 2.3 |
-| sense | 30 | 6 | 6 | 2.9 |
+| sense | 30 | 6 | 7 | 3.1 |
 | stopped | 2 | 10 | 12 | 0.3 |
-| trim | 40 | 52 | 92 | 34.7 |
-| fault sense_pair_unequal (sense at ss_cold) | 30 | 6 | 6 | 3.0 |
-| fault sense_gate_swap (LVS) | 1 | 1 | 1 | 0.0 |
+| trim | 40 | 55 | 96 | 36.3 |
+| fault sense_pair_unequal (sense at ss_cold) | 30 | 6 | 7 | 3.2 |
+| fault sense_gate_swap (LVS) | 1 | 2 | 2 | 0.0 |
 
-The total is about 100 minutes, and the longest run (read at ff_cold) took 13.5 minutes. On 2
-cores that comes to about 88 minutes for the whole of CI and 24 minutes for the longest run. The
-CI run of d107e59 took 130 minutes in the same table. Two causes were found and the second was
-removed (failure note 'CI over its time budget'). At ff and sf and -40 C, the kit's NMOS of length
-0.15 um keeps Newton's iteration from converging where it conducts with almost no drain voltage,
-so every operating point there goes through gmin stepping and each transient time point takes
-about 1.5 times the iterations that it takes at tt. ngspice also clears the row of every node
-with an initial condition by searching all nodes in each iteration of an operating point. Each
-bit cell and latch now holds one node, and each trim trial and sense bisection trial ends once its
-read has resolved.
+The total is about 106 minutes, and the longest run (read at ff_cold) took 14.8 minutes. On 2
+cores that comes to about 93 minutes for the whole of CI and 26 minutes for the longest run. The
+CI run of 4fc5750, whose benches differ only by a retry that the sense bench no longer needs, took
+100 minutes in the same table, and the CI run of d107e59 took 130. Two causes were found and the
+second was removed (failure note 'CI over its time budget'). At ff and sf and -40 C, the kit's
+NMOS of length 0.15 um keeps Newton's iteration from converging where it conducts with almost no
+drain voltage, so every operating point there goes through gmin stepping and each transient time
+point takes about 1.5 times the iterations that it takes at tt. ngspice also clears the row of
+every node with an initial condition by searching all nodes in each iteration of an operating
+point. Each bit cell and latch now holds one node, and each trim trial and sense bisection trial
+ends once its read has resolved.
 
 ## Use
 
