@@ -4,7 +4,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,39 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError
+from moiret.characterise import die_parameters
+from moiret.decks import body, die_deck, drawn, path_figures, simulate, with_margins
+from moiret.model import run_access, write_parameters
 from moiret.pattern import load_match_pct, read_path, wave_figures, word_line_edge
+from moiret.search import run_search
 from moiret.trim import die_result
 from moiret.waves import load
 
-
-def body(name):
-    """A bench deck without its title line, with $ROOT made absolute."""
-    text = (ROOT / "benches" / name).read_text()
-    text = re.sub(r"\$ROOT\b", str(ROOT), text)
-    return text.split("\n", 1)[1]
-
-
-def drawn(text, netlist):
-    """The deck with the drawn column of the netlist in place of its schematic.
-
-    The extraction is flat, so xcol.xcell0.q becomes xcol.xcell0_q, as signoff
-    renames the nodes of a plain deck.
-    """
-    if not re.search(r"(?mi)^\.subckt\s+moiret_column\b", Path(netlist).read_text()):
-        sys.exit("read: the netlist holds no moiret_column; list it in the bench's cells")
-    text, count = re.subn(r"(?m)^\.include\s+\S*/spice/moiret_column\.spice\s*$", "", text)
-    if count != 1:
-        sys.exit("read: the deck has no single include of spice/moiret_column.spice")
-    return re.sub(r"\b(xcol\d*\.x\w+?)\.(\w+)", r"\1_\2", text)
-
-
-def die_deck(header, netlist):
-    text, count = re.subn(r"(?m)^\.csparam\s+search_only\s*=\s*0\s*$", ".csparam search_only = 1",
-                          drawn(body("trim.sp"), netlist))
-    if count != 1:
-        sys.exit("read: benches/trim.sp has no single search_only line")
-    return (f"* moiret trim die 1, code search only\n"
-            f".include {header}\n.include {netlist}\n{text}")
+# the specification's largest sense offset, against each bit
+SEARCH_MARGIN_MV = 100.0
 
 
 def die_header(folder, header):
@@ -71,34 +47,37 @@ def macro_deck(header, netlist, code):
             f".include {header}\n.include {netlist}\n{text}")
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                             stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        sys.exit(f"read: ngspice exited with {run.returncode} on {name}.sp, see {folder / (name + '.log')}")
-    return (folder / f"{name}.log").read_text(errors="replace")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # search's rule on the die at this corner
+    # fixed delays outside the column, and trim die 1 by the search's rule
     try:
-        die = die_result(simulate(folder, "die", die_deck(die_header(folder, header), netlist)))
+        delays = path_figures(folder, header, netlist)
+        die_text = simulate(folder, "die", die_deck(die_header(folder, header), netlist, search_only=True))
+        die = die_result(die_text)
+        characterised = die_parameters(die_text, vdd, delays)
     except MeasureError as error:
         sys.exit(f"read: trim die: {error}")
-    code = die["trim_code"]
+    print(f"rule_trim_code = {die['trim_code']}")
+    print(f"rule_trim_flag = {die['trim_flag']}")
+    print(f"die_offset_mv = {characterised['offset_mv']:.6g}")
+
+    # search on the model die whose latches carry the largest offset
+    search_values = with_margins(characterised["values"], SEARCH_MARGIN_MV)
+    try:
+        search = run_search(write_parameters(folder / "search.params", search_values), folder / "search")
+    except MeasureError as error:
+        sys.exit(f"read: model search: {error}")
+    code = search["code"]
     print(f"trim_code = {code}")
-    print(f"trim_flag = {die['trim_flag']}")
+    print(f"trim_flag = {search['fail']}")
 
     # whole macro at that code
-    simulate(folder, "read", macro_deck(header, netlist, code))
     try:
+        simulate(folder, "read", macro_deck(header, netlist, code))
         waves = load(folder / "pattern.txt")
         result = wave_figures(waves, vdd)
         path = read_path(waves, vdd)
@@ -117,6 +96,18 @@ def main():
         print(f"macro_{name} = {edge[name]:.6g}")
         print(f"die_{name} = {die['figures'][name]:.6g}")
     print(f"wl_match_pct = {match:.6g}")
+
+    # the model of this macro, whose latches have no mismatch, at the same code
+    access_values = with_margins(characterised["values"], 0.0)
+    try:
+        model = run_access(write_parameters(folder / "access.params", access_values), code,
+                           folder / "access")
+    except MeasureError as error:
+        sys.exit(f"read: model access: {error}")
+    error_pct = abs(model["t_access_ns"] - result["t_access_ns"]) / result["t_access_ns"] * 100
+    print(f"model_t_access_ns = {model['t_access_ns']:.6g}")
+    print(f"model_bit_errors = {model['bit_errors']}")
+    print(f"model_error_pct = {error_pct:.6g}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ Moiret trim die: pulse of every code, shortest passing pulse and trim code
 
 * stored checkerboard: 0 holds row % 2 in each row, 1 its inverse
 .param    pattern = 0
+* Q before the read: 1 in the offset trials, to time a falling Q
+.param    qstart  = 0
 .csparam  supply  = {vdd}
 
 * 1 stops after the trim code, for a bench that needs only the code
@@ -91,6 +93,12 @@ XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 * bisected on this die. This is the only line that names the node; the
 * search stops with an error when the load fails to stretch the pulse.
 CRAMP_LOAD xdelay.ramp 0       1e-18
+
+* Bench sinks on either bitline, zero but in the latch trials, which
+* select no row: a constant current for the offset, and a current step
+* that ramps the bitline for the isolation-off time.
+IBL       xcol.bl   0          PULSE(0 0 0 20p 20p 20n 40n)
+IBLB      xcol.blb  0          PULSE(0 0 0 20p 20p 20n 40n)
 
 * register clock loads: 8 clock pins and wire, 16 gated pins and wire
 CCLKI     clki      0          25f
@@ -218,7 +226,7 @@ CQ        q         0          12f
 * Only one node of each loop is held, because ngspice clears the row of
 * every held node in each iteration of the operating point, and at -40 C
 * that point takes hundreds of iterations.
-.ic v(xcol.xout.x)=0
+.ic v(xcol.xout.x)={vdd*qstart}
 .ic v(xctrl.wel)=0
 
 .options klu
@@ -259,6 +267,14 @@ let bracket_max = 64
 let bisections  = 3
 let rounds      = 4
 let cases       = 32
+let offset_amps = 20e-6
+let offset_steps = 9
+let ramp_steps  = 7
+let ramp_amps   = 60e-6
+let ramp_early  = 300
+let ramp_late   = 100
+let slew_low    = 0.02
+let slew_high   = 0.08
 
 let phase       = 1
 let acting      = 1
@@ -278,7 +294,8 @@ let loaded      = 0
 let row         = 0
 let selected    = 0
 let which       = 0
-let worst       = 0
+* The sweep reads a stored 1, so that Q rises and times the sense delay.
+let worst       = 1
 let worst_pattern = 0
 let worst_row   = 0
 let index       = 0
@@ -328,6 +345,32 @@ let seen_pass   = 0
 let entry       = 0
 let nonmonotonic = 0
 let only_code   = search_only
+let inject      = 0
+let amps        = 0
+let amps_low    = 0
+let amps_high   = 0
+let offset_index = 0
+let high_side   = 0
+let d_iso       = 0
+let t_start     = 0
+let t_wl_rise   = 0
+let t_wl_fall   = 0
+let t_iso       = 0
+let t_sae       = 0
+let t_q         = 0
+let so_iso      = 0
+let sob_iso     = 0
+let amps_low_side = 0
+let amps_na     = 0
+let q_start     = 0
+let q_loaded    = 0
+let t_b_low     = 0
+let t_b_high    = 0
+let iso_zero    = 0
+let ramp_low    = 0
+let ramp_high   = 0
+let ramp_ps     = -1
+let ramp_at     = 0
 
 * ------------------------------------------------------------------------
 * Main loop
@@ -359,6 +402,31 @@ while phase < 4
       let cextra = 0
       let count = 1
       let planned = 1
+      let inject = 0
+      if sweep_index >= 16
+        let code = 0
+        let stop = dlys[0] + margin
+        let inject = 1
+        if sweep_index = 16
+          let amps_low = -offset_amps
+          let amps_high = offset_amps
+        end
+        let amps = (amps_low + amps_high)/2
+        * the last one resolves far from the offset, to time a falling Q
+        if sweep_index = 15 + offset_steps
+          let amps = -offset_amps
+        end
+        let ramp_ps = -1
+      end
+      if sweep_index >= 16 + offset_steps
+        let inject = 2
+        if sweep_index = 16 + offset_steps
+          let ramp_low = iso_zero - ramp_early
+          let ramp_high = iso_zero + ramp_late
+        end
+        let ramp_ps = (ramp_low + ramp_high)/2
+        let amps = ramp_amps
+      end
     end
 
     * trim code: code 0, then bisection of the codes above
@@ -475,6 +543,9 @@ while phase < 4
       let planned = 1
     end
   end
+  if phase > 1
+    let inject = 0
+  end
   let acting = phase
   let was = step
 
@@ -500,16 +571,25 @@ while phase < 4
     if cextra = 0 and acting > 1
       let known = results[index]
     end
+    if inject = 1
+      let known = -1
+    end
 
     if known >= 0
       let ok = known
     else
 
       * stored pattern
-      if pattern <> loaded
+      let q_start = 0
+      if inject = 1
+        let q_start = 1
+      end
+      if pattern <> loaded or q_start <> q_loaded
         alterparam pattern = $&pattern
+        alterparam qstart = $&q_start
         reset
         let loaded = pattern
+        let q_loaded = q_start
         let resets = resets + 1
       end
 
@@ -525,18 +605,36 @@ while phase < 4
       let farads = cextra*1e-15 + 1e-18
       alter cramp_load = $&farads
       alter vsel$&selected dc = 0
-      alter vsel$&row dc = $&vdd
-      let selected = row
+      let level = 0
+      let amps_low_side = 0
+      let ramp_at = 0
+      if inject = 0
+        alter vsel$&row dc = $&vdd
+        let selected = row
+      else
+        let row = selected
+        if amps > 0
+          let level = amps
+        else
+          let amps_low_side = -amps
+        end
+        if inject = 2
+          let ramp_at = ramp_ps*1e-12
+        end
+      end
+      alter @iblb[pulse] = [ 0 $&level $&ramp_at 2e-11 2e-11 2e-8 4e-8 ]
+      alter @ibl[pulse] = [ 0 $&amps_low_side $&ramp_at 2e-11 2e-11 2e-8 4e-8 ]
 
       * The trial ends where the word line is down and the sense nodes have
       * resolved, as the latch holds its decision until the next precharge.
       * delete also drops the saved nodes, so they are named again.
+      * Q is waited for too where it moves, to time the sense delay.
       delete all
-      save v(dly) v(wlen) v(xcol.so) v(xcol.sob)
+      save v(dly) v(wlen) v(xcol.so) v(xcol.sob) v(start) v(iso) v(sae) v(q) v(xcol.bl) v(xcol.blb)
       + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
       + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-      stop when v(xcol.so) > $&high_level when v(xcol.sob) < $&low_level when v(wl$&row) < $&half
-      stop when v(xcol.sob) > $&high_level when v(xcol.so) < $&low_level when v(wl$&row) < $&half
+      stop when v(xcol.so) > $&high_level when v(xcol.sob) < $&low_level when v(wl$&row) < $&half when v(q) > $&high_level
+      stop when v(xcol.sob) > $&high_level when v(xcol.so) < $&low_level when v(wl$&row) < $&half when v(q) < $&low_level
 
       * A failed transient leaves no plot, so n and peak stay 0 and stop the run.
       let n = 0
@@ -606,12 +704,64 @@ while phase < 4
       if value = 0 and sense < -0.8*vdd
         let ok = 1
       end
-      if cextra = 0
+      if cextra = 0 and inject = 0
         let results[index] = ok
       end
+
+      * trial record for the model's characterisation, times in ps
+      let high_side = 0
+      if sense > 0
+        let high_side = 1
+      end
+      meas tran m_start when v(start)=half rise=1
+      meas tran m_iso when v(iso)=half rise=1
+      meas tran m_sae when v(sae)=half rise=1
+      meas tran m_so_iso find v(xcol.so) when v(iso)=half rise=1
+      meas tran m_sob_iso find v(xcol.sob) when v(iso)=half rise=1
+      let t_start = m_start*1e12
+      let t_iso = m_iso*1e12
+      let t_sae = m_sae*1e12
+      let d_iso = (m_so_iso - m_sob_iso)*1e3
+      let t_wl_rise = -1
+      let t_wl_fall = -1
+      if pulse > 0
+        let t_wl_rise = m_wl_rise*1e12
+        let t_wl_fall = m_wl_fall*1e12
+      end
+      let t_q = -1
+      let peak = vecmax(v(q))
+      if peak > high_level and q_start = 0
+        meas tran m_q when v(q)=$&high_level rise=1
+        let t_q = m_q*1e12
+      end
+      let peak = vecmin(v(q))
+      if peak < low_level and q_start = 1
+        meas tran m_q when v(q)=$&low_level fall=1
+        let t_q = m_q*1e12
+      end
+      let amps_na = amps*1e9
+
+      * bitline slew: the differential through two levels
+      let t_b_low = -1
+      let t_b_high = -1
+      let bitline = abs(v(xcol.bl) - v(xcol.blb))
+      let peak = vecmax(bitline)
+      if peak > slew_high and inject <> 1
+        meas tran m_b_low when bitline=$&slew_low rise=1
+        meas tran m_b_high when bitline=$&slew_high rise=1
+        let t_b_low = m_b_low*1e12
+        let t_b_high = m_b_high*1e12
+      end
+      echo "trial phase $&acting code $&code case $&which load $&cextra inject $&inject amps_na $&amps_na ok $&ok high $&high_side d_iso_mv $&d_iso pulse_ps $&pulse start_ps $&t_start wl_rise_ps $&t_wl_rise wl_fall_ps $&t_wl_fall iso_ps $&t_iso sae_ps $&t_sae q_ps $&t_q bl_low_ps $&t_b_low bl_high_ps $&t_b_high ramp_ps $&ramp_ps"
+
       destroy all
     end
 
+    if inject > 0
+      let ok = high_side
+      let tried = count
+      break
+    end
     if ok = 0
       let passed = 0
       let worst = which
@@ -621,11 +771,30 @@ while phase < 4
   end
 
   * --- update the search ------------------------------------------------
-  if acting = 1
+  if acting = 1 and inject = 0
     let pulses[code] = pulse
     let dlys[code] = dly_time
+    if code = 0
+      let iso_zero = t_iso
+    end
+  end
+  if acting = 1 and inject = 2
+    if ok = 1
+      let ramp_low = ramp_ps
+    else
+      let ramp_high = ramp_ps
+    end
+  end
+  if acting = 1 and inject = 1
+    if ok = 1
+      let amps_high = amps
+    else
+      let amps_low = amps
+    end
+  end
+  if acting = 1
     let sweep_index = sweep_index + 1
-    if sweep_index = 16
+    if sweep_index = 16 + offset_steps + ramp_steps
       let phase = 2
       let step = 0
     end
@@ -854,13 +1023,17 @@ if t_min_floor = 0 and only_code = 0
   let step_min_ratio = vecmin(steps)/t_min
   let step_max_ratio = vecmax(steps)/t_min
   let t_min_ps = t_min
-  let pulse_ratio = pulses[trim_code]/t_min
+  let rule_pulse_ratio = pulses[trim_code]/t_min
   echo "t_min_ps = $&t_min_ps"
   echo "t_min_load_ff = $&t_min_load"
-  echo "pulse_ratio = $&pulse_ratio"
+  echo "rule_pulse_ratio = $&rule_pulse_ratio"
   echo "step_min_ratio = $&step_min_ratio"
   echo "step_max_ratio = $&step_max_ratio"
 end
+let slew_low_mv = slew_low*1e3
+let slew_high_mv = slew_high*1e3
+echo "slew_low_mv = $&slew_low_mv"
+echo "slew_high_mv = $&slew_high_mv"
 echo "wl_delay_ps = $&wl_delay_ps"
 echo "wl_rise_ps = $&wl_rise_ps"
 echo "trials = $&trials"

@@ -79,7 +79,7 @@ def pulse_figures(pulses, t_min, code):
         raise MeasureError(f"code {code!r} is not a trim code")
     steps = [later - earlier for earlier, later in zip(pulses, pulses[1:])]
     return {
-        "pulse_ratio": pulses[code] / t_min,
+        "rule_pulse_ratio": pulses[code] / t_min,
         "t_off_ps": pulses[0],
         "step_min_ratio": min(steps) / t_min,
         "step_max_ratio": max(steps) / t_min,
@@ -120,7 +120,7 @@ def _number_text(value, name):
 
 
 DIE_FIGURES = ("trim_code", "trim_flag", "code0_fails", "t_off_ps", "wl_delay_ps", "wl_rise_ps")
-RATIOS = ("pulse_ratio", "t_off_ps", "step_min_ratio", "step_max_ratio")
+RATIOS = ("rule_pulse_ratio", "t_off_ps", "step_min_ratio", "step_max_ratio")
 
 
 def die_result(text):
@@ -130,7 +130,7 @@ def die_result(text):
     pulse_names = [f"pulse{code}_ps" for code in range(CODES)]
     figures = read_figures(text, tried_names + pulse_names + list(DIE_FIGURES))
     if re.search(r"(?m)^\s*t_min_ps\s*=", text):
-        figures.update(read_figures(text, ["t_min_ps", "pulse_ratio", "step_min_ratio", "step_max_ratio"]))
+        figures.update(read_figures(text, ["t_min_ps", "rule_pulse_ratio", "step_min_ratio", "step_max_ratio"]))
     states = {1.0: True, 0.0: False, -1.0: None}
     tried = []
     for name in tried_names:

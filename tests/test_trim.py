@@ -93,7 +93,7 @@ EVEN = [100.0 + 50.0 * code for code in range(16)]
 
 def test_pulse_figures_known_answer():
     result = pulse_figures(EVEN, 200.0, 5)
-    assert result["pulse_ratio"] == pytest.approx(350.0 / 200.0)
+    assert result["rule_pulse_ratio"] == pytest.approx(350.0 / 200.0)
     assert result["t_off_ps"] == 100.0
     assert result["step_min_ratio"] == pytest.approx(0.25)
     assert result["step_max_ratio"] == pytest.approx(0.25)
@@ -141,9 +141,9 @@ def deck_log(tried, code, flag, t_min=None, ratio=None):
     if t_min is not None:
         figures = pulse_figures(EVEN, t_min, code)
         if ratio is not None:
-            figures["pulse_ratio"] = ratio
+            figures["rule_pulse_ratio"] = ratio
         lines += [f"t_min_ps = {t_min}"] + [f"{name} = {figures[name]:.6g}"
-                                            for name in ("pulse_ratio", "step_min_ratio", "step_max_ratio")]
+                                            for name in ("rule_pulse_ratio", "step_min_ratio", "step_max_ratio")]
     return "\n".join(lines) + "\n"
 
 
@@ -173,7 +173,7 @@ def test_die_result_garbled_line_fails():
 
 def test_die_result_checks_the_ratios():
     assert die_result(deck_log([0, 0, 1] + [-1] * 13, 3, 0, t_min=180.0))["trim_code"] == 3
-    with pytest.raises(MeasureError, match="pulse_ratio"):
+    with pytest.raises(MeasureError, match="rule_pulse_ratio"):
         die_result(deck_log([0, 0, 1] + [-1] * 13, 3, 0, t_min=180.0, ratio=2.0))
 
 
