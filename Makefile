@@ -70,5 +70,26 @@ pattern read sense rsnm trim leakage delayline: stimulus layout
 crossings: stimulus layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m moiret.crossings
 
+# ----------------------------------------------------------------------------
+# Interface timing and datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: timing plots fused
+
+# Runs for about 25 minutes, two simulations at a time, and writes doc/timing.csv.
+timing: layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/timing.py
+
+# The trims at 1.8 V and 27 C and the fused-code reads on the slow, fast and
+# skewed processes, four simulations at a time; writes doc/fused_code.rst.
+fused: stimulus layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m moiret.crossings --only _2x --jobs 4 --doc doc/fused_code.rst
+
+# Draws from the runs of the last make signoff; RUN names them in every title.
+RUN ?= $(error give RUN, the name of the signoff run)
+plots:
+	$(PYTHON) doc/plots.py --label "$(RUN)" --trim build/signoff/moiret \
+	  --read build/signoff/moiret/spec/values.csv --rsnm build/signoff/moiret
+
 clean:
 	rm -rf build

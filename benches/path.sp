@@ -134,7 +134,7 @@ CWL14     wl14      0          2f
 set num_threads=1
 let half = supply/2
 save v(clk) v(start) v(wl15) v(dly) v(sae)
-tran 10p 14.5n
+tran 10p 17n
 
 * second read, word 15
 meas tran m_clk_rise  when v(clk)=half   rise=2

@@ -86,7 +86,7 @@ def main():
     except MeasureError as error:
         sys.exit(f"read: {error}")
 
-    for name in ("t_access_ns", "bit_errors", "energy_pj"):
+    for name in ("t_access_ns", "bit_errors", "energy_pj", "write_energy_pj"):
         print(f"{name} = {result[name]:.6g}")
     print(f"slowest_read_cycle = {path['read_cycle']}")
     for name in ("clk_to_start_ns", "start_to_wlen_ns", "wlen_to_wl_ns", "wl_pulse_ns",

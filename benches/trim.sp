@@ -269,7 +269,7 @@ let rounds      = 4
 let cases       = 32
 let offset_amps = 20e-6
 let offset_steps = 9
-let ramp_steps  = 7
+let ramp_steps  = 8
 let ramp_amps   = 60e-6
 let ramp_early  = 300
 let ramp_late   = 100
@@ -371,6 +371,10 @@ let ramp_low    = 0
 let ramp_high   = 0
 let ramp_ps     = -1
 let ramp_at     = 0
+let ramp_sign   = 1
+let ramp_scale  = 1
+let cell_slope  = 0
+let ramp_read   = 0
 
 * ------------------------------------------------------------------------
 * Main loop
@@ -418,14 +422,24 @@ while phase < 4
         end
         let ramp_ps = -1
       end
+      * The ramps push against the latch's offset. The first, early one
+      * sets the current at which the bitlines slew as the first read's did,
+      * because the window's end that the latch sees depends on the slew.
       if sweep_index >= 16 + offset_steps
         let inject = 2
         if sweep_index = 16 + offset_steps
+          let ramp_sign = 1
+          if amps_low + amps_high < 0
+            let ramp_sign = -1
+          end
+          let ramp_scale = 1
           let ramp_low = iso_zero - ramp_early
           let ramp_high = iso_zero + ramp_late
+          let ramp_ps = ramp_low
+        else
+          let ramp_ps = (ramp_low + ramp_high)/2
         end
-        let ramp_ps = (ramp_low + ramp_high)/2
-        let amps = ramp_amps
+        let amps = ramp_sign*ramp_amps*ramp_scale
       end
     end
 
@@ -752,6 +766,13 @@ while phase < 4
         let t_b_low = m_b_low*1e12
         let t_b_high = m_b_high*1e12
       end
+      if trials = 1
+        if t_b_high <= t_b_low
+          echo "trim: the first read did not take the bitlines through both slew levels"
+          quit 1
+        end
+        let cell_slope = (slew_high - slew_low)/(t_b_high - t_b_low)
+      end
       echo "trial phase $&acting code $&code case $&which load $&cextra inject $&inject amps_na $&amps_na ok $&ok high $&high_side d_iso_mv $&d_iso pulse_ps $&pulse start_ps $&t_start wl_rise_ps $&t_wl_rise wl_fall_ps $&t_wl_fall iso_ps $&t_iso sae_ps $&t_sae q_ps $&t_q bl_low_ps $&t_b_low bl_high_ps $&t_b_high ramp_ps $&ramp_ps"
 
       destroy all
@@ -779,13 +800,25 @@ while phase < 4
     end
   end
   if acting = 1 and inject = 2
-    if ok = 1
-      let ramp_low = ramp_ps
+    let ramp_read = ok
+    if ramp_sign < 0
+      let ramp_read = 1 - ok
+    end
+    if sweep_index = 16 + offset_steps
+      if t_b_high <= t_b_low
+        echo "trim: the first bench ramp did not take the bitlines through both slew levels"
+        quit 1
+      end
+      let ramp_scale = cell_slope*(t_b_high - t_b_low)/(slew_high - slew_low)
     else
-      let ramp_high = ramp_ps
+      if ramp_read = 1
+        let ramp_low = ramp_ps
+      else
+        let ramp_high = ramp_ps
+      end
     end
   end
-  if acting = 1 and inject = 1
+  if acting = 1 and inject = 1 and sweep_index < 15 + offset_steps
     if ok = 1
       let amps_high = amps
     else

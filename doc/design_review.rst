@@ -57,7 +57,13 @@ fix and the test or run that covers it. A test named as "not built yet" is in
        about 170 mV, so no code fails and the search keeps code 1.
      - high
      - The model integrates the slew from word-line turn-on to isolation-off.
-     - Not built yet (model).
+       Both ends are measured on the trim die: the turn-on from each cell's
+       bitline differential, the isolation-off from a bench ramp bisected
+       against the latch.
+     - Row ``model_boundary`` of the trim bench: the model's shortest
+       passing pulse within 0.1 t_min of the transistors' on every die at
+       every corner. ``tests/test_model.py`` shows code 0 failing and a
+       pulse 0.1 ps below the model's boundary failing.
    * - R4
      - pulse(15) overran the 4 ns high phase, so the falling clock reset the
        delay line before DLY.
@@ -65,30 +71,35 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - pulse(15) is bounded. Precharge and the sense reset wait for DLY and
        for the word lines to fall (control logic).
      - ``make crossings`` runs the whole pattern at code 15 at ss_hot and
-       ss_cold (``doc/crossings.rst``). The delay-line bench holds START for
-       the 4 ns high phase. The search case is not built yet.
+       ss_cold (the crossings record). The delay-line bench holds START for
+       the 4 ns high phase. The trim_logic cases ``trim_code15_late`` and
+       ``trim_code15_late_held`` end in fail with code 15.
    * - R5
      - A read bench with no sense offset lets every code pass, so the search
        keeps code 1 and the access time reads short.
      - high
      - The read bench searches on a model die with 100 mV of offset against
        each bit.
-     - Not built yet (model). Until then the read bench picks its code on
-       trim die 1 at its corner, and the case is on the pending list as
-       ``largest_offset_die``.
+     - The read bench prints the code of the model search with 100 mV
+       against each bit beside the code of the rule on trim die 1, and runs
+       the macro at the first. The trim_logic case ``trim_no_fail`` ends in
+       fail with code 1.
    * - R6
      - A model 0.5 LSB early with an LSB of 0.3 t_min gives a ratio of 1.15.
      - medium
      - Every step, carries included, is 0.30 to 0.60 of t_min.
      - Rows ``trim_step_min`` and ``trim_step_max`` of the trim bench, each
-       die against its own t_min. Search cases not built yet.
+       die against its own t_min, and ``model_boundary``. The trim_logic
+       cases ``trim_carry_small`` and ``trim_half_step``.
    * - R7
      - Checkerboard word 15 equals inverse word 0, so a read that leaves Q
        unchanged could pass.
      - medium
      - The inverse is read from word 15 down to 0, so every read moves every
        Q bit, and Q is checked at the end of every cycle.
-     - Pattern bench (``function_tt``). The planted fault is not built yet.
+     - Pattern bench (``function_tt``), which checks Q in every cycle. No
+       fault is planted for it; the planted faults are those of the
+       specification (sense pair, trim bits, sense gate, search rule).
    * - R8
      - A write pulls the sense nodes low through open isolation and could move
        Q without a read.
@@ -137,9 +148,9 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - One fused code must keep pulse(code) above t_min over the whole supply
        and temperature range.
-     - ``make crossings`` reads each tt die at its 1.8 V, 27 C code at 1.62
-       and 1.98 V, -40 and 125 C. The largest-offset die and the guard codes
-       are open (``fused_code_range``).
+     - ``make crossings`` reads each tt die, and two dies of each other
+       process, at its 1.8 V, 27 C code at 1.62 and 1.98 V, -40 and 125 C.
+       The production trim procedure gives the guard codes.
    * - S2
      - The model passes a read whose Q settles after the falling clock has
        closed the output latch, so it finds a low code where silicon fails
@@ -148,7 +159,9 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - The model must fail a read whose Q has not settled when the output
        latch closes. The START to WLEN delay is part of the pulse(15) and
        access budgets.
-     - Not built yet (model and its search case).
+     - The model keeps the old Q of a bit that settles after the latch
+       closes (``tests/test_model.py``, two S2 cases), and the trim_logic
+       cases ``trim_code15_late`` and ``trim_code15_late_held``.
 
 3. Review of the first landing
 ==============================
@@ -220,8 +233,10 @@ run at tt and code 15. The table below gives each finding in the same form.
    * - D7
      - The shortest clock low phase was not known.
      - low
-     - To be measured and given in the datasheet.
-     - Not built yet (datasheet).
+     - Measured and given in the datasheet: 1.85 ns at tt and 2.84 ns at
+       ss_cold, the longest.
+     - ``make timing`` (doc/timing.csv), in the datasheet's clock-phase
+       table.
    * - D8
      - The leakage estimate of R12 was 35 times too high.
      - note

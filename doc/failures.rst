@@ -221,3 +221,67 @@ runs again, in the trim and sense benches. The CI run of 4fc5750 took about
 gave every figure of the run of d107e59 but word_line_isolation, which moved
 by 1.3 uV. The CI run of 8f3ef05 gave the same figures in about 106
 run-minutes, with the read at ff_cold at 14.8 minutes.
+
+16. Model boundary late by the sense nodes' lag
+===============================================
+
+The model first took isolation as closed at ISO's 50% rise, less the time by
+which the sense nodes trail the bitlines through the open isolation devices
+(44 ps at tt, from the code-15 read of the die). Its shortest passing pulse
+then came out 367 ps on trim die 1 at tt against 320 ps on the transistors,
+0.15 t_min late (trim bench run outside CI with the schematic column). The
+isolation PMOS conducts until ISO is about a threshold below VDD, well past
+its 50% point, and the latch keeps taking the sense nodes' charge until
+then, so neither edge is the end of the window.
+
+The end of the window is now measured on the latch itself. The trim deck
+ramps one bitline with a bench current from a start that it bisects against
+the latch, and the window ends where the latest ramp that the latch still
+reads reaches the latch's offset. The model's boundary on the same two dies
+then came out 311 and 321 ps against 320 and 317 ps.
+
+17. Model access short by the falling output
+============================================
+
+The model's first access time at tt was 1.84 ns against 2.02 ns on the
+transistors, 9.2% short (read bench run outside CI at tt, code 3). The trim
+die timed the sense delay only on reads of a 1, because its output latch
+starts low, and in the macro's read at tt Q settles about 135 ps later
+after SAE when it falls than when it rises. The offset trials now start with Q
+high, and the model adds the extra delay of a falling Q, taken from the
+offset trial that resolves low with the largest overdrive.
+
+18. Path deck window too short at ss_cold
+=========================================
+
+The first CI run of the model (1a3a715) stopped the read and trim benches at
+ss_cold, because the path deck ended at 14.5 ns and SAE fell after that, 1.5
+ns after the clock. The path deck now runs to 17 ns.
+
+19. Model boundary beyond 0.1 t_min on one sf_cold die
+======================================================
+
+The plan asks the model's shortest passing pulse within 0.1 t_min of the
+transistors' on every die (row model_boundary). Three forms of the window's
+end were tried, each on the trim dies of a run outside CI (8 dies at ss_hot,
+sf_cold and ff_cold, and 2 at tt):
+
+- ISO's 50% rise less the sense nodes' lag behind the bitlines (note 16):
+  0.15 t_min late on die 1 at tt.
+- A bench ramp of 60 uA bisected against the latch: up to 0.135 t_min early
+  at ss_hot and 0.11 at sf_cold (CI run of 1a3a715), because the ramp slewed
+  the bitlines at 2.5 mV/ps against the cells' 1.2 mV/ps at ss_hot, and the
+  latch sees a faster ramp for longer after ISO's 50% point.
+- The same ramp scaled to the slew of the die's first read: every die within
+  0.09 t_min but sf_cold die 2 at 0.109 t_min late (model 407 ps against
+  367 ps).
+
+Two more variants were worked on the stored records of the third run and
+made no difference: taking isolation-off from the reads at the codes near the
+boundary only (0.106), and giving each cell its own turn-on (0.150). On sf_cold
+die 2 the first failing code is 0, so t_min is found by stretching code 0 with
+13.8 fF of bench load on the delay line's ramp node, and it reads at a pulse
+whose ISO 50% point comes 3 ps before the word line's 50% rise, on charge
+that reaches the latch after ISO's 50% point, later than the unloaded ramps
+show. A slower DLY and ISO edge under that load is a likely cause; no run has
+checked it. The row stays open on the pending list with this figure.

@@ -81,14 +81,20 @@ def _ramp_zero(trial, levels):
 def isolation_end_ps(trials, offset_mv, levels):
     """End of the sensing window after ISO's 50% rise, in ps.
 
-    The bench ramps the bitline differential from a start that is bisected
-    against the latch. The latest ramp that the latch still reads, and the
-    earliest that it misses, bound the start; the window ends where a ramp
-    from there reaches the latch's offset.
+    The bench ramps the bitline differential against the latch's offset,
+    from a start that is bisected against the latch; the first ramp only
+    sets the current and is left out. The latest ramp that the latch still
+    reads and the earliest that it misses bound the start, and the window
+    ends where a ramp from there passes the latch's offset.
     """
-    ramps = [t for t in trials if t["inject"] == 2]
-    read = [t for t in ramps if t["high"] == 1]
-    missed = [t for t in ramps if t["high"] == 0]
+    ramps = [t for t in trials if t["inject"] == 2][1:]
+    if not ramps:
+        raise MeasureError("the trim deck ran no bench ramp after the first")
+    toward_one = ramps[0]["amps_na"] > 0
+    if any((t["amps_na"] > 0) != toward_one for t in ramps):
+        raise MeasureError("the bench ramps do not all push the same way")
+    read = [t for t in ramps if (t["high"] == 1) == toward_one]
+    missed = [t for t in ramps if (t["high"] == 1) != toward_one]
     if not read or not missed:
         raise MeasureError("the bench ramps were not both read and missed by the latch")
     latest, latest_slope = max((_ramp_zero(t, levels) for t in read), key=lambda item: item[0])
@@ -97,8 +103,9 @@ def isolation_end_ps(trials, offset_mv, levels):
         raise MeasureError(f"a ramp from {latest:g} ps was read and one from {earliest:g} ps missed")
     start = 0.5 * (latest + earliest)
     slope = 0.5 * (latest_slope + earliest_slope)
+    against = offset_mv if toward_one else -offset_mv
     iso = float(np.median([t["iso_ps"] for t in ramps]))
-    return start + offset_mv / slope - iso
+    return start + against / slope - iso
 
 
 def lags_ps(trials, end_after_iso):

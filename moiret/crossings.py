@@ -51,7 +51,7 @@ FIGURES = {
     "writeflip": ["write_flip_ps", "write_flip_1_ps", "write_flip_0_ps"],
     "stopped":   ["q_held"],
     "pattern":   ["bit_errors", "unselected_wl_v", "t_access_ns"],
-    "trim":      ["trim_code", "first_fail", "t_min_ps", "pulse_ratio"],
+    "trim":      ["rule_trim_code", "trim_code", "t_min_ps", "pulse_ratio"],
     "fused":     ["fused_bit_errors", "fused_code", "fused_pulse_ps"],
 }
 
@@ -65,12 +65,16 @@ CROSSINGS = [
 BLOCK_BENCHES = ["sense", "rsnm", "delayline", "leakage", "writeflip", "stopped"]
 PINNED_TEMPERATURE = ["leakage"]
 
-# The code fused at the test condition is read at the ends of the supply and
-# temperature ranges on the same process and die.
-FUSED_TEST = "tt"
-FUSED_READS = ["tt_cold_low", "tt_hot_low", "tt_cold_high", "tt_hot_high"]
-FUSED_CONDITIONS = [FUSED_TEST, *FUSED_READS]
-FUSED_DIES = 8
+# The code fused at the test condition, 1.8 V and 27 C, is read at the ends
+# of the supply and temperature ranges on the same process and die. The
+# typical process carries the 8 dies of the trim bench, the others two each.
+FUSED_PROCESSES = {
+    "tt": ("tt", ["tt_cold_low", "tt_hot_low", "tt_cold_high", "tt_hot_high"], 8),
+    "ss": ("ss_test", ["ss_cold", "ss_hot", "ss_cold_high", "ss_hot_high"], 2),
+    "ff": ("ff_test", ["ff_cold_low", "ff_hot_low", "ff_cold", "ff_hot_high"], 2),
+    "sf": ("sf_test", ["sf_cold", "sf_hot", "sf_cold_high", "sf_hot_high"], 2),
+    "fs": ("fs_test", ["fs_cold", "fs_hot", "fs_cold_high", "fs_hot_high"], 2),
+}
 FUSED_RATIO = 1.1
 PULSE_MATCH_PS = 2.0
 
@@ -95,7 +99,8 @@ def jobs():
     listed = [
         Job("pattern", "pattern", "ss_hot", minutes=40),
         Job("pattern", "pattern", "ss_cold", minutes=40),
-        *(Job("fused", "trim", corner, samples=FUSED_DIES, minutes=30) for corner in FUSED_CONDITIONS),
+        *(Job("fused", "trim", corner, samples=dies, minutes=30)
+          for test, reads, dies in FUSED_PROCESSES.values() for corner in [test, *reads]),
         Job("mismatch", "writeflip", "fs_cold", samples=30, minutes=2),
         Job("stopped", "stopped", "tt"),
         Job("stopped", "stopped", "ff_cold"),
@@ -104,8 +109,9 @@ def jobs():
     for corner in CROSSINGS:
         for bench in BLOCK_BENCHES:
             listed.append(Job("block", bench, corner, own_temperature=bench in PINNED_TEMPERATURE))
-    for corner in FUSED_CONDITIONS:
-        listed.append(Job("fused", "fused", corner, samples=FUSED_DIES, minutes=20))
+    for test, reads, dies in FUSED_PROCESSES.values():
+        for corner in [test, *reads]:
+            listed.append(Job("fused", "fused", corner, samples=dies, minutes=20))
     return listed
 
 
@@ -128,12 +134,13 @@ def _single(figures, name, where):
 
 
 def fused_codes(test_runs):
-    """Code chosen by the search's rule for each die at the test condition, by sample."""
+    """Code chosen by the search's rule on the transistors of each die at the
+    test condition, as the search finds it on silicon, by sample."""
     codes = {}
     for run in test_runs:
-        code = _single(run.figures, "trim_code", run.name)
+        code = _single(run.figures, "rule_trim_code", run.name)
         if code != int(code) or not 0 <= code <= 15:
-            raise MeasureError(f"{run.name} trim_code {code} is not a trim code")
+            raise MeasureError(f"{run.name} rule_trim_code {code} is not a trim code")
         codes[sample_number(run.name)] = int(code)
     return codes
 
@@ -190,10 +197,10 @@ def fused_reads(test_runs, trim_runs, read_runs):
     return rows
 
 
-def fused_status(row, reads=None, ratio=FUSED_RATIO):
+def fused_status(row, reads, ratio=FUSED_RATIO):
     if row["message"]:
         return "failed"
-    results = [row["reads"].get(corner, "not run") for corner in (reads or FUSED_CONDITIONS)]
+    results = [row["reads"].get(corner, "not run") for corner in reads]
     if any(isinstance(result, str) for result in results):
         return "failed"
     if all(result[1] == 0 and result[0] >= ratio for result in results):
@@ -201,35 +208,48 @@ def fused_status(row, reads=None, ratio=FUSED_RATIO):
     return "missed"
 
 
-def _stored_runs(bench, corner, out_root, root):
-    folder = Path(root) / out_root / Job("fused", bench, corner, FUSED_DIES).key
+def _stored_runs(bench, corner, dies, out_root, root):
+    folder = Path(root) / out_root / Job("fused", bench, corner, dies).key
     try:
         return read_runs(folder, bench, corner)
     except MeasureError:
         return []
 
 
-def write_fused_codes(out_root=OUT, root=ROOT, source=None):
-    """Store the code of each die at the test condition where the fused reads of source look."""
+def write_fused_codes(out_root=OUT, root=ROOT, source=None, processes=None):
+    """Store the code of each die at the test condition of each process,
+    where the fused reads of source look. A process whose test run is
+    missing or garbled is left out and named in the returned messages."""
     path = Path(source or root) / OUT / "fused_codes.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.unlink(missing_ok=True)
-    test = read_runs(Path(root) / out_root / Job("fused", "trim", FUSED_TEST, FUSED_DIES).key, "trim", FUSED_TEST)
-    codes = fused_codes(test)
-    path.write_text(json.dumps({str(sample): code for sample, code in sorted(codes.items())}) + "\n")
-    return codes
+    codes, messages = {}, []
+    for process, (test, _, dies) in (processes or FUSED_PROCESSES).items():
+        try:
+            runs = read_runs(Path(root) / out_root / Job("fused", "trim", test, dies).key, "trim", test)
+            codes[process] = fused_codes(runs)
+        except MeasureError as error:
+            messages.append(f"{process}: {error}")
+    path.write_text(json.dumps({process: {str(sample): code for sample, code in sorted(found.items())}
+                                for process, found in codes.items()}) + "\n")
+    return codes, messages
 
 
-def fused_table(out_root=OUT, root=ROOT):
-    """Rows of the fused-code table from the stored runs, or the reason there are none."""
-    try:
-        test = read_runs(Path(root) / out_root / Job("fused", "trim", FUSED_TEST, FUSED_DIES).key,
-                         "trim", FUSED_TEST)
-    except MeasureError as error:
-        return [], str(error)
-    trims = {corner: _stored_runs("trim", corner, out_root, root) for corner in FUSED_CONDITIONS}
-    reads = {corner: _stored_runs("fused", corner, out_root, root) for corner in FUSED_CONDITIONS}
-    return fused_reads(test, trims, reads), ""
+def fused_table(out_root=OUT, root=ROOT, processes=None):
+    """For each process: its conditions, the rows of its fused-code table
+    from the stored runs, and the reason there are none."""
+    tables = []
+    for process, (test, reads, dies) in (processes or FUSED_PROCESSES).items():
+        conditions = [test, *reads]
+        try:
+            runs = read_runs(Path(root) / out_root / Job("fused", "trim", test, dies).key, "trim", test)
+        except MeasureError as error:
+            tables.append((process, conditions, [], str(error)))
+            continue
+        trims = {corner: _stored_runs("trim", corner, dies, out_root, root) for corner in conditions}
+        reads_by_corner = {corner: _stored_runs("fused", corner, dies, out_root, root) for corner in conditions}
+        tables.append((process, conditions, fused_reads(runs, trims, reads_by_corner), ""))
+    return tables
 
 
 # ----------------------------------------------------------------------------
@@ -499,7 +519,7 @@ def _run(job, config, out_root, root, bounds, corners, source):
 def run_all(selected, config=CONFIG, out_root=OUT, root=ROOT, workers=MAX_JOBS, stamp="", source=None):
     corners, rows = load_config(config, source or root)
     bounds = limits(rows)
-    with ThreadPoolExecutor(max_workers=min(workers, MAX_JOBS)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_job, job, config, out_root, root, bounds, stamp, corners, source)
                    for job in selected]
         results = []
@@ -514,7 +534,7 @@ def run_all(selected, config=CONFIG, out_root=OUT, root=ROOT, workers=MAX_JOBS, 
 # Record
 # ----------------------------------------------------------------------------
 
-SOURCE_FOLDERS = ("spice", "benches", "moiret", "signoff", "tests")
+SOURCE_FOLDERS = ("spice", "benches", "moiret", "signoff", "tests", "rtl", "model", "tb")
 
 
 def sources(root=ROOT):
@@ -616,8 +636,8 @@ GROUPS = [
      "macro at the reset code 15 at both slow corners."),
     ("stopped", "Stopped clock", "Q was held with the clock stopped high after a read and after a write, "
      "with the bitlines leaking from 0 V and half supply."),
-    ("fused", "Fused code", "Each die of the typical trim run was read at the code chosen at 1.8 V and "
-     "27 C, at the ends of the supply and temperature ranges."),
+    ("fused", "Fused code", "Each die of the trim runs at 1.8 V and 27 C was read at the code chosen "
+     "there, at the ends of the supply and temperature ranges on its own process."),
 ]
 
 
@@ -677,30 +697,32 @@ def render(results, corners, fused=None):
         number += 1
 
     if fused is not None:
-        rows, message = fused
         parts += [_section(number, "Fused code on each die"),
-                  _paragraph(f"Each die of the trim run at {FUSED_TEST} keeps the code that the search's rule "
-                             "chose there and has all 32 cases read at that code at each condition below. "
-                             "Each entry is the pulse of the code over the shortest passing pulse of the same "
-                             "die at that condition, then the number of cases read wrongly. A die meets the design's "
-                             f"fused-code budget with {FUSED_RATIO} or more everywhere and no bit error."), ""]
-        if rows:
-            table = []
-            for row in rows:
-                entries = []
-                for corner in FUSED_CONDITIONS:
-                    result = row["reads"].get(corner, "not run")
-                    if isinstance(result, str):
-                        entries.append(result)
-                    else:
-                        ratio, errors = result
-                        entries.append(f"{ratio:.2f}, {errors} errors" if errors != 1 else f"{ratio:.2f}, 1 error")
-                code = row["code"] if row["code"] is not None else row["message"]
-                table.append([row["sample"], code, *entries, fused_status(row)])
-            parts.append(_table(["Die", "Code", *FUSED_CONDITIONS, "Status"], table))
-        else:
-            parts.append(_paragraph(f"No fused-code table, because {message}."))
-        parts.append("")
+                  _paragraph("Each die of the trim run at 1.8 V and 27 C on each process keeps the code that "
+                             "the search's rule chose there on its transistors and has all 32 cases read at "
+                             "that code at each condition below. Each entry is the pulse of the code over the "
+                             "shortest passing pulse of the same die at that condition, then the number of "
+                             "cases read wrongly. A die meets the design's fused-code budget with "
+                             f"{FUSED_RATIO} or more everywhere and no bit error."), ""]
+        for process, conditions, rows, message in fused:
+            parts += [f"Process {process}:", ""]
+            if rows:
+                table = []
+                for row in rows:
+                    entries = []
+                    for corner in conditions:
+                        result = row["reads"].get(corner, "not run")
+                        if isinstance(result, str):
+                            entries.append(result)
+                        else:
+                            ratio, errors = result
+                            entries.append(f"{ratio:.2f}, {errors} errors" if errors != 1 else f"{ratio:.2f}, 1 error")
+                    code = row["code"] if row["code"] is not None else row["message"]
+                    table.append([row["sample"], code, *entries, fused_status(row, conditions)])
+                parts.append(_table(["Die", "Code", *conditions, "Status"], table))
+            else:
+                parts.append(_paragraph(f"No fused-code table, because {message}."))
+            parts.append("")
         number += 1
 
     failing = [result for result in results if result.failing or result.message]
@@ -725,6 +747,9 @@ def main(argv=None):
     parser.add_argument("--only", action="append", help="run only the jobs whose key contains this text")
     parser.add_argument("--list", action="store_true", help="list the jobs and stop")
     parser.add_argument("--render", action="store_true", help="write the record from stored results only")
+    parser.add_argument("--doc", default=DOC, help="record to write; with --only it holds the chosen jobs alone")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, 5),
+                        help="runs at once; whole-macro runs hold about 2.6 GB each")
     arguments = parser.parse_args(argv)
 
     every = jobs()
@@ -741,25 +766,28 @@ def main(argv=None):
         print(f"running on {stamp}, copied to {SNAPSHOT}", flush=True)
         first = [job for job in selected if job.bench != "fused"]
         second = [job for job in selected if job.bench == "fused"]
-        run_all(first, stamp=stamp, source=source)
+        run_all(first, stamp=stamp, source=source, workers=arguments.jobs)
 
         # The fused reads need the code of each die from the trim run at the test condition.
         if second:
-            try:
-                write_fused_codes(source=source)
-            except MeasureError as error:
-                print(f"fused codes: {error}")
-            run_all(second, stamp=stamp, source=source)
+            _, messages = write_fused_codes(source=source)
+            for message in messages:
+                print(f"fused codes: {message}")
+            run_all(second, stamp=stamp, source=source, workers=arguments.jobs)
 
     # The record holds every job, each from its own stored result.
-    results = [Result.load(job, ROOT / OUT / f"{job.key}.json") for job in every]
+    recorded = selected if arguments.only else every
+    results = [Result.load(job, ROOT / OUT / f"{job.key}.json") for job in recorded]
     fused = fused_table()
-    (ROOT / DOC).write_text(render(results, corners, fused))
+    if arguments.only:
+        fused = [table for table in fused if any(job.corner in table[1] for job in recorded)]
+    (ROOT / arguments.doc).write_text(render(results, corners, fused))
     failing = [result for result in results if result.failing]
-    dies = [row for row in fused[0] if fused_status(row) != "met"]
+    dies = [row for _, conditions, rows, _ in fused for row in rows if fused_status(row, conditions) != "met"]
+    empty = [process for process, _, rows, _ in fused if not rows]
     print(f"{len(results)} runs recorded, {len(failing)} failing or not run, "
-          f"{len(dies)} dies off the fused-code budget; written to {DOC}")
-    return 1 if failing or dies or not fused[0] else 0
+          f"{len(dies)} dies off the fused-code budget; written to {arguments.doc}")
+    return 1 if failing or dies or empty else 0
 
 
 if __name__ == "__main__":

@@ -59,7 +59,10 @@ def die_deck(header, netlist, search_only):
 def path_figures(folder, header, netlist):
     """Clock to START and clock fall to output-latch close, from the path deck."""
     text = f"* moiret read path delays\n.include {header}\n.include {netlist}\n{body('path.sp')}"
-    return read_figures(simulate(folder, "path", text), ["clk_to_start_ps", "close_ps"])
+    try:
+        return read_figures(simulate(folder, "path", text), ["clk_to_start_ps", "close_ps"])
+    except MeasureError as error:
+        raise MeasureError(f"path deck: {error}") from None
 
 
 def with_margins(values, level):

@@ -207,11 +207,20 @@ def access_times(waves, vdd):
 
 def read_energies(waves, vdd, supply="i(vdd)"):
     """Supply energy of each read cycle, from one rising edge to the next."""
+    return _energies(waves, vdd, supply, lambda cycle: cycle.read)
+
+
+def write_energies(waves, vdd, supply="i(vdd)"):
+    """Supply energy of each write cycle, from one rising edge to the next."""
+    return _energies(waves, vdd, supply, lambda cycle: cycle.enable and cycle.write)
+
+
+def _energies(waves, vdd, supply, chosen):
     t = waves["time"]
     current = waves[supply]
     energies = []
     for index, cycle in enumerate(cycles()):
-        if cycle.read:
+        if chosen(cycle):
             energies.append(measure.energy(t, current, vdd, edge_time(index), edge_time(index + 1)))
     return energies
 
@@ -324,6 +333,7 @@ def wave_figures(waves, vdd):
         "bit_errors": bit_errors(waves, vdd),
         "t_access_ns": measure.worst(access, "max") * 1e9,
         "energy_pj": float(np.mean(energy)) * 1e12,
+        "write_energy_pj": float(np.mean(write_energies(waves, vdd))) * 1e12,
         "unselected_wl_v": unselected_word_line_peak(waves),
     }
 

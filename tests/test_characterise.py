@@ -146,9 +146,12 @@ def test_offset_rejects_crossed_results():
         latch_offset_mv(trials)
 
 
-def ramp(start, high, slope=2.0, iso=1100.0):
-    return trial(inject=2, ramp_ps=start, high=high, iso_ps=iso, sae_ps=iso + 40,
+def ramp(start, high, slope=2.0, iso=1100.0, amps=60000.0):
+    return trial(inject=2, ramp_ps=start, high=high, iso_ps=iso, sae_ps=iso + 40, amps_na=amps,
                  bl_low_ps=start + 20 + 10.0, bl_high_ps=start + 20 + 10.0 + 60 / slope)
+
+
+FIRST = ramp(800, 1, slope=5.0)
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 1, 2, 0]])
@@ -156,18 +159,30 @@ def test_isolation_end_either_order(order):
     # zero differential 20 ps after the start; read up to 1060, missed from 1070:
     # start 1085 ps, plus 8 mV at 2 mV/ps, less ISO at 1100 ps
     ramps = [ramp(1000, 1), ramp(1060, 1), ramp(1070, 0), ramp(1150, 0)]
-    trials = [ramps[index] for index in order]
+    trials = [FIRST] + [ramps[index] for index in order]
     assert isolation_end_ps(trials, 8.0, LEVELS) == pytest.approx(1085 + 4 - 1100)
 
 
-def test_isolation_end_sign_of_offset():
-    ramps = [ramp(1060, 1), ramp(1070, 0)]
-    assert isolation_end_ps(ramps, -8.0, LEVELS) == pytest.approx(1085 - 4 - 1100)
+def test_isolation_end_ramp_toward_zero():
+    # a latch that favours 1 (offset -8 mV) is ramped toward 0, and reads 0 when it sees the ramp
+    ramps = [FIRST, ramp(1060, 0, amps=-60000.0), ramp(1070, 1, amps=-60000.0)]
+    assert isolation_end_ps(ramps, -8.0, LEVELS) == pytest.approx(1085 + 4 - 1100)
 
 
-def test_isolation_end_rejects_crossed_ramps():
+def test_isolation_end_leaves_out_the_first_ramp():
+    # a first ramp that the latch misses, late, must not bound the start
+    late_first = ramp(1200, 0, slope=5.0)
+    ramps = [late_first, ramp(1060, 1), ramp(1070, 0)]
+    assert isolation_end_ps(ramps, 8.0, LEVELS) == pytest.approx(1085 + 4 - 1100)
+
+
+def test_isolation_end_rejects_crossed_or_mixed_ramps():
     with pytest.raises(MeasureError):
-        isolation_end_ps([ramp(1060, 0), ramp(1070, 1)], 8.0, LEVELS)
+        isolation_end_ps([FIRST, ramp(1060, 0), ramp(1070, 1)], 8.0, LEVELS)
+    with pytest.raises(MeasureError):
+        isolation_end_ps([FIRST, ramp(1060, 1), ramp(1070, 0, amps=-60000.0)], 8.0, LEVELS)
+    with pytest.raises(MeasureError):
+        isolation_end_ps([FIRST], 8.0, LEVELS)
 
 
 # ----------------------------------------------------------------------------

@@ -308,7 +308,7 @@ def die(sample, corner, **figures):
 
 
 def fused_case(code=5, pulse=300.0, t_min=150.0, errors=0, searched=None, cases=32, read_code=None):
-    test = [die(1, "tt", trim_code=code)]
+    test = [die(1, "tt", rule_trim_code=code)]
     trims = {"cold": [die(1, "cold", t_min_ps=t_min, **{f"pulse{code}_ps": searched if searched else pulse})]}
     reads = {"cold": [die(1, "cold", fused_code=read_code if read_code is not None else code,
                           fused_pulse_ps=pulse, fused_bit_errors=errors, fused_cases=cases)]}
@@ -338,12 +338,12 @@ def test_fused_read_of_another_die_or_code_fails():
 
 
 def test_fused_missing_figures_or_runs_fail():
-    test = [die(1, "tt", trim_code=3), die(2, "tt", t_min_ps=100.0)]
+    test = [die(1, "tt", rule_trim_code=3), die(2, "tt", t_min_ps=100.0)]
     trims = {"cold": [die(1, "cold", pulse3_ps=300.0)]}
     reads = {"cold": [die(1, "cold", fused_code=3, fused_pulse_ps=300.0, fused_bit_errors=0, fused_cases=32)]}
     rows = crossings.fused_reads(test, trims, reads)
     assert "printed no t_min_ps" in rows[0]["reads"]["cold"]
-    assert "printed no trim_code" in rows[1]["message"]
+    assert "printed no rule_trim_code" in rows[1]["message"]
     assert crossings.fused_status(rows[0], reads=["cold"]) == "failed"
     assert crossings.fused_status(rows[1], reads=["cold"]) == "failed"
     rows = crossings.fused_reads(test[:1], trims, {"cold": []})
@@ -352,27 +352,31 @@ def test_fused_missing_figures_or_runs_fail():
 
 
 def test_fused_codes_by_sample_and_garbled_code():
-    codes = crossings.fused_codes([die(2, "tt", trim_code=7), die(1, "tt", trim_code=3)])
+    codes = crossings.fused_codes([die(2, "tt", rule_trim_code=7, trim_code=2),
+                                   die(1, "tt", rule_trim_code=3, trim_code=9)])
     assert codes == {1: 3, 2: 7}
     with pytest.raises(MeasureError, match="not a trim code"):
-        crossings.fused_codes([die(1, "tt", trim_code=3.5)])
+        crossings.fused_codes([die(1, "tt", rule_trim_code=3.5)])
     with pytest.raises(MeasureError, match="not a mismatch sample"):
-        crossings.fused_codes([Run("tt", {"trim_code": [3]})])
+        crossings.fused_codes([Run("tt", {"rule_trim_code": [3]})])
 
 
 def test_write_fused_codes_removes_a_stale_file(tmp_path):
     source = tmp_path / "source"
     codes = source / crossings.OUT / "fused_codes.json"
     codes.parent.mkdir(parents=True)
-    codes.write_text('{"1": 9}\n')
-    with pytest.raises(MeasureError):
-        crossings.write_fused_codes("out", tmp_path, source)
-    assert not codes.exists()
+    codes.write_text('{"tt": {"1": 9}}\n')
+    processes = {"tt": ("tt", ["tt_cold_low"], 8), "ss": ("ss_test", ["ss_cold"], 2)}
+    found, messages = crossings.write_fused_codes("out", tmp_path, source, processes)
+    assert found == {} and len(messages) == 2
+    assert codes.read_text() == "{}\n"
     folder = tmp_path / "out" / "trim_tt_8x" / "spec" / "trim" / "tt_sample_1"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("trim_code = 4\n")
-    assert crossings.write_fused_codes("out", tmp_path, source) == {1: 4}
-    assert codes.read_text() == '{"1": 4}\n'
+    (folder / "command.log").write_text("rule_trim_code = 4\ntrim_code = 5\n")
+    found, messages = crossings.write_fused_codes("out", tmp_path, source, processes)
+    assert found == {"tt": {1: 4}}
+    assert messages[0].startswith("ss:")
+    assert codes.read_text() == '{"tt": {"1": 4}}\n'
 
 
 def test_snapshot_and_digest_follow_the_sources(tmp_path):
@@ -412,13 +416,16 @@ def test_render_fused_table():
     row = {"sample": 3, "code": 5, "message": "",
            "reads": {"tt_cold_low": (1.62, 0), "tt_hot_low": (0.95, 3),
                      "tt_cold_high": "tt_cold_high_sample_3 printed no t_min_ps"}}
-    text = crossings.render([], corners, ([row], ""))
+    conditions = ["tt", "tt_cold_low", "tt_hot_low", "tt_cold_high", "tt_hot_high"]
+    text = crossings.render([], corners, [("tt", conditions, [row], ""), ("ss", ["ss_test"], [], "no run")])
     assert "1.62, 0 errors" in text
     assert "0.95, 3 errors" in text
     assert "printed no t_min_ps" in text
     assert "not run" in text
     assert "failed" in text
-    assert "No fused-code table, because no run folder x." in crossings.render([], corners, ([], "no run folder x"))
+    assert "Process ss:" in text and "because no run" in text
+    assert "No fused-code table, because no run folder x." in crossings.render(
+        [], corners, [("tt", conditions, [], "no run folder x")])
 
 
 def test_pinned_temperature_runs_at_its_corner(tmp_path):

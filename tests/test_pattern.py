@@ -196,6 +196,13 @@ def test_read_energy_known():
     assert all(energy > 0 for energy in energies)
 
 
+def test_write_energy_known():
+    # the ideal macro draws only its idle current in a write cycle
+    energies = pattern.write_energies(ideal_run(), VDD)
+    assert len(energies) == 33
+    assert np.mean(energies) == pytest.approx(VDD * IDLE_AMPS * pattern.PERIOD, rel=0.01)
+
+
 def test_unselected_word_line_peak():
     assert pattern.unselected_word_line_peak(ideal_run()) == 0
     assert pattern.unselected_word_line_peak(ideal_run(stray_row=5)) == pytest.approx(0.3)

@@ -10,13 +10,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from moiret import MeasureError
+from moiret.decks import drawn
 DECK = ROOT / "benches" / "trim.sp"
 CODES = ROOT / "build" / "crossings" / "fused_codes.json"
 WORDS = 16
 
-# The die is the netlist of the trim deck, unchanged and in its own order, so
-# each device keeps the mismatch draw that it has in the trim run. Only the
-# control section is new: every one of the 32 cases is read at one code.
+# The die is the netlist of the trim deck, unchanged and in its own order and
+# with the drawn column, so each device keeps the mismatch draw that it has
+# in the trim run. Only the control section is new: every one of the 32
+# cases is read at one code.
 CONTROL = """
 .control
 set num_threads=1
@@ -65,7 +70,9 @@ while pattern < 2
     tran 20p $&stop
     let last = length(time) - 1
 
-    * The first read sets the window of the others, as in the trim search.
+    * The first read sets the window of the others, as in the trim search,
+    * and the second, of the stored 1 in row 1, gives the pulse, on the word
+    * line that the trim search's pulse sweep reads.
     let dly_peak = vecmax(v(dly))
     if dly_peak < half
       echo "fused: DLY did not rise at code $&code"
@@ -74,6 +81,8 @@ while pattern < 2
     if cases = 0
       meas tran m_dly when v(dly)=half rise=1
       let stop = m_dly + margin
+    end
+    if cases = 1
       let wl_peak = vecmax(v(wl$&row))
       if wl_peak > half
         meas tran m_rise when v(wl$&row)=half rise=1
@@ -132,16 +141,21 @@ def netlist(text):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = os.environ["SIGNOFF_SEED"]
+    process = os.environ["SIGNOFF_PROCESS"]
     try:
-        code = int(json.loads(CODES.read_text())[seed])
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"fused: no fused code for sample {seed} in {CODES}: {error}")
+        code = int(json.loads(CODES.read_text())[process][seed])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        sys.exit(f"fused: no fused code for sample {seed} on process {process} in {CODES}: {error}")
     if not 0 <= code <= 15:
         sys.exit(f"fused: fused code {code} of sample {seed} is not a trim code")
 
+    try:
+        body = drawn(netlist(DECK.read_text()), os.environ["SIGNOFF_NETLIST"])
+    except MeasureError as error:
+        sys.exit(f"fused: {error}")
     deck = (f"* moiret trim die read at fused code {code}\n"
             f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            + netlist(DECK.read_text()) + CONTROL.format(code=code))
+            + body + CONTROL.format(code=code))
     (folder / "fused.sp").write_text(deck)
     with open(folder / "fused.log", "w") as log:
         run = subprocess.run(["ngspice", "-b", "fused.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -1,0 +1,237 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : Moiret 16 x 16 SRAM macro datasheet
+.. ----------------------------------------------------------------------------
+
+==============================================
+Moiret 16-word by 16-bit SRAM macro, SKY130
+==============================================
+
+Moiret is a single-port 16-word by 16-bit SRAM hard macro for SKY130 at 1.8 V,
+built from the PDK's nfet_01v8 and pfet_01v8 alone. A read holds the word line
+high for a pulse set by a current-starved delay line with a 4-bit trim code.
+The trailing edge of the pulse closes the isolation devices and fires a latch
+sense amplifier, so each read draws only the bitline swing that the latch
+needs. The code is found once for each die at production test by the trim
+search moiret_trim and then fused.
+
+Every figure below names the run that made it and says whether it comes from
+the real-number model, the schematic, or the extracted drawn column inside the
+schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
+with an empty HOME. The sign-off run named in the README is the reference for
+every figure marked CI.
+
+1. Ports
+========
+
+The macro subcircuit moiret_macro and its model moiret_model have the ports
+below. Inputs are captured on the rising edge of CLK.
+
+=====  =========  =====  ===================================================
+Port   Direction  Width  Function
+=====  =========  =====  ===================================================
+CLK    input      1      clock, an access starts on the rising edge
+CE     input      1      access enable, high to read or write
+WE     input      1      high to write D, low to read
+A      input      4      word address
+D      input      16     write data
+TRIM   input      4      read pulse code, 0 shortest, 15 longest
+Q      output     16     read data, held until the next read
+VDD    supply            1.62 to 1.98 V
+VSS    supply            ground
+=====  =========  =====  ===================================================
+
+The trim search moiret_trim (sky130_fd_sc_hd) sits between the user and the
+macro and has the ports below.
+
+=================================  =========  ==========  ==============================================
+Port                               Direction  Width       Function
+=================================  =========  ==========  ==============================================
+clk, rst_n                         input      1           clock, asynchronous reset to code 15
+test, start                        input      1           test mode, and a pulse that starts the search
+code_load, load                    input      4, 1        fused code, loaded on load
+user_ce, user_we, user_a, user_d   input      1, 1, 4, 16 normal-mode access
+mem_ce, mem_we, mem_a, mem_d, trim output     1, 1, 4, 16, 4  to the macro
+mem_q                              input      16          from the macro
+code, done, fail                   output     4, 1, 1     found code and status
+=================================  =========  ==========  ==============================================
+
+2. Operation
+============
+
+The clock's high phase holds the access and its low phase restores. On the
+rising edge the input registers capture A, D, WE and CE, precharge turns off,
+and a replica of the slowest decode path raises START once the row decode has
+settled. START opens the word-line enable through a plain buffer and starts
+the trimmed delay line. When the delay line's output DLY rises, the word-line
+enable falls, SAE rises, isolation closes and the latch resolves. The output
+latch is transparent only while SAE is high, so Q changes on a read alone.
+When CLK falls, START falls through the replica, SAE falls and closes the
+output latch, and precharge turns on once the word lines are low. A write
+holds its word line until CLK falls.
+
+3. Timing
+=========
+
+3.1 Setup and hold
+------------------
+
+The setup and hold times below are at the pins, at half supply, the worse of
+both data directions (for A, word 7 to 8 and back). A negative setup time means
+that the input may change after the clock edge. They come from ``make timing``
+(schematic decks of the control, registers, decoder, delay line and row drivers
+with the columns as lumped loads), run on commit 1a3a715 with the timing decks
+uncommitted, and are kept in doc/timing.csv.
+
+=====  ===============  ===============  ===============  ===============  ===============
+Input  tt               ss_hot           ss_cold          ff_cold          sf_cold
+=====  ===============  ===============  ===============  ===============  ===============
+A      -83 / 120 ps     -122 / 176 ps    -118 / 180 ps    -62 / 86 ps      -105 / 150 ps
+D      -230 / 275 ps    -341 / 391 ps    -346 / 404 ps    -166 / 202 ps    -294 / 340 ps
+WE     -10 / 124 ps     -1 / 174 ps      17 / 178 ps      -19 / 89 ps      -14 / 152 ps
+CE     -83 / 120 ps     -122 / 176 ps    -118 / 176 ps    -58 / 86 ps      -101 / 150 ps
+=====  ===============  ===============  ===============  ===============  ===============
+
+Each entry is setup / hold. WE sets the data-register clock gate as well as its
+register, which is why it alone needs setup. D is held about 150 ps longer than
+the other inputs because the data registers take the gated clock.
+
+3.2 Clock phases
+----------------
+
+The shortest high phase is the one at which the output latch still closes on a
+resolved Q at code 15, the longest pulse. The shortest low phase is the one
+after a code-15 read at which the bitline pair is equal within 5 mV when the
+next word line starts and the next read of the opposite data is right. Both
+come from the same ``make timing`` run, on a deck that holds the control, the
+delay line, one extracted column and its row periphery, with the other 15
+columns lumped.
+
+========================================  =======  =======  =======  =======  =======
+Figure                                    tt       ss_hot   ss_cold  ff_cold  sf_cold
+========================================  =======  =======  =======  =======  =======
+Shortest high phase at code 15 (ns)       2.54     3.70     3.56     1.65     2.92
+Shortest low phase (ns)                   1.85     2.68     2.84     1.36     2.54
+CLK fall to precharge on (ns)             1.68     2.41     2.51     1.24     2.15
+========================================  =======  =======  =======  =======  =======
+
+The clock of every bench is 8 ns with a 50% duty cycle, so the 4 ns phases
+keep 0.30 ns of margin at the slowest corner in each phase. At code 15 and the
+slow corners Q settles about 1 ns after the falling edge. This is allowed,
+because SAE and the output latch close later still.
+
+3.3 Read access
+---------------
+
+Access is measured from CLK at 50% to every Q bit within 10% of its final
+level, over the 33 reads of the checkerboard pattern, on the whole macro with
+the extracted column (CI, read bench). The code is the one that the trim
+search finds on a model die whose sense amplifiers carry the specification's
+largest offset, 100 mV against each bit. The specification's limit is 3.5 ns,
+and the stretch goal is 2.5 ns. Figure read_access.png shows the same figures.
+
+@ACCESS_TABLE@
+
+.. image:: read_access.png
+
+4. Energy and leakage
+=====================
+
+Energy is taken from the supply over a whole clock cycle, averaged over the
+reads and over the writes of the pattern, at the read bench's code (CI, read
+bench, whole macro with the extracted column). The specification's limit on
+read energy at typical is 6 pJ, and it is not met. The drawn column's wiring,
+about 161 fF a column, and the word-line tail after isolation are the open
+causes (failure note 'Read energy above 6 pJ with the drawn column').
+
+@ENERGY_TABLE@
+
+Whole-array leakage with every word line low is 0.084 uA at ff, 1.98 V and
+125 C (CI, leakage bench, schematic), against the stretch goal of 1 uA.
+
+5. Trim
+=======
+
+The word-line pulse is pulse(k) = t_off + k LSB, where code 0 gives a complete
+pulse that reads no die. The trim bench finds each die's shortest passing pulse
+t_min (all 32 cases of the extracted column) and the code that the search
+picks on the die's model. Figure trim_pulse.png shows the pulse of every code
+at every corner. The figures over the 8 dies of each corner are given below
+(CI, trim bench, extracted column).
+
+@TRIM_TABLE@
+
+.. image:: trim_pulse.png
+
+The production procedure is given in the trim procedure document. It runs the
+search at 1.8 V and 27 C and fuses the code it finds with no guard code, and
+the fused-code run backs that on every process.
+
+6. Sense amplifier and cell margins
+===================================
+
+The figures below come from 30 fixed-seed mismatch samples (CI, schematic).
+Figure read_butterfly.png shows the read butterfly of the smallest-margin
+sample.
+
+============================================================  ========  ==========  ===================
+Figure                                                        Value     Limit       Where
+============================================================  ========  ==========  ===================
+Sense offset, largest of 30 samples, 2 ns to resolve          @SENSE@   100 mV      ss_cold
+SO and SOB apart 1.5 ns after precharge starts                @RESET@   50 mV       ss_cold
+Cell read static noise margin, smallest of 30 samples         @RSNM@    90 mV min   sf_cold
+============================================================  ========  ==========  ===================
+
+.. image:: read_butterfly.png
+
+7. Area
+=======
+
+One column, with 16 bit cells, precharge, write driver, sense amplifier and
+output latch, is drawn in Magic and is clean in DRC and LVS. Its bounding box is
+7.52 um by 79.85 um, 600 um2 (CI, column configuration). The row periphery,
+control and delay line are not drawn, so no area is given for the whole macro.
+
+.. image:: moiret_column.png
+
+8. Model
+========
+
+model/moiret_model.sv is a real-number model of moiret_macro with the same
+ports. It reads a parameter file written for each corner by the read bench's
+block simulations of that corner: the path deck (clock to START, and clock
+fall to output-latch close) and trim die 1. A read of row R at code K, bit B
+storing V, follows the equations below.
+
+=============  ===============================================================
+Quantity       Equation
+=============  ===============================================================
+t_wl_rise      clk_to_start + start_to_wl
+window         on_lead + pulse(K) + off_lag
+diff           slew(R, V) window
+overdrive      diff - margin(B, V)
+t_sae          t_wl_rise + pulse(K) + sae_lag
+t_q            t_sae + sense(overdrive), plus fall_extra where Q falls
+t_close        max(t_clk_fall, t_sae) + close
+=============  ===============================================================
+
+A bit reads wrongly when the overdrive is not positive, or when t_q falls after
+t_close, in which case Q keeps its old value. The cell slew and the word-line
+turn-on come from each cell's bitline differential on the trim die. The end of
+the window is measured on the latch itself, with a bench current that ramps a
+bitline at the cells' slew from a start bisected against the latch. The sense
+delay is timed on the die's reads of a 1 and on its bench ramps, and the extra
+delay of a falling Q on its offset trials.
+
+The model's access time and its shortest passing pulse against the
+transistors' are given below (CI, read and trim benches). The specification
+asks the access time within 10% at every corner.
+
+@MODEL_TABLE@
+
+9. Open items
+=============
+
+The rows below are not met. They are listed in signoff/pending with their
+reasons.
+
+@OPEN_TABLE@

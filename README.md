@@ -153,13 +153,17 @@ and the test command, which CI runs, is
 
 `make test` runs the measurement tests with pytest, draws the column (`make layout`), then runs
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A single bench at
-one corner runs with, for example, `make read CORNER=ss_hot`. `make crossings` runs outside CI, two
-simulations at a time, for about an hour on 8 cores, and writes `doc/crossings.rst`.
+one corner runs with, for example, `make read CORNER=ss_hot`. Outside CI, `make crossings` runs
+for about an hour on 8 cores and writes `doc/crossings.rst`, `make fused` reads the dies of the
+slow, fast and skewed processes at their fused code and writes `doc/fused_code.rst`, `make timing`
+measures setup, hold and the clock phases into `doc/timing.csv`, and `make plots RUN=...` draws
+the datasheet's plots from the last `make signoff`.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every figure against the specification, and
-ngspice 45, Magic and Netgen, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`.
+ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, and the sky130A PDK under `PDK_ROOT`.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 item is on the pending list. The specification names scipy for the measurements. The measurements
 use numpy alone, so scipy is not installed.
@@ -169,9 +173,13 @@ use numpy alone, so scipy is not installed.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the trim search, synthesisable SystemVerilog |
+| tb/ | Icarus testbenches of the model and the trim search |
+| flow/ | the trim search's OpenROAD flow settings and constraints |
 | layout/ | the Magic script of the drawn column and its plot script |
-| benches/ | ngspice decks, the command bench of the read, and the crossings configuration |
-| moiret/ | measurement package, the test pattern, the search's rule and the crossings runner |
+| benches/ | ngspice decks, the command benches of the read, trim die, trim logic and flow, and the crossings configuration |
+| moiret/ | measurement package, the test pattern, the search's rule, the model's characterisation and the crossings runner |
 | tests/ | pytest cases, and the planted faults in tests/faults |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review, design failures, the crossings record and the column plot |
+| doc/ | datasheet, trim procedure, design review, design failures, the crossings, fused-code and timing records, and the plots with their script |
