@@ -9,6 +9,10 @@ CORNER  ?= tt
 MAGIC   ?= magic
 PDK     := $(or $(PDK_ROOT),/opt/pdk)
 
+# Four runs at once: with eight, the whole-macro runs slowed every run by
+# about half through the memory they share.
+SIGNOFF_JOBS ?= 4
+
 .PHONY: all test pytest signoff stimulus layout pattern read sense rsnm trim leakage delayline clean
 
 all: stimulus
@@ -48,7 +52,7 @@ pytest:
 signoff: stimulus layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

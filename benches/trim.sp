@@ -272,7 +272,7 @@ let offset_steps = 9
 let ramp_steps  = 8
 let ramp_amps   = 60e-6
 let ramp_early  = 300
-let ramp_late   = 100
+let ramp_late   = 400
 let slew_low    = 0.02
 let slew_high   = 0.08
 

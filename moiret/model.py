@@ -4,10 +4,10 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from moiret import MeasureError
+from moiret.search import run_tool
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "moiret_model.sv"
@@ -157,30 +157,13 @@ def boundary_pulse_ps(values):
 # Access testbench
 # ----------------------------------------------------------------------------
 
-def _run(command, folder, timeout, log_name):
-    log = Path(folder) / log_name
-    try:
-        done = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise MeasureError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{command[0]} did not finish within {timeout} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-5:])
-        raise MeasureError(f"{command[0]} exited with status {done.returncode} (log {log}):\n{tail}")
-    return output
-
-
 def compile_access(folder):
     """Compile the model and the access testbench into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "moiret_access.vvp"
-    _run(["iverilog", "-g2012", "-o", image, MODEL, ACCESS_BENCH], folder,
-         COMPILE_TIMEOUT_S, "iverilog.log")
+    run_tool(["iverilog", "-g2012", "-o", image, MODEL, ACCESS_BENCH], folder, "iverilog.log",
+             COMPILE_TIMEOUT_S)
     return image
 
 
@@ -189,8 +172,8 @@ def simulate_access(image, params_path, code, folder):
     if isinstance(code, bool) or code not in range(CODES):
         raise MeasureError(f"code {code!r} is not a trim code")
     params = Path(params_path).resolve()
-    output = _run(["vvp", "-n", Path(image).resolve(), f"+moiret_params={params}", f"+code={code}"],
-                  folder, RUN_TIMEOUT_S, f"access_code{code}.log")
+    output = run_tool(["vvp", "-n", Path(image).resolve(), f"+moiret_params={params}", f"+code={code}"],
+                      folder, f"access_code{code}.log", RUN_TIMEOUT_S)
     return parse_access(output)
 
 
