@@ -9,9 +9,9 @@ CORNER  ?= tt
 MAGIC   ?= magic
 PDK     := $(or $(PDK_ROOT),/opt/pdk)
 
-# Four runs at once: with eight, the whole-macro runs slowed every run by
-# about half through the memory they share.
-SIGNOFF_JOBS ?= 4
+# At most four runs at once: with eight, the CI run of fe79177 took about
+# 174 run-minutes against 149 with four.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 
 .PHONY: all test pytest signoff stimulus layout pattern read sense rsnm trim leakage delayline clean
 

@@ -17,8 +17,8 @@ search moiret_trim and then fused.
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
-with an empty HOME. The sign-off run named in the README is the reference for
-every figure marked CI.
+with an empty HOME. Every figure marked CI comes from the CI run of commit
+34f983b on 2026-12-23 (SIGNOFF OPEN, every failing item on the pending list).
 
 1. Ports
 ========
@@ -43,17 +43,17 @@ VSS    supply            ground
 The trim search moiret_trim (sky130_fd_sc_hd) sits between the user and the
 macro and has the ports below.
 
-=================================  =========  ==========  ==============================================
-Port                               Direction  Width       Function
-=================================  =========  ==========  ==============================================
-clk, rst_n                         input      1           clock, asynchronous reset to code 15
-test, start                        input      1           test mode, and a pulse that starts the search
-code_load, load                    input      4, 1        fused code, loaded on load
-user_ce, user_we, user_a, user_d   input      1, 1, 4, 16 normal-mode access
-mem_ce, mem_we, mem_a, mem_d, trim output     1, 1, 4, 16, 4  to the macro
-mem_q                              input      16          from the macro
-code, done, fail                   output     4, 1, 1     found code and status
-=================================  =========  ==========  ==============================================
+====================================  =========  ===============  ==============================================
+Port                                  Direction  Width            Function
+====================================  =========  ===============  ==============================================
+clk, rst_n                            input      1                clock, asynchronous reset to code 15
+test, start                           input      1                test mode, and a pulse that starts the search
+code_load, load                       input      4, 1             fused code, loaded on load
+user_ce, user_we, user_a, user_d      input      1, 1, 4, 16      normal-mode access
+mem_ce, mem_we, mem_a, mem_d, trim    output     1, 1, 4, 16, 4   to the macro
+mem_q                                 input      16               from the macro
+code, done, fail                      output     4, 1, 1          found code and status
+====================================  =========  ===============  ==============================================
 
 2. Operation
 ============
@@ -129,7 +129,28 @@ search finds on a model die whose sense amplifiers carry the specification's
 largest offset, 100 mV against each bit. The specification's limit is 3.5 ns,
 and the stretch goal is 2.5 ns. Figure read_access.png shows the same figures.
 
-@ACCESS_TABLE@
+The table below gives the code, the access time and the segments of the
+slowest read, in ns. The word-line pulse runs past DLY, SAE and the closing of
+isolation, so the segments overlap and do not add up to the access time. The
+code of the search's rule on trim die 1 is given for comparison.
+
+===========================================  =======  =======  =======  =======  =======
+Figure                                       tt       ss_hot   ss_cold  ff_cold  sf_cold
+===========================================  =======  =======  =======  =======  =======
+Code (model search, 100 mV die)              3        3        3        3        3
+Code (rule on trim die 1)                    2        3        3        2        2
+CLK to START                                 0.72     1.06     1.15     0.50     0.94
+START to WLEN                                0.40     0.55     0.58     0.26     0.49
+WLEN to word line at 50%                     0.13     0.18     0.19     0.08     0.17
+Word-line pulse                              0.57     0.82     0.81     0.42     0.65
+DLY to SAE                                   0.18     0.24     0.25     0.13     0.23
+SAE to the last Q bit                        0.50     0.73     0.76     0.35     0.67
+Access, CLK to every Q bit within 10%        2.02     2.93     3.09     1.40     2.58
+===========================================  =======  =======  =======  =======  =======
+
+Every bit of the pattern read right at every corner (pattern_errors, 0 bits).
+The worst access, 3.09 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
+stretch goal.
 
 .. image:: read_access.png
 
@@ -143,7 +164,16 @@ read energy at typical is 6 pJ, and it is not met. The drawn column's wiring,
 about 161 fF a column, and the word-line tail after isolation are the open
 causes (failure note 'Read energy above 6 pJ with the drawn column').
 
-@ENERGY_TABLE@
+The table below gives the supply energy per access.
+
+===========================  =======  =======  =======  =======  =======
+Figure                       tt       ss_hot   ss_cold  ff_cold  sf_cold
+===========================  =======  =======  =======  =======  =======
+Read energy (pJ)             8.83     7.35     6.92     10.52    6.71
+Write energy (pJ)            8.45     6.44     5.07     11.94    4.94
+===========================  =======  =======  =======  =======  =======
+
+Write energy has no limit in the specification.
 
 Whole-array leakage with every word line low is 0.084 uA at ff, 1.98 V and
 125 C (CI, leakage bench, schematic), against the stretch goal of 1 uA.
@@ -158,7 +188,21 @@ picks on the die's model. Figure trim_pulse.png shows the pulse of every code
 at every corner. The figures over the 8 dies of each corner are given below
 (CI, trim bench, extracted column).
 
-@TRIM_TABLE@
+======================================  ============  ============  ============  ============  ============
+Figure                                  tt            ss_hot        ss_cold       ff_cold       sf_cold
+======================================  ============  ============  ============  ============  ============
+t_min (ps)                              233 to 358    391 to 524    363 to 533    181 to 258    288 to 438
+Code-0 pulse (ps)                       145 to 173    227 to 272    240 to 276    105 to 123    144 to 193
+Code-15 pulse (ps)                      2098 to 2247  3086 to 3239  2823 to 3001  1371 to 1486  2274 to 2490
+Smallest step over t_min                0.35          0.33          0.30          0.32          0.31
+Largest step over t_min                 0.74          0.59          0.61          0.72          0.73
+Code chosen on the die's model          2 (6), 3 (2)  2 (6), 3 (2)  2 (5), 3 (3)  2 (6), 3 (2)  2 (5), 3 (3)
+Pulse over t_min at that code           1.49 to 1.98  1.32 to 1.71  1.38 to 1.78  1.46 to 1.89  1.44 to 1.89
+======================================  ============  ============  ============  ============  ============
+
+Every die fails at code 0 and none fails above code 1, so no die raises the
+search's fail flag. The specification's window of 1.2 to 2.5 times t_min holds
+on every die.
 
 .. image:: trim_pulse.png
 
@@ -176,9 +220,9 @@ sample.
 ============================================================  ========  ==========  ===================
 Figure                                                        Value     Limit       Where
 ============================================================  ========  ==========  ===================
-Sense offset, largest of 30 samples, 2 ns to resolve          @SENSE@   100 mV      ss_cold
-SO and SOB apart 1.5 ns after precharge starts                @RESET@   50 mV       ss_cold
-Cell read static noise margin, smallest of 30 samples         @RSNM@    90 mV min   sf_cold
+Sense offset, largest of 30 samples, 2 ns to resolve          28.7 mV   100 mV max  ss_cold
+SO and SOB apart 1.5 ns after precharge starts                0.09 mV   50 mV max   ss_cold
+Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV min   sf_cold
 ============================================================  ========  ==========  ===================
 
 .. image:: read_butterfly.png
@@ -226,7 +270,17 @@ The model's access time and its shortest passing pulse against the
 transistors' are given below (CI, read and trim benches). The specification
 asks the access time within 10% at every corner.
 
-@MODEL_TABLE@
+==========================================  =======  =======  =======  =======  =======
+Figure                                      tt       ss_hot   ss_cold  ff_cold  sf_cold
+==========================================  =======  =======  =======  =======  =======
+Access, transistors (ns)                    2.02     2.93     3.09     1.40     2.58
+Access, model (ns)                          1.96     2.87     3.01     1.38     2.53
+Model error (%)                             3.0      2.2      2.3      1.7      1.7
+Largest boundary error over t_min, 8 dies   0.057    0.094    0.092    0.037    0.112
+==========================================  =======  =======  =======  =======  =======
+
+The model's shortest passing pulse lies within 0.1 t_min of the transistors'
+on 39 of the 40 dies. Die 2 at sf_cold is at 0.112, an open item.
 
 9. Open items
 =============
@@ -234,4 +288,10 @@ asks the access time within 10% at every corner.
 The rows below are not met. They are listed in signoff/pending with their
 reasons.
 
-@OPEN_TABLE@
+===================================  ==========  ===============  =============================================
+Row                                  Limit       Figure           Note
+===================================  ==========  ===============  =============================================
+read_energy                          6 pJ max    8.83 pJ at tt    three attempts recorded, causes in section 4
+model_boundary (project)             0.1 max     0.112 (sf_cold)  one die of 40, recorded in the failure notes
+CI time                              120 min     about 149 min    CPU table of the README
+===================================  ==========  ===============  =============================================

@@ -226,10 +226,10 @@ run at tt and code 15. The table below gives each finding in the same form.
      - high
      - The trim bench is a plain deck that bisects over the codes and saves
        only the measured nodes, and the read bench's die stops at the code.
-     - The CPU table of the README with its 2-core estimate: about 106
-       run-minutes against 120, with the longest run at 14.8 minutes (CI run
-       of 8f3ef05), after each stored loop was held at one node and each trim
-       and sense trial was ended once its read resolved.
+     - The CPU table of the README with its 2-core estimate: about 149
+       run-minutes against 120, with the longest run at 17.9 minutes (CI run
+       of 34f983b), after the model's characterisation was added. The item is
+       open (``ci_time``).
    * - D7
      - The shortest clock low phase was not known.
      - low

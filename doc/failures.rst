@@ -274,7 +274,9 @@ sf_cold and ff_cold, and 2 at tt):
   latch sees a faster ramp for longer after ISO's 50% point.
 - The same ramp scaled to the slew of the die's first read: every die within
   0.09 t_min but sf_cold die 2 at 0.109 t_min late (model 407 ps against
-  367 ps).
+  367 ps). With the ramp's start bisected up to 400 ps after ISO, which two
+  ss_cold dies of near-zero offset needed (note 20), the CI run of 34f983b
+  gave 0.112 on that die and at most 0.094 on the other 39.
 
 Two more variants were worked on the stored records of the third run and
 made no difference: taking isolation-off from the reads at the codes near the
@@ -285,3 +287,30 @@ whose ISO 50% point comes 3 ps before the word line's 50% rise, on charge
 that reaches the latch after ISO's 50% point, later than the unloaded ramps
 show. A slower DLY and ISO edge under that load is a likely cause; no run has
 checked it. The row stays open on the pending list with this figure.
+
+20. Bench ramps read up to 100 ps after ISO
+===========================================
+
+In the CI run of fe79177 two ss_cold dies stopped the trim bench, because
+every bench ramp was read, even one starting 100 ps after ISO's 50% rise,
+the end of the bisection's range. Their latches have offsets of 0.6 and
+2.5 mV, so with almost no differential at SAE they regenerate slowly and
+still take the bitlines' later charge. The ramp's start is now bisected up
+to 400 ps after ISO, and both dies came within 0.1 t_min (CI run of
+34f983b).
+
+21. CI over its time budget with the model
+==========================================
+
+The CI run of fe79177, with signoff's default of eight runs at a time, came to
+about 174 run-minutes in the README's CPU table, with the read at ff_cold the
+longest at 22.3 minutes. The read bench now runs the path deck, a longer trim
+die and two Icarus runs before the macro, and each trim die runs the path
+deck, nine offset trials, eight bench ramps and two more resets. Every run
+also took about 1.5 times as long as in the CI run of 8f3ef05, the unchanged
+pattern bench 800 s against 525 s. The cause of that was not found. With
+signoff at four runs at a time (CI run of 34f983b) the table came to about
+149 minutes and the longest run to 17.9 minutes, with the pattern bench still
+at 742 s, so the budget of 120 minutes is still missed. Running the path deck once per
+corner rather than once per trim die, and fewer offset trials, are the next
+steps; neither has been tried.

@@ -37,109 +37,125 @@ the kit's device generators, and every bench that places the column simulates it
 
 ## Results
 
-The tables below are from the CI run of 2026-12-23 on commit 8f3ef05, `.ci/run` in a fresh clone
-with an empty HOME (signoff 1.6c). The macro benches simulate the extracted drawn column inside the
-schematic rest of the macro, with estimated wire loads outside the columns. The sense, read-SNM,
-leakage and delay-line benches are schematic. The run ended `SIGNOFF OPEN` in 930 s on 8 cores.
-Its circuits are those of the CI run on commit d107e59, and its benches differ only in how long
-each trial runs and how many nodes start held, so every figure came out the same as in that run
-but word_line_isolation, which moved by 1.3 uV. The CI run on commit 4fc5750 gave the same figures
-as this one. Rows marked pending are listed with their reasons in `signoff/pending`.
+The tables below are from the CI run of 2026-12-23 on commit 34f983b, `.ci/run` in a fresh clone
+with an empty HOME, signoff running four runs at a time on 8 cores. It ended `SIGNOFF OPEN`, with
+every failing item on the pending list, in 2408 s. The macro benches (pattern, read, trim, stopped)
+simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire
+loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
+datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
+model. Rows marked pending are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, pattern bit errors at code 15 | 0 | 0 bits | tt | met |
 | pattern_errors at the searched code | 0 | 0 bits | every corner | met |
-| read_access at the searched code | at most 3.5 ns | 1.32 to 3.09 ns | ff_cold to ss_cold | met |
+| read_access at the searched code | at most 3.5 ns | 1.40 to 3.09 ns | ff_cold to ss_cold | met |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
 | sense_offset, largest of 30 samples | at most 100 mV | 28.7 mV | ss_cold | met |
-| trim_ratio, 8 dies a corner | 1.2 to 2.5 | 1.33 to 1.98 | every corner | met |
-| read_energy at the searched code | at most 6 pJ | 8.74 pJ | tt | pending |
-| model_agreement | at most 10% | not measured | every corner | pending |
+| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.32 to 1.98 | every corner | met |
+| read_energy at the searched code | at most 6 pJ | 8.83 pJ | tt | pending |
+| model_agreement, model access against transistors | at most 10% | 1.7 to 3.0% | every corner | met |
+| trim_bench, failed checks of the search's bench | 0 | 0 | Icarus | met |
+| trim_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
+| trim_setup_slack, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns | routed trim logic | met |
+| trim_hold_slack, slow and fast Liberty, 5% derate | at least 0 | 0.158 ns | routed trim logic | met |
+| trim_route, detailed-route violations | 0 | 0 | routed trim logic | met |
 | read_access_stretch | at most 2.5 ns | 2.93 and 3.09 ns | ss_hot, ss_cold | missed (stretch) |
 | array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
 | column_area | none | 600 um2 | drawn column | measured (stretch) |
-| trim_offset (project), code-0 pulse | at least 1 ps | 104 to 267 ps | every corner | met |
+| model_boundary (project), model t_min against transistors | at most 0.1 | 0.112 | sf_cold die 2 | pending |
+| delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
+| trim_offset (project), code-0 pulse | at least 1 ps | 105 to 276 ps | every corner | met |
 | trim_code0_fails (project) | 1 | 1 on every die | every corner | met |
-| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.307 | ss_cold | met |
-| trim_step_max (project), largest step over t_min | at most 0.75 | 0.741 | tt | met |
-| word_line_load_match (project) | at most 5% | 0.76 and 1.13% | ss_hot, ss_cold | met |
+| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.304 | ss_cold | met |
+| trim_step_max (project), largest step over t_min | at most 0.75 | 0.737 | tt | met |
+| word_line_load_match (project) | at most 5% | 0.85 and 0.90% | ss_hot, ss_cold | met |
 | sense_reset (project), SO and SOB apart | at most 50 mV | 0.09 mV | ss_cold, 30 samples | met |
 | stopped_clock (project) | 1 | 1 | tt, ff_cold | met |
 | word_line_isolation (project) | at most 0.2 V | 0.016 V | tt | met |
 | delay_line_reset (project) | 1 | 1 | every corner | met |
 | bitline_equalize (column, extracted) | at most 5 mV | 0.70 to 0.86 mV | tt, ss_cold, ff_cold | met |
 
-The read bench picks its code on trim die 1 at its corner by the search's rule (from code 15
-down, the first code f with a wrong bit, then f + 2) and runs the whole 69-cycle pattern at that
-code. The read path of its slowest read is given below, in ns.
+The four planted faults were each caught: a sense input device at half width (sense_offset), the
+gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
+(trim_bench), and a sense gate wired to the wrong net in the layout (LVS).
+
+The read bench characterises the path outside the column and trim die 1 at its corner, writes the
+model's parameter file, runs the trim search on a model die whose sense amplifiers carry 100 mV
+against each bit, and runs the whole 69-cycle pattern at the code it finds. The read path of its
+slowest read is given below, in ns, with the code of the search's rule on the die's transistors
+for comparison.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| Code | 2 | 3 | 3 | 2 | 2 |
-| CLK to START | 0.72 | 1.06 | 1.15 | 0.50 | 0.93 |
-| START to WLEN | 0.39 | 0.55 | 0.58 | 0.26 | 0.48 |
-| WLEN to word line at 50% | 0.14 | 0.18 | 0.19 | 0.08 | 0.18 |
-| Word-line pulse | 0.42 | 0.82 | 0.81 | 0.32 | 0.54 |
-| DLY to SAE | 0.18 | 0.24 | 0.25 | 0.13 | 0.24 |
-| SAE to the last Q bit | 0.51 | 0.73 | 0.76 | 0.37 | 0.67 |
-| Access (CLK to every Q bit within 10%) | 1.89 | 2.93 | 3.09 | 1.32 | 2.46 |
-| Energy per read (pJ) | 8.74 | 7.35 | 6.92 | 10.46 | 6.69 |
+| Code (model search) | 3 | 3 | 3 | 3 | 3 |
+| Code (rule on trim die 1) | 2 | 3 | 3 | 2 | 2 |
+| CLK to START | 0.72 | 1.06 | 1.15 | 0.50 | 0.94 |
+| START to WLEN | 0.40 | 0.55 | 0.58 | 0.26 | 0.49 |
+| WLEN to word line at 50% | 0.13 | 0.18 | 0.19 | 0.08 | 0.17 |
+| Word-line pulse | 0.57 | 0.82 | 0.81 | 0.42 | 0.65 |
+| DLY to SAE | 0.18 | 0.24 | 0.25 | 0.13 | 0.23 |
+| SAE to the last Q bit | 0.50 | 0.73 | 0.76 | 0.35 | 0.67 |
+| Access (CLK to every Q bit within 10%) | 2.02 | 2.93 | 3.09 | 1.40 | 2.58 |
+| Model access | 1.96 | 2.87 | 3.01 | 1.38 | 2.53 |
+| Energy per read (pJ) | 8.83 | 7.35 | 6.92 | 10.52 | 6.71 |
+| Energy per write (pJ) | 8.45 | 6.44 | 5.07 | 11.94 | 4.94 |
 
-The word-line pulse runs on past DLY, SAE and the closing of isolation, so the segments overlap
-and do not add up to the access time. The trim bench finds each die's shortest passing word-line
-pulse t_min (time above half the supply, all 32 cases of the column) and the code that the rule
-picks. Its figures over the 8 dies of each corner are given below.
+The trim bench finds each die's shortest passing word-line pulse t_min (time above half the
+supply, all 32 cases of the column), characterises the die for the model, and runs the search on
+the die's model. Its figures over the 8 dies of each corner are given below.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_min (ps) | 233 to 358 | 391 to 524 | 363 to 518 | 181 to 256 | 288 to 434 |
-| Code-0 pulse (ps) | 144 to 167 | 224 to 266 | 239 to 267 | 104 to 119 | 143 to 183 |
-| Code-15 pulse (ps) | 2095 to 2245 | 3081 to 3237 | 2820 to 2998 | 1369 to 1482 | 2269 to 2487 |
-| Chosen code | 2 (6 dies), 3 (2) | 2 (4), 3 (4) | 2 (5), 3 (3) | 2 (6), 3 (2) | 2 (6), 3 (2) |
-| Pulse over t_min | 1.46 to 1.98 | 1.43 to 1.78 | 1.33 to 1.77 | 1.44 to 1.88 | 1.41 to 1.81 |
+| t_min (ps) | 233 to 358 | 391 to 524 | 363 to 533 | 181 to 258 | 288 to 438 |
+| Model t_min (ps) | 241 to 352 | 355 to 511 | 333 to 533 | 183 to 255 | 271 to 454 |
+| Largest model error over t_min | 0.057 | 0.094 | 0.092 | 0.037 | 0.112 |
+| Code-0 pulse (ps) | 145 to 173 | 227 to 272 | 240 to 276 | 105 to 123 | 144 to 193 |
+| Code on the die's model | 2 (6 dies), 3 (2) | 2 (6), 3 (2) | 2 (5), 3 (3) | 2 (6), 3 (2) | 2 (5), 3 (3) |
+| Pulse over t_min | 1.49 to 1.98 | 1.32 to 1.71 | 1.38 to 1.78 | 1.46 to 1.89 | 1.44 to 1.89 |
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
 at ss_hot and ss_cold, the stopped clock, and the tt dies at their fused code over supply and
-temperature. Its 81 runs, on this landing's circuits and on the benches before the trial stops of
-commit 148cb67, all met their limits: the write flip took at most 366 ps against 1 ns, and each tt
-die kept its pulse at 1.37 to 1.98 times its t_min with no bit error at 1.62 and 1.98 V, -40 and
-125 C. The pattern at code 15 read every bit at both slow corners, but its Q settled 5.07 and
-5.09 ns after the rising edge, after the falling edge (`code15_high_phase` on the pending list).
-The record is `doc/crossings.rst`.
+temperature, on the circuits of this landing with the benches before commit 148cb67
+(doc/crossings.rst). `make fused` read two dies of each other process at their fused code over
+supply and temperature on commit 1a3a715 with the runner's changes uncommitted
+(doc/fused_code.rst): every die kept at least 1.30 times its t_min with no bit error, so the trim
+procedure adds no guard code. `make timing` measured setup, hold and the shortest clock phases on
+commit 1a3a715 with the timing decks uncommitted (doc/timing.csv): the high phase needs 3.70 ns at
+ss_hot and the low phase 2.84 ns at ss_cold, so the output latch closes on a resolved Q at code 15
+in the 4 ns high phase.
 
 ## CI time
 
 The time of each bench in that run, taken from its run folders (first to last file written), is
-given below. The runs shared the 8 cores with each other only. The 2-core estimate takes each run
-at 1.75 times its figure here, as measured at the review of the first landing.
+given below. Four runs shared the 8 cores at a time. The 2-core estimate takes each run at 1.75
+times its figure here, as measured at the review of the first landing.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 4 | 5 | 0.2 |
-| delayline | 5 | 11 | 11 | 0.9 |
+| column (column.toml) | 3 | 6 | 6 | 0.3 |
+| delayline | 5 | 10 | 11 | 0.9 |
 | leakage | 1 | 7 | 7 | 0.1 |
-| pattern | 1 | 525 | 525 | 8.8 |
-| read | 5 | 610 | 886 | 50.8 |
-| rsnm | 30 | 5 | 5 | 2.3 |
-| sense | 30 | 6 | 7 | 3.1 |
-| stopped | 2 | 10 | 12 | 0.3 |
-| trim | 40 | 55 | 96 | 36.3 |
-| fault sense_pair_unequal (sense at ss_cold) | 30 | 6 | 7 | 3.2 |
-| fault sense_gate_swap (LVS) | 1 | 2 | 2 | 0.0 |
+| pattern | 1 | 742 | 742 | 12.4 |
+| read | 5 | 818 | 1073 | 68.2 |
+| rsnm | 30 | 6 | 8 | 2.8 |
+| sense | 30 | 7 | 8 | 3.2 |
+| stopped | 2 | 11 | 14 | 0.4 |
+| trim | 40 | 82 | 124 | 54.7 |
+| trim_flow | 1 | 90 | 90 | 1.5 |
+| trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold) | 30 | 7 | 8 | 3.3 |
+| fault trim_bits_swapped (delay line) | 5 | 11 | 11 | 0.9 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 2 | 0.0 |
 
-The total is about 106 minutes, and the longest run (read at ff_cold) took 14.8 minutes. On 2
-cores that comes to about 93 minutes for the whole of CI and 26 minutes for the longest run. The
-CI run of 4fc5750, whose benches differ only by a retry that the sense bench no longer needs, took
-100 minutes in the same table, and the CI run of d107e59 took 130. Two causes were found and the
-second was removed (failure note 'CI over its time budget'). At ff and sf and -40 C, the kit's
-NMOS of length 0.15 um keeps Newton's iteration from converging where it conducts with almost no
-drain voltage, so every operating point there goes through gmin stepping and each transient time
-point takes about 1.5 times the iterations that it takes at tt. ngspice also clears the row of
-every node with an initial condition by searching all nodes in each iteration of an operating
-point. Each bit cell and latch now holds one node, and each trim trial and sense bisection trial
-ends once its read has resolved.
+The total is about 149 minutes, over the 120 allowed, and the longest run (read at ff_cold) took
+17.9 minutes. On 2 cores that comes to about 130 minutes for the whole of CI and 31 minutes for
+the longest run. CI time is an open item (`ci_time` on the pending list, failure note 'CI over
+its time budget with the model'). The same benches with eight runs at once (CI run of fe79177)
+came to 174 minutes in this table, so signoff now runs at most four at a time. The pattern bench,
+whose deck did not change, took 742 s here against 525 s in the CI run of 8f3ef05, for a reason
+not found.
 
 ## Use
 
