@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError  # noqa: E402
-from moiret.crossings import parse_figures  # noqa: E402
+from moiret.crossings import load_config, parse_figures  # noqa: E402
 
 CONFIG = "signoff/moiret.toml"
 OUT = "build/timing"
@@ -58,26 +58,10 @@ INCLUDE_LINE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 def load_corners(config=CONFIG, root=ROOT):
     """Corner names of the configuration and the files it includes, in order."""
-    names, seen = [], set()
-
-    def read(relative):
-        path = (Path(root) / relative).resolve()
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MeasureError(f"cannot read {relative}: {error}") from None
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            read(name)
-        names.extend(corner["name"] for corner in data.get("corner", []))
-
-    read(config)
-    if not names:
+    corners, _ = load_config(config, Path(root))
+    if not corners:
         raise MeasureError(f"{config} names no corner")
-    return names
+    return list(corners)
 
 
 def leaf_cells(config=CONFIG, root=ROOT):

@@ -151,7 +151,9 @@ times its figure here, as measured at the review of the first landing.
 
 The total is about 149 minutes, over the 120 allowed, and the longest run (read at ff_cold) took
 17.9 minutes. On 2 cores that comes to about 130 minutes for the whole of CI and 31 minutes for
-the longest run. CI time is an open item (`ci_time` on the pending list, failure note 'CI over
+the longest run. The CI run of 70e6532, whose sources differ only in records and in the Makefile's
+cap of four runs on a smaller machine, gave every figure the same in 2576 s, with 153.5 minutes in
+this table and the read at ff_cold at 20.3 minutes. CI time is an open item (`ci_time` on the pending list, failure note 'CI over
 its time budget with the model'). The same benches with eight runs at once (CI run of fe79177)
 came to 174 minutes in this table, so signoff now runs at most four at a time. The pattern bench,
 whose deck did not change, took 742 s here against 525 s in the CI run of 8f3ef05, for a reason
