@@ -11,12 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError
-from moiret.characterise import die_parameters
-from moiret.decks import body, die_deck, drawn, path_figures, simulate, with_margins
+from moiret.decks import body, characterised_die, drawn, simulate, with_margins
 from moiret.model import run_access, write_parameters
 from moiret.pattern import load_match_pct, read_path, wave_figures, word_line_edge
 from moiret.search import run_search
-from moiret.trim import die_result
 from moiret.waves import load
 
 # the specification's largest sense offset, against each bit
@@ -55,10 +53,8 @@ def main():
 
     # fixed delays outside the column, and trim die 1 by the search's rule
     try:
-        delays = path_figures(folder, header, netlist)
-        die_text = simulate(folder, "die", die_deck(die_header(folder, header), netlist, search_only=True))
-        die = die_result(die_text)
-        characterised = die_parameters(die_text, vdd, delays)
+        die, characterised = characterised_die(folder, die_header(folder, header), header, netlist, vdd,
+                                               search_only=True)
     except MeasureError as error:
         sys.exit(f"read: trim die: {error}")
     print(f"rule_trim_code = {die['trim_code']}")

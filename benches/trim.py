@@ -10,11 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError
-from moiret.characterise import die_parameters
-from moiret.decks import die_deck, path_figures, simulate
+from moiret.decks import characterised_die
 from moiret.model import boundary_pulse_ps, write_parameters
 from moiret.search import run_search
-from moiret.trim import CODES, die_result
+from moiret.trim import CODES
 
 DECK_FIGURES = ("t_off_ps", "code0_fails", "wl_delay_ps", "wl_rise_ps")
 RATIO_FIGURES = ("t_min_ps", "rule_pulse_ratio", "step_min_ratio", "step_max_ratio")
@@ -28,10 +27,7 @@ def main():
 
     # transistors: pulse curve, the rule's code and the shortest passing pulse
     try:
-        delays = path_figures(folder, header, netlist)
-        text = simulate(folder, "die", die_deck(header, netlist, search_only=False))
-        die = die_result(text)
-        characterised = die_parameters(text, vdd, delays)
+        die, characterised = characterised_die(folder, header, header, netlist, vdd, search_only=False)
     except MeasureError as error:
         sys.exit(f"trim: {error}")
     figures = die["figures"]

@@ -349,7 +349,6 @@ let inject      = 0
 let amps        = 0
 let amps_low    = 0
 let amps_high   = 0
-let offset_index = 0
 let high_side   = 0
 let d_iso       = 0
 let t_start     = 0
@@ -358,8 +357,6 @@ let t_wl_fall   = 0
 let t_iso       = 0
 let t_sae       = 0
 let t_q         = 0
-let so_iso      = 0
-let sob_iso     = 0
 let amps_low_side = 0
 let amps_na     = 0
 let q_start     = 0

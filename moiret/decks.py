@@ -7,10 +7,10 @@ import subprocess
 from pathlib import Path
 
 from moiret import MeasureError
-from moiret.trim import read_figures
+from moiret.characterise import die_parameters
+from moiret.trim import die_result, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-WORDS = 16
 BITS = 16
 
 
@@ -72,3 +72,11 @@ def with_margins(values, level):
         for value in (0, 1):
             result[f"margin_mv_{bit}_{value}"] = level
     return result
+
+
+def characterised_die(folder, die_header, path_header, netlist, vdd, search_only):
+    """Trim die by the search's rule on its transistors, and its model
+    parameters, with the path deck's fixed delays."""
+    delays = path_figures(folder, path_header, netlist)
+    text = simulate(folder, "die", die_deck(die_header, netlist, search_only))
+    return die_result(text), die_parameters(text, vdd, delays)
