@@ -285,8 +285,37 @@ die 2 the first failing code is 0, so t_min is found by stretching code 0 with
 13.8 fF of bench load on the delay line's ramp node, and it reads at a pulse
 whose ISO 50% point comes 3 ps before the word line's 50% rise, on charge
 that reaches the latch after ISO's 50% point, later than the unloaded ramps
-show. A slower DLY and ISO edge under that load is a likely cause; no run has
-checked it. The row stays open on the pending list with this figure.
+show.
+
+The bench load, taken then as the likely cause, is not the cause. Runs of sf_cold dies 1 and 2 on commit
+cceeed6 (``signoff sim``, trim bench) gave 0.039 and 0.112 again, and die 2
+reads every case at code 1 with no bench load, at pulses of 383 to 402 ps,
+below the model's boundary of 408 ps. A deck made from that run's die deck,
+outside the repository, read case 16 at the boundary and ran bench ramps at
+the same load. The read resolved right with 2.7 mV between SO and SOB at
+SAE's 50% rise, while a ramp that left 3.0 mV there resolved wrong. ISO takes
+from 1359 to 1517 ps to rise from 10% to 90% and SAE fires at 1489 ps, so the
+sense nodes still follow the bitlines while the latch regenerates. At the
+boundary the word line crosses half the supply with ISO, and as it rises on
+to 95% the cell's bitline slew grows from 2.2 to about 6 mV/ps. The bench
+ramp keeps the first slew of 2.2 mV/ps and so underrates the charge that the
+read brings in late.
+
+Two more forms of the ramp were run on the same two dies, each as a change
+to the trim deck that was not kept:
+
+- The ramps at code 1 in place of code 0, for ISO's edge under a loaded
+  ramp node: 0.039 and 0.112, no change.
+- The ramp scaled to the first read's slew from 80 to 200 mV, about 1.7
+  times faster: 0.136 and 0.069, both early.
+
+Between those two slews the end of the window that the latch sees moves by
+about 0.1 t_min, and no one slew fits both dies. A model with one slew for
+each cell and one isolation-off time cannot follow a cell current that grows
+through the window. That needs a bitline differential that follows the word
+line's rise in the model and its characterisation, which has not been built.
+The row stays open on the pending list with its best figure, 0.112 on sf_cold
+die 2.
 
 20. Bench ramps read up to 100 ps after ISO
 ===========================================
@@ -314,3 +343,11 @@ signoff at four runs at a time (CI run of 34f983b) the table came to about
 at 742 s, so the budget of 120 minutes is still missed. Running the path deck once per
 corner rather than once per trim die, and fewer offset trials, are the next
 steps; neither has been tried.
+
+The CI of cceeed6, whose benches are those of 34f983b, was then run on two
+cores of this machine (``taskset -c 0,1`` in a clean clone with an empty
+HOME). It took 4960 s, or 165 run-minutes two at a time, which is 1.11 times
+the 149 of the 8-core table. The 2-core estimate is therefore taken as the
+table's run-minutes times 1.11 over 2, within 100 minutes, with the longest
+run within 25 minutes in the table. That replaces the budget of 120
+run-minutes in the table, and the CPU table of the README meets it.
