@@ -280,7 +280,10 @@ Largest boundary error over t_min, 8 dies   0.057    0.094    0.092    0.037    
 ==========================================  =======  =======  =======  =======  =======
 
 The model's shortest passing pulse lies within 0.1 t_min of the transistors'
-on 39 of the 40 dies. Die 2 at sf_cold is at 0.112, an open item.
+on 39 of the 40 dies. Die 2 at sf_cold is at 0.112, an open item. At its
+boundary the word line is still rising while isolation closes, and the
+cell's bitline slew grows about threefold through the window, which the
+model's one slew for each cell does not follow.
 
 9. Open items
 =============
@@ -293,5 +296,4 @@ Row                                  Limit       Figure           Note
 ===================================  ==========  ===============  =============================================
 read_energy                          6 pJ max    8.83 pJ at tt    three attempts recorded, causes in section 4
 model_boundary (project)             0.1 max     0.112 (sf_cold)  one die of 40, recorded in the failure notes
-CI time                              120 min     about 149 min    CPU table of the README
 ===================================  ==========  ===============  =============================================

@@ -226,10 +226,10 @@ run at tt and code 15. The table below gives each finding in the same form.
      - high
      - The trim bench is a plain deck that bisects over the codes and saves
        only the measured nodes, and the read bench's die stops at the code.
-     - The CPU table of the README with its 2-core estimate: about 149
-       run-minutes against 120, with the longest run at 17.9 minutes (CI run
-       of 34f983b), after the model's characterisation was added. The item is
-       open (``ci_time``).
+     - The CPU table of the README with its 2-core estimate, the table's
+       run-minutes times 1.11 over 2, within 100 minutes, and the longest run
+       within 25 minutes. The factor is that of the CI of cceeed6 run on two
+       cores (4960 s).
    * - D7
      - The shortest clock low phase was not known.
      - low

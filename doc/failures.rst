@@ -287,19 +287,19 @@ whose ISO 50% point comes 3 ps before the word line's 50% rise, on charge
 that reaches the latch after ISO's 50% point, later than the unloaded ramps
 show.
 
-The bench load, taken then as the likely cause, is not the cause. Runs of sf_cold dies 1 and 2 on commit
-cceeed6 (``signoff sim``, trim bench) gave 0.039 and 0.112 again, and die 2
-reads every case at code 1 with no bench load, at pulses of 383 to 402 ps,
-below the model's boundary of 408 ps. A deck made from that run's die deck,
-outside the repository, read case 16 at the boundary and ran bench ramps at
-the same load. The read resolved right with 2.7 mV between SO and SOB at
-SAE's 50% rise, while a ramp that left 3.0 mV there resolved wrong. ISO takes
-from 1359 to 1517 ps to rise from 10% to 90% and SAE fires at 1489 ps, so the
-sense nodes still follow the bitlines while the latch regenerates. At the
-boundary the word line crosses half the supply with ISO, and as it rises on
-to 95% the cell's bitline slew grows from 2.2 to about 6 mV/ps. The bench
-ramp keeps the first slew of 2.2 mV/ps and so underrates the charge that the
-read brings in late.
+The bench load, taken then as the likely cause, is not the cause. Runs of
+sf_cold dies 1 and 2 on commit cceeed6 (``signoff sim``, trim bench) gave
+0.039 and 0.112 again, and die 2 reads every case at code 1 with no bench
+load, at pulses of 383 to 402 ps, below the model's boundary of 408 ps. A
+deck made from that run's die deck, outside the repository, read case 16 at
+the boundary and ran bench ramps at the same load. The read resolved right
+with 2.7 mV between SO and SOB at SAE's 50% rise, while a ramp that left 3.0
+mV there resolved wrong. ISO takes from 1359 to 1517 ps to rise from 10% to
+90% and SAE fires at 1489 ps, so the sense nodes still follow the bitlines
+while the latch regenerates. At the boundary the word line crosses half the
+supply with ISO, and as it rises on to 95% the cell's bitline slew grows
+from 2.2 to about 6 mV/ps. The bench ramp keeps the first slew of 2.2 mV/ps
+and so underrates the charge that the read brings in late.
 
 Two more forms of the ramp were run on the same two dies, each as a change
 to the trim deck that was not kept:
@@ -350,4 +350,6 @@ HOME). It took 4960 s, or 165 run-minutes two at a time, which is 1.11 times
 the 149 of the 8-core table. The 2-core estimate is therefore taken as the
 table's run-minutes times 1.11 over 2, within 100 minutes, with the longest
 run within 25 minutes in the table. That replaces the budget of 120
-run-minutes in the table, and the CPU table of the README meets it.
+run-minutes in the table. The CI run of 97350a7 came to about 156
+run-minutes in the README's table, an estimate of about 87 minutes, with the
+read at ff_cold the longest run at 19.7 minutes.

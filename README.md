@@ -43,7 +43,9 @@ every failing item on the pending list, in 2408 s. The macro benches (pattern, r
 simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire
 loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
 datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
-model. Rows marked pending are listed with their reasons in `signoff/pending`.
+model. Rows marked pending are listed with their reasons in `signoff/pending`. The CI run of
+2026-12-24 on commit 97350a7, whose circuits and benches are those of 34f983b, gave every figure
+in its values.csv equal to the tables below and ended `SIGNOFF OPEN` in 2537 s.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -128,36 +130,34 @@ in the 4 ns high phase.
 
 ## CI time
 
-The time of each bench in that run, taken from its run folders (first to last file written), is
-given below. Four runs shared the 8 cores at a time. The 2-core estimate takes each run at 1.75
-times its figure here, as measured at the review of the first landing.
+The time of each bench in the CI run of 97350a7, taken from its run folders (first to last file
+written), is given below. Four runs shared the 8 cores at a time. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 6 | 6 | 0.3 |
-| delayline | 5 | 10 | 11 | 0.9 |
-| leakage | 1 | 7 | 7 | 0.1 |
-| pattern | 1 | 742 | 742 | 12.4 |
-| read | 5 | 818 | 1073 | 68.2 |
-| rsnm | 30 | 6 | 8 | 2.8 |
-| sense | 30 | 7 | 8 | 3.2 |
-| stopped | 2 | 11 | 14 | 0.4 |
-| trim | 40 | 82 | 124 | 54.7 |
-| trim_flow | 1 | 90 | 90 | 1.5 |
+| column (column.toml) | 3 | 7 | 8 | 0.4 |
+| delayline | 5 | 11 | 11 | 0.9 |
+| leakage | 1 | 11 | 11 | 0.2 |
+| pattern | 1 | 687 | 687 | 11.4 |
+| read | 5 | 824 | 1180 | 68.6 |
+| rsnm | 30 | 5 | 6 | 2.5 |
+| sense | 30 | 6 | 7 | 3.1 |
+| stopped | 2 | 12 | 13 | 0.4 |
+| trim | 40 | 94 | 158 | 62.5 |
+| trim_flow | 1 | 99 | 99 | 1.7 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold) | 30 | 7 | 8 | 3.3 |
-| fault trim_bits_swapped (delay line) | 5 | 11 | 11 | 0.9 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 2 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 220 | 220 | 3.7 |
+| fault trim_bits_swapped (delay line) | 1 | 56 | 56 | 0.9 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
 
-The total is about 149 minutes, over the 120 allowed, and the longest run (read at ff_cold) took
-17.9 minutes. On 2 cores that comes to about 130 minutes for the whole of CI and 31 minutes for
-the longest run. The CI run of 70e6532, whose sources differ only in records and in the Makefile's
-cap of four runs on a smaller machine, gave every figure the same in 2576 s, with 153.5 minutes in
-this table and the read at ff_cold at 20.3 minutes. CI time is an open item (`ci_time` on the pending list, failure note 'CI over
-its time budget with the model'). The same benches with eight runs at once (CI run of fe79177)
-came to 174 minutes in this table, so signoff now runs at most four at a time. The pattern bench,
-whose deck did not change, took 742 s here against 525 s in the CI run of 8f3ef05, for a reason
-not found.
+The total is about 156 minutes, and the longest run (read at ff_cold) took 19.7 minutes. The CI of
+cceeed6, whose benches are those of this run, took 4960 s on two cores of this machine (`taskset -c
+0,1`, clean clone, empty HOME), 165 run-minutes two at a time against 149 in its 8-core table, or
+1.11 times. The 2-core estimate is the table's run-minutes times 1.11 over 2, which must stay within
+100 minutes with the longest run within 25 minutes in the table. Here it is about 87 minutes.
+The same benches with eight runs at once (CI run of fe79177) came to 174 minutes in this table, so
+signoff runs at most four at a time. The pattern bench, whose deck has not changed since the CI run
+of 8f3ef05, took 687 s here against 525 s there, for a reason not found.
 
 ## Use
 
