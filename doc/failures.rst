@@ -344,10 +344,11 @@ at 742 s, so the budget of 120 minutes is still missed. Running the path deck on
 corner rather than once per trim die, and fewer offset trials, are the next
 steps; neither has been tried.
 
-The CI of cceeed6, whose benches are those of 34f983b, was then run on two
-cores of this machine (``taskset -c 0,1`` in a clean clone with an empty
-HOME). It took 4960 s, or 165 run-minutes two at a time, which is 1.11 times
-the 149 of the 8-core table. The 2-core estimate is therefore taken as the
+The CI of cceeed6, whose benches differ from those of 34f983b only by the
+shared trim-die characterisation, was then run on two cores of this machine
+(``taskset -c 0,1`` in a clean clone with an empty HOME). It took 4960 s, or
+165 run-minutes two at a time, which is 1.11 times the 149 of the 8-core
+table of 34f983b. The 2-core estimate is therefore taken as the
 table's run-minutes times 1.11 over 2, within 100 minutes, with the longest
 run within 25 minutes in the table. That replaces the budget of 120
 run-minutes in the table. The CI run of 97350a7 came to about 156

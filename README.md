@@ -44,8 +44,9 @@ simulate the extracted drawn column inside the schematic rest of the macro, with
 loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
 datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
 model. Rows marked pending are listed with their reasons in `signoff/pending`. The CI run of
-2026-12-24 on commit 97350a7, whose circuits and benches are those of 34f983b, gave every figure
-in its values.csv equal to the tables below and ended `SIGNOFF OPEN` in 2537 s.
+2026-12-24 on commit 97350a7, whose circuits are those of 34f983b and whose benches differ from
+them only by the shared trim-die characterisation of cceeed6, gave every figure in its values.csv
+equal to the tables below and ended `SIGNOFF OPEN` in 2537 s.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
