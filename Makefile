@@ -93,7 +93,46 @@ fused: stimulus layout
 RUN ?= $(error give RUN, the name of the signoff run)
 plots:
 	$(PYTHON) doc/plots.py --label "$(RUN)" --trim build/signoff/moiret \
-	  --read build/signoff/moiret/spec/values.csv --rsnm build/signoff/moiret
+	  --read build/signoff/moiret/spec/values.csv --rsnm build/signoff/moiret \
+	  --waves build/signoff/moiret/spec/read/tt/pattern.txt
+
+# ----------------------------------------------------------------------------
+# Model parameter files
+# ----------------------------------------------------------------------------
+
+.PHONY: model-params
+
+# Copies the read bench's access.params of every corner from the last make
+# signoff to model/moiret_<corner>.params, so that the model runs without a
+# sign-off run. A corner missing from the run fails before any file is written.
+MODEL_RUN ?= build/signoff/moiret/spec/read
+model-params:
+	$(PYTHON) -m moiret.model publish $(MODEL_RUN)
+
+# ----------------------------------------------------------------------------
+# Read energy by block, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: energy
+
+ENERGY_SIM := build/signoff/moiret.sim.read/spec/read/tt
+
+# Runs for about 25 minutes, the read bench at tt and then its whole-macro deck
+# again with a supply for each block, and writes doc/energy.rst.
+# ENERGY_RUN=<read run folder> takes that run in place of the read bench, such
+# as build/signoff/moiret/spec/read/tt after make signoff.
+# signoff sim exits 1 when read energy is over its limit, which is the case
+# this record is for, so the bench's command.log is checked to be fresh instead.
+energy: stimulus layout
+ifeq ($(ENERGY_RUN),)
+	mkdir -p build/energy
+	touch build/energy/read.stamp
+	-$(SIGNOFF) sim signoff/moiret.toml read --corner tt
+	test $(ENERGY_SIM)/command.log -nt build/energy/read.stamp
+	$(PYTHON) -m moiret.energy $(ENERGY_SIM)
+else
+	$(PYTHON) -m moiret.energy $(ENERGY_RUN)
+endif
 
 clean:
 	rm -rf build

@@ -44,6 +44,8 @@ save v(clk) i(vdd)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 + v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
++ v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol7.bl) v(xmacro.xcol7.blb)
++ v(xmacro.xcol15.bl) v(xmacro.xcol15.blb)
 tran 0.1n $&pattern_stop
 wrdata pattern.txt v(clk) i(vdd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -53,6 +55,8 @@ wrdata pattern.txt v(clk) i(vdd)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 + v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
++ v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol7.bl) v(xmacro.xcol7.blb)
++ v(xmacro.xcol15.bl) v(xmacro.xcol15.blb)
 .endc
 
 .end

@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moiret import MeasureError
+from moiret.characterise import isolation_differential_mv
 from moiret.decks import body, characterised_die, drawn, simulate, with_margins
-from moiret.model import run_access, write_parameters
-from moiret.pattern import load_match_pct, read_path, wave_figures, word_line_edge
+from moiret.model import largest_difference_pct, published_path, read_parameters, run_access, write_parameters
+from moiret.pattern import bitline_droop, load_match_pct, read_path, wave_figures, word_line_edge
 from moiret.search import run_search
 from moiret.waves import load
 
@@ -47,6 +48,7 @@ def macro_deck(header, netlist, code):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -79,6 +81,8 @@ def main():
         path = read_path(waves, vdd)
         edge = word_line_edge(waves, vdd)
         match = load_match_pct(edge, die["figures"])
+        droop = bitline_droop(waves, vdd)
+        sense_mv = isolation_differential_mv(characterised["trials"], code)
     except MeasureError as error:
         sys.exit(f"read: {error}")
 
@@ -93,6 +97,14 @@ def main():
         print(f"die_{name} = {die['figures'][name]:.6g}")
     print(f"wl_match_pct = {match:.6g}")
 
+    # bitline droop, and the trim die's sense pair at this code
+    print(f"bitline_droop_mv = {droop['bitline_droop_mv']:.6g}")
+    print(f"bitline_droop_read_cycle = {droop['read_cycle']}")
+    print(f"bitline_droop_column = {droop['column']}")
+    print(f"read: sense_diff_mv is SO - SOB toward the stored value as ISO rises through half "
+          f"the supply, smallest over trim die 1's reads at code {code}")
+    print(f"sense_diff_mv = {sense_mv:.6g}")
+
     # the model of this macro, whose latches have no mismatch, at the same code
     access_values = with_margins(characterised["values"], 0.0)
     try:
@@ -104,6 +116,24 @@ def main():
     print(f"model_t_access_ns = {model['t_access_ns']:.6g}")
     print(f"model_bit_errors = {model['bit_errors']}")
     print(f"model_error_pct = {error_pct:.6g}")
+
+    # Where the corner has no committed parameter file yet, no figure is
+    # printed rather than a zero; its row is a stretch row and gates nothing.
+    committed = published_path(corner)
+    if not committed.exists():
+        print(f"read: no committed model parameters {committed.relative_to(ROOT)}, "
+              "so model_params_diff_pct is not measured")
+        return
+    try:
+        drift, name = largest_difference_pct(read_parameters(folder / "access.params"),
+                                             read_parameters(committed))
+    except MeasureError as error:
+        sys.exit(f"read: committed model parameters: {error}")
+    if name is None:
+        print(f"read: the model parameters equal those of {committed.relative_to(ROOT)}")
+    else:
+        print(f"read: the largest model parameter difference from {committed.relative_to(ROOT)} is in {name}")
+    print(f"model_params_diff_pct = {drift:.6g}")
 
 
 if __name__ == "__main__":

@@ -12,10 +12,12 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from moiret import MeasureError, measure, waves  # noqa: E402
+from moiret import MeasureError, measure, pattern, waves  # noqa: E402
 from moiret.crossings import parse_figures  # noqa: E402
 
 LIMITS = "signoff/moiret.limits.toml"
@@ -25,6 +27,7 @@ ACCESS_ROW = "read_access"
 LOGS = ("run.log", "post.log", "command.log")
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]\w*?)(?:_sample_(?P<sample>\d+))?$")
 WHERE = re.compile(r"^(?P<corner>\S+)(?: sample (?P<sample>\d+))?$")
+READ_WINDOW = 3e-9
 SIZE_INCHES = (4.0, 2.8)
 DPI = 100
 MAX_BYTES = 60_000
@@ -149,6 +152,44 @@ def smallest_run(found):
     return key, found[key]
 
 
+def first_read():
+    return next(index for index, cycle in enumerate(pattern.cycles()) if cycle.read)
+
+
+def read_traces(path, index=None, window=READ_WINDOW):
+    """Column-0 bitlines, SAE and the selected word line through one read of the pattern.
+
+    The first read is taken unless index is given. Returns (time, {legend: trace},
+    index), with time in ns from the cycle's rising clock edge and traces in V.
+    """
+    index = first_read() if index is None else index
+    cycle = pattern.cycles()[index]
+    if not cycle.read:
+        raise MeasureError(f"cycle {index} of the pattern is not a read")
+    found = waves.load(path)
+    signals = {
+        "BL0": "v(xmacro.xcol0.bl)",
+        "BLB0": "v(xmacro.xcol0.blb)",
+        "SAE": "v(xmacro.sae)",
+        f"WL{cycle.address}": f"v(xmacro.wl{cycle.address})",
+    }
+    traces = {legend: found[name] for legend, name in signals.items()}
+
+    time = found["time"]
+    start = pattern.edge_time(index)
+    stop = start + window
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"{path}: runs from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                           f"not over the read of cycle {index} ({start * 1e9:.3f} to {stop * 1e9:.3f} ns)")
+    inside = time[(time > start) & (time < stop)]
+    if inside.size < 2:
+        raise MeasureError(f"{path}: fewer than two time points in the read of cycle {index}")
+
+    grid = np.concatenate(([start], inside, [stop]))
+    traces = {legend: np.interp(grid, time, trace) for legend, trace in traces.items()}
+    return (grid - start) * 1e9, traces, index
+
+
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
@@ -245,6 +286,21 @@ def plot_butterfly(entries, label, path, where=""):
     pyplot.close(figure)
 
 
+def plot_read(time, traces, label, path, where=""):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=SIZE_INCHES)
+    for legend, trace in traces.items():
+        axes.plot(time, trace, linewidth=0.9, label=legend)
+    axes.set_xlabel("Time from clock edge (ns)")
+    axes.set_ylabel("Voltage (V)")
+    axes.set_xlim(time[0], time[-1])
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=7, frameon=False, loc="center right")
+    _title(axes, "Read bitlines of column 0", label, where)
+    _save(figure, path, label)
+    pyplot.close(figure)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -255,10 +311,11 @@ def main(argv=None):
     parser.add_argument("--trim", help="signoff output folder of a trim run")
     parser.add_argument("--read", help="values.csv of a signoff run that holds read_access")
     parser.add_argument("--rsnm", help="signoff output folder of an rsnm run")
+    parser.add_argument("--waves", help="pattern.txt of a read bench run at tt")
     parser.add_argument("--out", default="doc", help="folder for the PNG files (default doc)")
     arguments = parser.parse_args(argv)
-    if not (arguments.trim or arguments.read or arguments.rsnm):
-        parser.error("give at least one of --trim, --read and --rsnm")
+    if not (arguments.trim or arguments.read or arguments.rsnm or arguments.waves):
+        parser.error("give at least one of --trim, --read, --rsnm and --waves")
 
     out = Path(arguments.out)
     written = []
@@ -279,6 +336,12 @@ def main(argv=None):
             path = out / "read_butterfly.png"
             where = f"{corner}, sample {sample}" if sample else corner
             plot_butterfly(entries, arguments.label, path, f"smallest of {len(found)} runs: {where}")
+            written.append(path)
+        if arguments.waves:
+            time, traces, index = read_traces(arguments.waves)
+            path = out / "read_bitlines.png"
+            address = pattern.cycles()[index].address
+            plot_read(time, traces, arguments.label, path, f"tt, first read (cycle {index}, word {address})")
             written.append(path)
     except MeasureError as error:
         sys.exit(f"plots: {error}")

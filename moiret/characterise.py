@@ -243,6 +243,24 @@ def fall_extra_ps(trials, offset_mv, table):
 
 
 # ----------------------------------------------------------------------------
+# Differential at isolation close
+# ----------------------------------------------------------------------------
+
+def isolation_differential_mv(trials, code):
+    """Smallest differential of the sense pair toward the stored value as
+    isolation closes (ISO at 50%), in mV, over the die's reads at code with
+    no bench load.
+
+    The pulse sweep reads one case at every code, and the search reads more
+    cases at the codes that it tries, so every code has at least one read.
+    """
+    reads = [t for t in _reads(trials) if t["code"] == code and t["load"] == 0]
+    if not reads:
+        raise MeasureError(f"the die has no read at code {code} without bench load")
+    return min(t["d_iso_mv"] if case_value(t["case"]) == 1 else -t["d_iso_mv"] for t in reads)
+
+
+# ----------------------------------------------------------------------------
 # Parameter set
 # ----------------------------------------------------------------------------
 
@@ -294,4 +312,4 @@ def die_parameters(text, vdd, path, margins=None):
     for index, (overdrive, delay) in enumerate(table):
         values[f"sense_mv_{index}"] = overdrive
         values[f"sense_ps_{index}"] = delay
-    return {"values": values, "offset_mv": offset, "slew_code": code}
+    return {"values": values, "offset_mv": offset, "slew_code": code, "trials": trials}

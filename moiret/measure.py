@@ -5,6 +5,7 @@
 import math
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from moiret import MeasureError
 
@@ -164,6 +165,23 @@ def droop(t, bl, blb, at):
     return float(np.interp(at, t, bl - blb))
 
 
+def bitline_droop(t, line, start, stop):
+    """Largest fall of a bitline below its level at start, from start to stop.
+
+    With start just before the word line rises, the level at start is the
+    precharge level. A line that never falls below it gives 0.
+    """
+    t = _time(t)
+    line = _same_length(t, line, "bitline")
+    start = _inside(t, start, "start")
+    stop = _inside(t, stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"stop = {stop:g} must come after start = {start:g}")
+
+    _, values = _clip(t, line, start, stop)
+    return max(float(values[0] - np.min(values)), 0.0)
+
+
 def energy(t, i_source, vdd, t0, t1):
     """Joules delivered by a supply whose ngspice branch current is i_source."""
     t = _time(t)
@@ -176,7 +194,7 @@ def energy(t, i_source, vdd, t0, t1):
 
     # ngspice counts current into the positive terminal, so a delivering source is negative
     times, current = _clip(t, i_source, t0, t1)
-    charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))
+    charge = float(trapezoid(current, times))
     return -vdd * charge
 
 

@@ -20,6 +20,9 @@ Q_LOAD = "12f"
 SAMPLE_BEFORE_EDGE = 0.2e-9
 CLOSING_WORD = 6
 
+# saved bitline pairs: nearest the control, middle and farthest
+DROOP_COLUMNS = (0, 7, 15)
+
 # The first read gets transient breakpoints every GRID_STEP from GRID_START
 # to GRID_STOP after its edge, so that its word-line edge is resolved.
 GRID_CYCLE = 16
@@ -297,6 +300,39 @@ def word_line_edge(waves, vdd, index=GRID_CYCLE, finest=25e-12):
         raise MeasureError(f"the word-line edge of cycle {index} has a time step of "
                            f"{steps.max() * 1e12:.0f} ps, more than {finest * 1e12:.0f} ps")
     return {"wl_delay_ps": (line_up - enable) * 1e12, "wl_rise_ps": (high - low) * 1e12}
+
+
+def bitline_vectors(columns=DROOP_COLUMNS):
+    """Names of the saved bitline pairs in the pattern's output."""
+    return [f"v(xmacro.xcol{column}.{line})" for column in columns for line in ("bl", "blb")]
+
+
+def bitline_droop(waves, vdd, columns=DROOP_COLUMNS):
+    """Largest droop of a saved bitline below its precharge level over the reads.
+
+    The precharge level is the bitline's own level where the selected word
+    line passes 10% of the supply on its rise, and the droop is followed up
+    to the next clock edge. Returns the droop in mV, with the read cycle and
+    the column where it is largest.
+    """
+    t = waves["time"]
+    found = []
+    for index, cycle in enumerate(cycles()):
+        if not cycle.read:
+            continue
+        line = waves[f"v(xmacro.wl{cycle.address})"]
+        stop = edge_time(index + 1)
+        rise = measure.crossing(t, line, 0.1 * vdd, "rise", after=edge_time(index) - EDGE)
+        if rise >= stop:
+            raise MeasureError(f"the word line of read cycle {index} does not rise before the next edge")
+        for column in columns:
+            for name in bitline_vectors([column]):
+                found.append((measure.bitline_droop(t, waves[name], rise, stop), index, column))
+    if not found:
+        raise MeasureError("no read cycle and bitline to measure droop on")
+    largest = measure.worst([droop for droop, _, _ in found], "max")
+    _, index, column = next(entry for entry in found if entry[0] == largest)
+    return {"bitline_droop_mv": largest * 1e3, "read_cycle": index, "column": column}
 
 
 def load_match_pct(macro, die):

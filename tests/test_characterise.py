@@ -8,8 +8,8 @@ import pytest
 
 from moiret import MeasureError
 from moiret.characterise import (TRIAL_FIELDS, case_value, cell_slews, fall_extra_ps,
-                                 isolation_end_ps, latch_offset_mv, lags_ps, parse_trials,
-                                 sense_delay_ps, sense_points, slew_code)
+                                 isolation_differential_mv, isolation_end_ps, latch_offset_mv,
+                                 lags_ps, parse_trials, sense_delay_ps, sense_points, slew_code)
 
 LEVELS = (20.0, 80.0)
 
@@ -226,3 +226,37 @@ def test_fall_extra_needs_a_falling_trial():
     with pytest.raises(MeasureError):
         fall_extra_ps([trial(inject=1, high=1, d_iso_mv=20.0, sae_ps=1200)], 8.0,
                       [(10.0, 900.0), (100.0, 500.0)])
+
+
+# ----------------------------------------------------------------------------
+# Differential at isolation close
+# ----------------------------------------------------------------------------
+
+def test_isolation_differential_toward_stored_value():
+    # case 1 stores 1 and case 0 stores 0, so a negative differential reads 0
+    trials = [read(1, code=3, d_iso_mv=466.5), read(0, code=3, d_iso_mv=-420.0),
+              read(1, code=2, d_iso_mv=180.0)]
+    assert isolation_differential_mv(trials, 3) == pytest.approx(420.0)
+    assert isolation_differential_mv(trials, 2) == pytest.approx(180.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_isolation_differential_smallest_either_order(order):
+    trials = [read(1, code=3, d_iso_mv=466.5), read(17, code=3, d_iso_mv=-300.0)][::order]
+    assert isolation_differential_mv(trials, 3) == pytest.approx(300.0)
+
+
+def test_isolation_differential_wrong_side_is_negative():
+    assert isolation_differential_mv([read(0, code=3, d_iso_mv=5.0)], 3) == pytest.approx(-5.0)
+
+
+def test_isolation_differential_leaves_out_loads_and_latch_trials():
+    trials = [read(1, code=3, d_iso_mv=400.0), read(1, code=3, load=2, d_iso_mv=50.0),
+              read(1, code=3, d_iso_mv=10.0, inject=1), read(1, code=3, d_iso_mv=20.0, inject=2)]
+    assert isolation_differential_mv(trials, 3) == pytest.approx(400.0)
+
+
+def test_isolation_differential_needs_a_read_at_the_code():
+    with pytest.raises(MeasureError, match="code 4"):
+        isolation_differential_mv([read(1, code=3, d_iso_mv=400.0),
+                                   read(1, code=4, load=2, d_iso_mv=400.0)], 4)

@@ -200,6 +200,37 @@ def test_droop_bad_input():
         measure.droop(t, [VDD, VDD], [VDD, VDD], 2 * NS)
 
 
+def test_bitline_droop_from_level_at_start():
+    # 1.7 V at start, down to 1.2 V, back up to 1.8 V by stop
+    t = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    line = [1.7, 1.7, 1.2, 1.8]
+    assert measure.bitline_droop(t, line, 0.5 * NS, 3 * NS) == pytest.approx(0.5)
+
+
+def test_bitline_droop_interpolates_the_window():
+    t = np.array([0.0, 1.0, 2.0]) * NS
+    line = [VDD, 1.0, 1.0]
+    assert measure.bitline_droop(t, line, 0.5 * NS, 2 * NS) == pytest.approx(0.4)
+    assert measure.bitline_droop(t, line, 0.0, 0.5 * NS) == pytest.approx(0.4)
+
+
+def test_bitline_droop_ignores_a_rise():
+    t = np.array([0.0, 1.0, 2.0]) * NS
+    assert measure.bitline_droop(t, [1.0, 1.6, 1.3], 0.0, 2 * NS) == 0.0
+
+
+def test_bitline_droop_bad_input():
+    t = np.array([0.0, 1.0]) * NS
+    with pytest.raises(MeasureError):
+        measure.bitline_droop(t, [VDD], 0.0, NS)
+    with pytest.raises(MeasureError):
+        measure.bitline_droop(t, [VDD, float("nan")], 0.0, NS)
+    with pytest.raises(MeasureError):
+        measure.bitline_droop(t, [VDD, VDD], NS, 0.5 * NS)
+    with pytest.raises(MeasureError):
+        measure.bitline_droop(t, [VDD, VDD], 0.0, 2 * NS)
+
+
 # ----------------------------------------------------------------------------
 # energy
 # ----------------------------------------------------------------------------

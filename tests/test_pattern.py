@@ -86,6 +86,42 @@ def word_line(t, edge):
     return np.interp(t, times, [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
 
 
+def with_bitlines(run, level=VDD - 0.1, droop=0.3, deep=(), flat_read=None):
+    """The run with the bitline pairs of the saved columns.
+
+    In each read, the line that reads low falls by droop from the word line's
+    50% rise to its 50% fall, and the other rises by 0.1 V. deep lists
+    (cycle, column, volts) of deeper reads. A write pulls its low line to
+    ground. Both lines are back at level by 3 ns after the edge. The read
+    cycle flat_read has its word line held low.
+    """
+    t = run["time"]
+    lines = {name: np.full_like(t, level) for name in pattern.bitline_vectors()}
+    deeper = {(cycle, column): volts for cycle, column, volts in deep}
+    for index, cycle in enumerate(pattern.cycles()):
+        if not cycle.enable:
+            continue
+        edge = pattern.edge_time(index)
+        times = edge + np.array([WL_UP, WL_DOWN, 2.5e-9, 3e-9])
+        shape = np.interp(t, times, [0.0, 1.0, 1.0, 0.0], left=0.0, right=0.0)
+        for column in pattern.DROOP_COLUMNS:
+            low, high = pattern.bitline_vectors([column])
+            if cycle.data[column]:
+                low, high = high, low
+            fall = level if cycle.write else deeper.get((index, column), droop)
+            lines[low] = lines[low] - fall * shape
+            if cycle.read:
+                lines[high] = lines[high] + 0.1 * shape
+    columns = dict(run)
+    columns.update(lines)
+    if flat_read is not None:
+        row = pattern.cycles()[flat_read].address
+        edge = pattern.edge_time(flat_read)
+        inside = (t >= edge) & (t < edge + pattern.PERIOD)
+        columns[f"v(xmacro.wl{row})"] = np.where(inside, 0.0, run[f"v(xmacro.wl{row})"])
+    return Waves("bitlines", columns)
+
+
 # ----------------------------------------------------------------------------
 # Pattern
 # ----------------------------------------------------------------------------
@@ -265,6 +301,48 @@ def test_read_path_missing_control_signal_fails():
     del run["v(xmacro.sae)"]
     with pytest.raises(MeasureError, match="sae"):
         pattern.read_path(run, VDD)
+
+
+def test_bitline_vectors():
+    assert pattern.bitline_vectors([0, 15]) == ["v(xmacro.xcol0.bl)", "v(xmacro.xcol0.blb)",
+                                                "v(xmacro.xcol15.bl)", "v(xmacro.xcol15.blb)"]
+
+
+def test_bitline_droop_known_from_precharge_level():
+    # precharged to 1.7 V, so 300 mV and not the 400 mV below the supply
+    droop = pattern.bitline_droop(with_bitlines(ideal_run()), VDD)
+    assert droop["bitline_droop_mv"] == pytest.approx(300.0, abs=1.0)
+    assert droop["read_cycle"] == 16
+    assert droop["column"] == 0
+
+
+@pytest.mark.parametrize("deep, cycle, column", [
+    (((17, 15, 0.5), (60, 0, 0.4)), 17, 15),
+    (((17, 15, 0.4), (60, 0, 0.5)), 60, 0),
+])
+def test_bitline_droop_takes_the_deepest_read(deep, cycle, column):
+    droop = pattern.bitline_droop(with_bitlines(ideal_run(), deep=deep), VDD)
+    assert droop["bitline_droop_mv"] == pytest.approx(500.0, abs=1.0)
+    assert (droop["read_cycle"], droop["column"]) == (cycle, column)
+
+
+def test_bitline_droop_missing_bitline_fails():
+    run = with_bitlines(ideal_run())
+    del run["v(xmacro.xcol7.blb)"]
+    with pytest.raises(MeasureError, match="xcol7"):
+        pattern.bitline_droop(run, VDD)
+
+
+def test_bitline_droop_read_without_word_line_fails():
+    with pytest.raises(MeasureError, match="read cycle 20"):
+        pattern.bitline_droop(with_bitlines(ideal_run(), flat_read=20), VDD)
+
+
+def test_bitline_droop_garbled_bitline_fails():
+    run = with_bitlines(ideal_run())
+    run["v(xmacro.xcol15.bl)"] = run["v(xmacro.xcol15.bl)"][:-1]
+    with pytest.raises(MeasureError):
+        pattern.bitline_droop(run, VDD)
 
 
 def test_load_match_known_and_both_orders():

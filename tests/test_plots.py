@@ -185,3 +185,48 @@ def test_plots_are_small_and_name_the_run(tmp_path):
         data = png_bytes(tmp_path / name)
         assert len(data) < plots.MAX_BYTES
         assert b"from run label-xyz" in data
+
+
+# ----------------------------------------------------------------------------
+# Read bitlines
+# ----------------------------------------------------------------------------
+
+READ_SIGNALS = ("v(xmacro.xcol0.bl)", "v(xmacro.xcol0.blb)", "v(xmacro.sae)", "v(xmacro.wl0)")
+
+
+def read_waves(path, signals=READ_SIGNALS, start=30e-9, stop=140e-9):
+    time = np.arange(start, stop, 50e-12)
+    rows = [" time " + " ".join(signals)]
+    for value in time:
+        level = VDD if value < 130.5e-9 else 0.0
+        rows.append(f" {value:.6e} " + " ".join(f"{level:.6e}" for _ in signals))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_read_plot_is_written(tmp_path):
+    time, traces, index = plots.read_traces(read_waves(tmp_path / "pattern.txt"))
+    assert index == 16 and list(traces) == ["BL0", "BLB0", "SAE", "WL0"]
+    assert time[0] == pytest.approx(0.0) and time[-1] == pytest.approx(3.0)
+    assert traces["BL0"][0] == pytest.approx(VDD) and traces["BL0"][-1] == pytest.approx(0.0)
+
+    plots.main(["--label", "label-xyz", "--waves", str(tmp_path / "pattern.txt"), "--out", str(tmp_path)])
+    data = png_bytes(tmp_path / "read_bitlines.png")
+    assert len(data) < plots.MAX_BYTES
+    assert b"from run label-xyz" in data
+
+
+def test_read_plot_missing_signal(tmp_path):
+    path = read_waves(tmp_path / "pattern.txt", READ_SIGNALS[:2] + READ_SIGNALS[3:])
+    with pytest.raises(MeasureError, match="xmacro.sae"):
+        plots.read_traces(path)
+    with pytest.raises(SystemExit, match="xmacro.sae"):
+        plots.main(["--label", "x", "--waves", str(path), "--out", str(tmp_path)])
+    assert not (tmp_path / "read_bitlines.png").exists()
+
+
+def test_read_plot_short_or_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="not over the read of cycle 16"):
+        plots.read_traces(read_waves(tmp_path / "pattern.txt", stop=132e-9))
+    with pytest.raises(SystemExit, match="cannot read"):
+        plots.main(["--label", "x", "--waves", str(tmp_path / "none.txt"), "--out", str(tmp_path)])

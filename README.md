@@ -87,7 +87,10 @@ The read bench characterises the path outside the column and trim die 1 at its c
 model's parameter file, runs the trim search on a model die whose sense amplifiers carry 100 mV
 against each bit, and runs the whole 69-cycle pattern at the code it finds. The read path of its
 slowest read is given below, in ns, with the code of the search's rule on the die's transistors
-for comparison.
+for comparison. The bench also prints `bitline_droop_mv`, the largest fall of a bitline of columns
+0, 7 and 15 below its level as the word line rises, over the pattern's reads, and `sense_diff_mv`,
+the sense pair's differential toward the stored value as isolation closes on trim die 1 at the same
+code. Their rows have no limit and gate nothing.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -176,23 +179,26 @@ one corner runs with, for example, `make read CORNER=ss_hot`. Outside CI, `make 
 for about an hour on 8 cores and writes `doc/crossings.rst`, `make fused` reads the dies of the
 slow, fast and skewed processes at their fused code and writes `doc/fused_code.rst`, `make timing`
 measures setup, hold and the clock phases into `doc/timing.csv`, and `make plots RUN=...` draws
-the datasheet's plots from the last `make signoff`.
+the datasheet's plots from the last `make signoff`. `make model-params` copies the model's
+parameter file of every corner from the read runs of the last `make signoff` to
+`model/moiret_<corner>.params`, and fails if a corner is missing. The read bench then prints
+`model_params_diff_pct`, the largest difference of one parameter between its own file and the
+committed one, in % of the larger of the two values, and no figure where no file is committed.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every figure against the specification, and
 ngspice 45, Magic and Netgen, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under
-`FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, and the sky130A PDK under `PDK_ROOT`.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
-item is on the pending list. The specification names scipy for the measurements. The measurements
-use numpy alone, so scipy is not installed.
+`FLOW_HOME`, Python 3 with numpy, scipy, pytest and matplotlib (`requirements.txt`), and the sky130A
+PDK under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the pending list.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| model/ | the real-number SystemVerilog model of the macro |
+| model/ | the real-number SystemVerilog model of the macro, and its parameter files of each corner once copied by `make model-params` |
 | rtl/ | the trim search, synthesisable SystemVerilog |
 | tb/ | Icarus testbenches of the model and the trim search |
 | flow/ | the trim search's OpenROAD flow settings and constraints |
