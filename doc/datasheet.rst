@@ -10,8 +10,7 @@ Moiret is a single-port 16-word by 16-bit SRAM hard macro for SKY130 at 1.8 V,
 built from the PDK's nfet_01v8 and pfet_01v8 alone. A read holds the word line
 high for a pulse set by a current-starved delay line with a 4-bit trim code.
 The trailing edge of the pulse closes the isolation devices and fires a latch
-sense amplifier, so each read draws only the bitline swing that the latch
-needs. The code is found once for each die at production test by the trim
+sense amplifier. The code is found once for each die at production test by the trim
 search moiret_trim and then fused.
 
 Every figure below names the run that made it and says whether it comes from
@@ -19,6 +18,9 @@ the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
 34f983b on 2026-12-23 (SIGNOFF OPEN, every failing item on the pending list).
+The CI run of commit 24abc5e on 2026-12-24, on the same circuits, gave the
+same figures and added the droop figures of Section 4, which are marked CI
+24abc5e. The plots are drawn from that run.
 
 1. Ports
 ========
@@ -160,9 +162,11 @@ stretch goal.
 Energy is taken from the supply over a whole clock cycle, averaged over the
 reads and over the writes of the pattern, at the read bench's code (CI, read
 bench, whole macro with the extracted column). The specification's limit on
-read energy at typical is 6 pJ, and it is not met. The drawn column's wiring,
-about 161 fF a column, and the word-line tail after isolation are the open
-causes (failure note 'Read energy above 6 pJ with the drawn column').
+read energy at typical is 6 pJ, and it is not met. At the searched code the
+selected bitlines and the sense nodes swing fully, because the word line
+stays up for about 0.3 ns after isolation closes so that code 0 still gives
+a whole pulse (failure note 'Output latch without a fight, and the bitline
+floor').
 
 The table below gives the supply energy per access.
 
@@ -174,6 +178,39 @@ Write energy (pJ)            8.45     6.44     5.07     11.94    4.94
 ===========================  =======  =======  =======  =======  =======
 
 Write energy has no limit in the specification.
+
+The table below gives the read energy of each block at tt and code 3,
+against the plan's budget (``make energy`` on the read run of CI 24abc5e,
+doc/energy.rst).
+
+=========================================  ========  ========
+Block                                      pJ        Budget
+=========================================  ========  ========
+Columns                                    4.87      2.6
+Control and control wires                  2.43      1.65
+Address, CE, WE and replica registers      0.56      0.5
+Delay line, decoder, word-line drivers     0.85      0.7
+Data registers                             0.13      0.13
+Total                                      8.83      5.6
+=========================================  ========  ========
+
+The selected bitline swings fully in every read at the searched code. The
+table below gives the largest fall of a bitline of columns 0, 7 and 15 below
+its level as the word line rises, over the pattern's reads, and the trim
+die's sense-pair differential toward the stored value as isolation closes at
+the same code (CI 24abc5e, read bench). The sense nodes carry 11.1 fF of
+extracted wire each, and the bitlines 10.6 fF (column extraction). Figure
+read_bitlines.png shows column 0, SAE and the word line through the first
+read at tt.
+
+=====================================  =======  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold  sf_cold
+=====================================  =======  =======  =======  =======  =======
+Bitline droop (mV)                     1901     1645     1719     2115     1740
+Sense pair at isolation close (mV)     467      356      323      480      312
+=====================================  =======  =======  =======  =======  =======
+
+.. image:: read_bitlines.png
 
 Whole-array leakage with every word line low is 0.084 uA at ff, 1.98 V and
 125 C (CI, leakage bench, schematic), against the stretch goal of 1 uA.
@@ -243,7 +280,11 @@ control and delay line are not drawn, so no area is given for the whole macro.
 model/moiret_model.sv is a real-number model of moiret_macro with the same
 ports. It reads a parameter file written for each corner by the read bench's
 block simulations of that corner: the path deck (clock to START, and clock
-fall to output-latch close) and trim die 1. A read of row R at code K, bit B
+fall to output-latch close) and trim die 1. The files of the five corners are
+committed as model/moiret_<corner>.params, copied by ``make model-params``
+from the read runs of CI 24abc5e, so that the model runs without a sign-off
+run. The read bench prints the largest difference of one parameter between
+its fresh file and the committed one (model_params_diff_pct). A read of row R at code K, bit B
 storing V, follows the equations below.
 
 =============  ===============================================================

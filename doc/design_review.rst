@@ -242,3 +242,96 @@ run at tt and code 15. The table below gives each finding in the same form.
      - note
      - None needed.
      - ``array_leakage``.
+
+4. Review of the second stage
+=============================
+
+The landed macro of commit cceeed6 was read as a whole, and its pattern deck
+at tt and code 3 was run on a copy with an ammeter on each block's supply
+(review runs). A review of the energy budget by hand followed. The table
+below gives each finding, E1 to E6 from the first and F1 to F4 from the
+second, with the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - At the searched code the selected bitline falls to within 35 mV of
+       ground in every read, so the truncated pulse saves no bitline charge.
+     - high
+     - The swing is measured and printed. The failure note 'Output latch without a fight, and the bitline floor' shows that the
+       word-line tail, which code 0 needs, keeps the swing full at the
+       searched code in this architecture.
+     - ``bitline_droop_mv`` and ``sense_diff_mv`` of the read bench at every
+       corner (rows ``bitline_droop`` and ``sense_differential``, no limit),
+       in the README and the datasheet.
+   * - E2
+     - Read energy is 8.83 pJ at tt, 47% over the specification.
+     - high
+     - An energy pass over the output latch, recorded with its runs in
+       the failure note 'Output latch without a fight, and the bitline floor'. The best drawn form saved 0.36 pJ and cost 0.09 ns of
+       access at tt, so it was not kept and the row stays open.
+     - ``read_energy`` in CI, on ``signoff/pending``; ``make energy`` writes
+       the energy of each block against the plan's budget
+       (doc/energy.rst).
+   * - E3
+     - The sense nodes carry more wire than the bitlines, and SAE to the
+       last Q takes 0.50 ns at tt and 0.76 ns at ss_cold.
+     - medium
+     - Not changed: the drawn output latches of
+       the failure note 'Output latch without a fight, and the bitline floor' were slower.
+     - The README's read-path table; the extracted sense-node capacitance in
+       the datasheet.
+   * - E4
+     - Droop was measured nowhere.
+     - medium
+     - The read bench measures it on columns 0, 7 and 15.
+     - As E1; ``tests/test_measure.py`` and ``tests/test_pattern.py`` test the
+       measurement.
+   * - E5
+     - scipy, named by the specification, was not used.
+     - low
+     - The supply energy is integrated with ``scipy.integrate.trapezoid``,
+       installed from requirements.txt.
+     - pytest in CI imports it.
+   * - E6
+     - The 2-core factor of 1.75 no longer held.
+     - note
+     - The 2-core estimate is the table's run-minutes times 1.11 over 2,
+       within 100 minutes, with the longest run within 25 minutes.
+     - The README's CPU table at each landing.
+   * - F1
+     - The word line cannot fall with isolation, because code 0 must close
+       isolation before the cell turns on and still give a whole pulse.
+     - high
+     - Confirmed. The tail is about 0.3 ns at every code, and at the
+       searched code it runs at full cell current
+       (the failure note 'Output latch without a fight, and the bitline floor').
+     - ``bitline_droop_mv``, ``trim_offset`` and ``trim_code0_fails`` at
+       every corner.
+   * - F2
+     - A swing near the latch's need would break trim_ratio through the
+       model's boundary error.
+     - high
+     - The swing was not reduced, so the step and trim_ratio are unchanged.
+     - ``trim_ratio``, ``model_boundary`` and ``bitline_droop_mv``.
+   * - F3
+     - The control's wire alone draws about 0.7 pJ a read.
+     - medium
+     - Measured by driver, with a lighter output latch on SAE: PRE_B 0.62,
+       SAE 0.47, ISO 0.27 and WLEN 0.20 pJ
+       (the failure note 'Output latch without a fight, and the bitline floor'). No driver was changed.
+     - The energy record by block (doc/energy.rst).
+   * - F4
+     - The budget for the delay line, decoder and word-line drivers named
+       levers of other blocks.
+     - medium
+     - The record gives the three blocks apart against their one budget of
+       0.7 pJ.
+     - The energy record by block (doc/energy.rst).

@@ -166,8 +166,9 @@ Q and one bitline of every column switch on each read, which accounts for
 most of the 3 pJ over the schematic. The word lines also stay high for about
 0.3 ns after isolation closes (failure 8), which discharges the bitlines
 further. A hand-drawn cell with shared contacts and a word-line driver fast
-enough to keep a short code-0 pulse whole with a shorter tail are the next
-steps.
+enough to keep a short code-0 pulse whole with a shorter tail were named as
+the next steps. Failure 22 records a fourth attempt, on the output latch,
+and shows that the tail is not the lever it was taken to be.
 
 14. Code 15 ends after the falling clock edge at the slow corners
 =================================================================
@@ -354,3 +355,112 @@ run within 25 minutes in the table. That replaces the budget of 120
 run-minutes in the table. The CI run of 97350a7 came to about 156
 run-minutes in the README's table, an estimate of about 87 minutes, with the
 read at ff_cold the longest run at 19.7 minutes.
+
+22. Output latch without a fight, and the bitline floor
+========================================================
+
+The read at the searched code drew 8.83 pJ at tt (CI run of 34f983b). Runs of
+the read bench's pattern deck at tt and code 3 over its first 24 cycles (its
+first 8 reads) were made outside the repository on a copy of the read folder
+of the CI run of 97350a7, with a zero-volt source on the supply of each block
+and of each device class in the columns, and without KLU where the columns
+carried sources. The unchanged macro drew 8.79 pJ a read in them, split as
+below.
+
+=========================================  =========
+Part                                       pJ a read
+=========================================  =========
+Output latches and Q buffers               2.43
+Precharge and equalize                     1.39
+Sense latches (loads and reset)            0.97
+Control                                    2.43
+Address, CE, WE and replica registers      0.58
+Delay line, decoder and word-line drivers  0.86
+Data registers                             0.13
+=========================================  =========
+
+Inside the control, the PRE_B driver drew 0.62 pJ, SAE 0.47, ISO 0.27 and
+the WLEN buffer 0.20 pJ (with a lighter output latch on SAE).
+
+Output latches that take the sense nodes without the ratioed write were
+tried in the same runs. Each kept the polarity of X, XB and Q, so the
+benches' initial states held. The drawn forms passed Magic's DRC and netgen
+in the column configuration and ran with their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 12 43
+
+   * - Output latch
+     - pJ a read
+     - Result
+   * - NOR gates enabled by a local SAEB into a NOR latch, 0.84 um PMOS
+     - 7.44
+     - schematic latch with estimated wire
+   * - The same at 0.42 um with a 0.65/1.30 Q buffer
+     - 7.13
+     - schematic latch with estimated wire
+   * - NAND latch set by SO and SOB directly, isolation closed outside
+       reads, SAE driver 3.0/6.0
+     - 6.71
+     - schematic latch with estimated wire, rejected (see below)
+   * - NAND latch with an SAEB-enabled set path of 0.42 um, SAE driver
+       3.0/6.0
+     - 7.72
+     - drawn; trim die 2 at tt read code 0
+   * - The same with a 0.84 um set path
+     - 7.90
+     - drawn; SAE to the last Q 0.69 ns at tt, against 0.50 ns in CI
+   * - The same with the SAE driver at 5.0/10.0
+     - 7.94
+     - drawn; trim die 2 at tt missed its ramps, sf_cold model boundary
+       0.138
+   * - The same with SAEB, X and XB drawn on both sides
+     - not run
+     - drawn; trim die 4 at tt and two sf_cold dies failed. On sf_cold die
+       5, XB rose 0.8 ns after SO fell, after the offset trials end
+   * - The same with a 2.0 um set path
+     - 8.42
+     - drawn; trim rows met on the 8 tt dies (sf_cold and ss_cold stopped
+       unfinished), SAE to the last Q 0.59 ns at tt
+
+The NAND latch on the sense nodes is the cheapest, but it is not safe. With
+the clock stopped high after a write, SAE is low, precharge is off and
+isolation is closed, so the sense latch floats with its tail off. By
+analysis, which was not simulated, the tail's leakage then lowers both sense
+nodes until the cross-coupled pair resolves to one side, and the output
+latch would take that as a read. Closing isolation outside reads also left
+the bitline pair 20.9 mV apart at ss_cold in the column bench, against
+5 mV. The first form put the sense-node NMOS at the output end of its
+stack, so that its gate load followed the latch state, and the worst sense
+offset of 30 samples at ss_cold rose from 28.7 to 43.4 mV. The enabled
+latch below, with its sense-node NMOS next to VSS, gave 28.7 mV again.
+
+The enabled latch is safe, but in the row-based layout its nodes carry 8 to
+10 fF of wire and SAEB 9.2 fF, and SAEB with its 2.0 um gates switches in
+every column on every read. Its best form saved 0.36 pJ and added 0.09 ns
+from SAE to Q at tt, so the ratioed latch was kept. In its first drawing
+SAEB ran on the SO side only and coupled 0.54 fF into SO against 0.23 fF
+into SOB. As SAE rises that is a differential kick of tens of millivolts,
+which is what moved die 2 at tt.
+
+The word-line tail after isolation was taken to be the lever on the bitline
+swing (Architecture, Section 5). At the searched code it is not. The tail
+lasts about 0.3 ns at every code, because code 0 must close isolation before
+the cell turns on (trim die 1 at tt, code 0, CI run of 97350a7: ISO at
+1.149 ns, the word line through half supply at 1.259 ns rising and 1.432 ns
+falling). At code 3 the word line has then been up for about 0.4 ns, the
+cell current is full, and the selected bitline reaches ground about 0.15 ns
+before the word line falls. A tail short enough to save bitline charge would
+lose the code-0 pulse.
+
+With the bitlines and sense nodes at full swing and Q moving on every read
+of the checkerboard, the parts that no output latch changes come to about
+6.0 pJ: bitlines 1.39, sense nodes 0.97, Q into 12 fF 0.31, PRE_B 0.62, SAE,
+ISO, WLEN and the clock about 1.1, registers 0.58, delay line, decoder and
+word-line drivers 0.86, and data registers 0.13. The cheapest latch tried
+adds about 0.45 pJ of its own nodes. The limit of 6 pJ needs a smaller
+bitline or sense-node swing at the searched code, which the code-0 rows and
+the search's margin of 100 mV against each bit do not allow in this
+architecture, or lighter PRE_B, SAE and register clocks. The read_energy row
+stays open at 8.83 pJ.

@@ -265,20 +265,17 @@ def run_access(params_path, code, folder):
 
 
 if __name__ == "__main__":
-    import subprocess
     import sys
 
     from moiret.crossings import load_config
+    from moiret.git import git
 
     if len(sys.argv) != 3 or sys.argv[1] != "publish":
         sys.exit("usage: python3 -m moiret.model publish RUN_FOLDER")
     try:
         corners, _ = load_config("signoff/moiret.toml")
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True)
-        if head.returncode != 0:
-            raise MeasureError(f"git rev-parse failed: {head.stderr.strip()}")
-        for path in publish(sys.argv[2], list(corners), head.stdout.strip()):
+        commit = git(ROOT, "rev-parse", "--short", "HEAD").strip()
+        for path in publish(sys.argv[2], list(corners), commit):
             print(f"wrote {path.relative_to(ROOT)}")
     except MeasureError as error:
         sys.exit(f"model-params: {error}")

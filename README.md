@@ -43,10 +43,11 @@ every failing item on the pending list, in 2408 s. The macro benches (pattern, r
 simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire
 loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
 datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
-model. Rows marked pending are listed with their reasons in `signoff/pending`. The CI run of
-2026-12-24 on commit 97350a7, whose circuits are those of 34f983b and whose benches differ from
-them only by the shared trim-die characterisation of cceeed6, gave every figure in its values.csv
-equal to the tables below and ended `SIGNOFF OPEN` in 2537 s.
+model. Rows marked pending are listed with their reasons in `signoff/pending`. The CI runs of
+2026-12-24 on commits 97350a7 and 24abc5e, whose circuits are those of 34f983b and whose benches
+differ from them by the shared trim-die characterisation of cceeed6 and, in 24abc5e, by the droop
+figures, gave every figure in their values.csv equal to the tables below and ended `SIGNOFF OPEN`
+in 2537 s and 2597 s. The droop and sense-pair figures below are from the CI run of 24abc5e.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -66,6 +67,8 @@ equal to the tables below and ended `SIGNOFF OPEN` in 2537 s.
 | read_access_stretch | at most 2.5 ns | 2.93 and 3.09 ns | ss_hot, ss_cold | missed (stretch) |
 | array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
 | column_area | none | 600 um2 | drawn column | measured (stretch) |
+| bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1645 to 2115 mV | ss_hot to ff_cold | measured |
+| sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 312 to 480 mV | sf_cold to ff_cold | measured |
 | model_boundary (project), model t_min against transistors | at most 0.1 | 0.112 | sf_cold die 2 | pending |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
 | trim_offset (project), code-0 pulse | at least 1 ps | 105 to 276 ps | every corner | met |
@@ -90,7 +93,9 @@ slowest read is given below, in ns, with the code of the search's rule on the di
 for comparison. The bench also prints `bitline_droop_mv`, the largest fall of a bitline of columns
 0, 7 and 15 below its level as the word line rises, over the pattern's reads, and `sense_diff_mv`,
 the sense pair's differential toward the stored value as isolation closes on trim die 1 at the same
-code. Their rows have no limit and gate nothing.
+code. Their rows have no limit and gate nothing. The droop exceeds the supply because the
+bitlines sit up to about 65 mV above it as precharge turns off and the read line ends slightly
+below ground, so every read at the searched code swings its bitline fully (failure note 'Output latch without a fight, and the bitline floor').
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -105,6 +110,8 @@ code. Their rows have no limit and gate nothing.
 | Access (CLK to every Q bit within 10%) | 2.02 | 2.93 | 3.09 | 1.40 | 2.58 |
 | Model access | 1.96 | 2.87 | 3.01 | 1.38 | 2.53 |
 | Energy per read (pJ) | 8.83 | 7.35 | 6.92 | 10.52 | 6.71 |
+| Bitline droop (mV) | 1901 | 1645 | 1719 | 2115 | 1740 |
+| Sense pair at isolation close, trim die 1 (mV) | 467 | 356 | 323 | 480 | 312 |
 | Energy per write (pJ) | 8.45 | 6.44 | 5.07 | 11.94 | 4.94 |
 
 The trim bench finds each die's shortest passing word-line pulse t_min (time above half the
@@ -134,34 +141,35 @@ in the 4 ns high phase.
 
 ## CI time
 
-The time of each bench in the CI run of 97350a7, taken from its run folders (first to last file
+The time of each bench in the CI run of 24abc5e, taken from its run folders (first to last file
 written), is given below. Four runs shared the 8 cores at a time. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 7 | 8 | 0.4 |
-| delayline | 5 | 11 | 11 | 0.9 |
-| leakage | 1 | 11 | 11 | 0.2 |
-| pattern | 1 | 687 | 687 | 11.4 |
-| read | 5 | 824 | 1180 | 68.6 |
-| rsnm | 30 | 5 | 6 | 2.5 |
-| sense | 30 | 6 | 7 | 3.1 |
-| stopped | 2 | 12 | 13 | 0.4 |
-| trim | 40 | 94 | 158 | 62.5 |
-| trim_flow | 1 | 99 | 99 | 1.7 |
-| trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 220 | 220 | 3.7 |
-| fault trim_bits_swapped (delay line) | 1 | 56 | 56 | 0.9 |
+| column (column.toml) | 3 | 6 | 6 | 0.3 |
+| delayline | 5 | 13 | 13 | 1.1 |
+| leakage | 1 | 10 | 10 | 0.2 |
+| pattern | 1 | 674 | 674 | 11.2 |
+| read | 5 | 824 | 1187 | 68.7 |
+| rsnm | 30 | 6 | 7 | 2.8 |
+| sense | 30 | 8 | 10 | 3.9 |
+| stopped | 2 | 13 | 17 | 0.4 |
+| trim | 40 | 98 | 156 | 65.1 |
+| trim_flow | 1 | 117 | 117 | 2.0 |
+| trim_logic, trim_reset | 2 | 1 | 2 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 219 | 219 | 3.6 |
+| fault trim_bits_swapped (delay line) | 1 | 64 | 64 | 1.1 |
 | fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
 
-The total is about 156 minutes, and the longest run (read at ff_cold) took 19.7 minutes. The CI of
-cceeed6, whose benches are those of this run, took 4960 s on two cores of this machine (`taskset -c
-0,1`, clean clone, empty HOME), 165 run-minutes two at a time against 149 in its 8-core table, or
-1.11 times. The 2-core estimate is the table's run-minutes times 1.11 over 2, which must stay within
-100 minutes with the longest run within 25 minutes in the table. Here it is about 87 minutes.
-The same benches with eight runs at once (CI run of fe79177) came to 174 minutes in this table, so
-signoff runs at most four at a time. The pattern bench, whose deck has not changed since the CI run
-of 8f3ef05, took 687 s here against 525 s there, for a reason not found.
+The total is about 160 minutes, and the longest run (read at ff_cold) took 19.8 minutes. The CI of
+cceeed6, whose benches are those of this run but for the droop figures, took 4960 s on two cores of
+this machine (`taskset -c 0,1`, clean clone, empty HOME), 165 run-minutes two at a time against 149
+in its 8-core table, or 1.11 times. The 2-core estimate is the table's run-minutes times 1.11 over
+2, which must stay within 100 minutes with the longest run within 25 minutes in the table. Here it
+is about 89 minutes. The same benches with eight runs at once (CI run of fe79177) came to 174
+minutes in this table, so signoff runs at most four at a time. The pattern bench, whose deck has not
+changed since the CI run of 8f3ef05 but for six saved bitlines, took 674 s here against 525 s
+there, for a reason not found.
 
 ## Use
 
@@ -179,7 +187,10 @@ one corner runs with, for example, `make read CORNER=ss_hot`. Outside CI, `make 
 for about an hour on 8 cores and writes `doc/crossings.rst`, `make fused` reads the dies of the
 slow, fast and skewed processes at their fused code and writes `doc/fused_code.rst`, `make timing`
 measures setup, hold and the clock phases into `doc/timing.csv`, and `make plots RUN=...` draws
-the datasheet's plots from the last `make signoff`. `make model-params` copies the model's
+the datasheet's plots from the last `make signoff`. `make energy` runs the read bench at tt and
+then its whole-macro deck again with a zero-volt source on each block's supply, and writes the read
+energy of each block against the plan's budget into `doc/energy.rst` (about 25 minutes;
+`ENERGY_RUN=<read run folder>` reuses a run). `make model-params` copies the model's
 parameter file of every corner from the read runs of the last `make signoff` to
 `model/moiret_<corner>.params`, and fails if a corner is missing. The read bench then prints
 `model_params_diff_pct`, the largest difference of one parameter between its own file and the
