@@ -284,7 +284,8 @@ fall to output-latch close) and trim die 1. The files of the five corners are
 committed as model/moiret_<corner>.params, copied by ``make model-params``
 from the read runs of CI 24abc5e, so that the model runs without a sign-off
 run. The read bench prints the largest difference of one parameter between
-its fresh file and the committed one (model_params_diff_pct). A read of row R at code K, bit B
+its fresh file and the committed one (model_params_diff_pct), 0% at every
+corner in the CI run of 494fb7d. A read of row R at code K, bit B
 storing V, follows the equations below.
 
 =============  ===============================================================

@@ -47,7 +47,9 @@ model. Rows marked pending are listed with their reasons in `signoff/pending`. T
 2026-12-24 on commits 97350a7 and 24abc5e, whose circuits are those of 34f983b and whose benches
 differ from them by the shared trim-die characterisation of cceeed6 and, in 24abc5e, by the droop
 figures, gave every figure in their values.csv equal to the tables below and ended `SIGNOFF OPEN`
-in 2537 s and 2597 s. The droop and sense-pair figures below are from the CI run of 24abc5e.
+in 2537 s and 2597 s. The droop and sense-pair figures below are from the CI run of 24abc5e. The CI
+run of 494fb7d, which adds the committed model parameter files, gave the same figures, a model
+parameter drift of 0% at every corner, and ended `SIGNOFF OPEN` in 2597 s.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -69,6 +71,7 @@ in 2537 s and 2597 s. The droop and sense-pair figures below are from the CI run
 | column_area | none | 600 um2 | drawn column | measured (stretch) |
 | bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1645 to 2115 mV | ss_hot to ff_cold | measured |
 | sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 312 to 480 mV | sf_cold to ff_cold | measured |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 0% | every corner (CI run of 494fb7d) | measured |
 | model_boundary (project), model t_min against transistors | at most 0.1 | 0.112 | sf_cold die 2 | pending |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
 | trim_offset (project), code-0 pulse | at least 1 ps | 105 to 276 ps | every corner | met |
@@ -95,7 +98,8 @@ for comparison. The bench also prints `bitline_droop_mv`, the largest fall of a 
 the sense pair's differential toward the stored value as isolation closes on trim die 1 at the same
 code. Their rows have no limit and gate nothing. The droop exceeds the supply because the
 bitlines sit up to about 65 mV above it as precharge turns off and the read line ends slightly
-below ground, so every read at the searched code swings its bitline fully (failure note 'Output latch without a fight, and the bitline floor').
+below ground, so every read at the searched code swings its bitline fully (failure note 'Output
+latch without a fight, and the bitline floor').
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -209,7 +213,7 @@ means that every failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| model/ | the real-number SystemVerilog model of the macro, and its parameter files of each corner once copied by `make model-params` |
+| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 24abc5e (`make model-params`) |
 | rtl/ | the trim search, synthesisable SystemVerilog |
 | tb/ | Icarus testbenches of the model and the trim search |
 | flow/ | the trim search's OpenROAD flow settings and constraints |
