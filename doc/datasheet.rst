@@ -20,7 +20,7 @@ with an empty HOME. Every figure marked CI comes from the CI run of commit
 34f983b on 2026-12-23 (SIGNOFF OPEN, every failing item on the pending list).
 The CI run of commit 24abc5e on 2026-12-24, on the same circuits, gave the
 same figures and added the droop figures of Section 4, which are marked CI
-24abc5e. The plots are drawn from that run.
+24abc5e. The plots of Sections 3 to 6 are drawn from that run.
 
 1. Ports
 ========
@@ -199,7 +199,8 @@ table below gives the largest fall of a bitline of columns 0, 7 and 15 below
 its level as the word line rises, over the pattern's reads, and the trim
 die's sense-pair differential toward the stored value as isolation closes at
 the same code (CI 24abc5e, read bench). The sense nodes carry 11.1 fF of
-extracted wire each, and the bitlines 10.6 fF (column extraction). Figure
+extracted wire each, and the bitlines 10.6 and 10.5 fF (extraction of the drawn
+column in that run). Figure
 read_bitlines.png shows column 0, SAE and the word line through the first
 read at tt.
 
