@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moiret import MeasureError, measure, pattern
+from moiret import MeasureError, pattern
 from moiret.git import git
 from moiret.rst import paragraph, table
 from moiret.waves import load
@@ -372,15 +372,9 @@ def read_cycles(count=None):
 def block_energies(waves, vdd, vectors, count=None):
     """Mean energy per read, in joules, of the supply and of each block, over
     the reads in the first count cycles (every cycle by default)."""
-    t = waves["time"]
-    reads = read_cycles(count)
-    result = {}
-    for name, vector in {"supply": SUPPLY_VECTOR, **vectors}.items():
-        current = waves[vector]
-        energies = [measure.energy(t, current, vdd, pattern.edge_time(index), pattern.edge_time(index + 1))
-                    for index in reads]
-        result[name] = float(np.mean(energies))
-    return result
+    read_cycles(count)
+    return {name: float(np.mean(pattern.read_energies(waves, vdd, vector, count)))
+            for name, vector in {"supply": SUPPLY_VECTOR, **vectors}.items()}
 
 
 def check_sum(energies, tolerance=SUM_TOLERANCE):
@@ -408,7 +402,6 @@ def check_bench(energies, bench_pj, tolerance=BENCH_TOLERANCE):
 
 def significant(value):
     return f"{value:#.3g}".rstrip(".")
-
 
 
 def _shown(path):

@@ -208,9 +208,10 @@ def access_times(waves, vdd):
     return result
 
 
-def read_energies(waves, vdd, supply="i(vdd)"):
-    """Supply energy of each read cycle, from one rising edge to the next."""
-    return _energies(waves, vdd, supply, lambda cycle: cycle.read)
+def read_energies(waves, vdd, supply="i(vdd)", count=None):
+    """Supply energy of each read cycle, from one rising edge to the next,
+    over the first count cycles of the pattern (every cycle by default)."""
+    return _energies(waves, vdd, supply, lambda cycle: cycle.read, count)
 
 
 def write_energies(waves, vdd, supply="i(vdd)"):
@@ -218,11 +219,11 @@ def write_energies(waves, vdd, supply="i(vdd)"):
     return _energies(waves, vdd, supply, lambda cycle: cycle.enable and cycle.write)
 
 
-def _energies(waves, vdd, supply, chosen):
+def _energies(waves, vdd, supply, chosen, count=None):
     t = waves["time"]
     current = waves[supply]
     energies = []
-    for index, cycle in enumerate(cycles()):
+    for index, cycle in enumerate(cycles()[:count]):
         if chosen(cycle):
             energies.append(measure.energy(t, current, vdd, edge_time(index), edge_time(index + 1)))
     return energies
