@@ -14,7 +14,7 @@ VSS VSS 0 0
 * Device under test
 * ------------------------------------------------------------------
 XDUT WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN D SAE ISO Q VDD VSS moiret_column
++ PRE_B WEN D SAE ISO SRB Q VDD VSS moiret_column
 
 * 10 fF of wire and one dfxtp_1 D pin, rounded up
 CQ Q 0 12f
@@ -66,13 +66,19 @@ RWEN WEN_S WEN 1k
 VD D_S 0 PWL(0 {vdd} 12.0n {vdd} 12.1n 0)
 RD D_S D 1k
 
-* SAE and isolation follow the falling word line and fall with the clock.
+* SAE follows the falling word line and falls with the clock. Isolation
+* is closed outside read cycles. In a read it opens after the clock edge,
+* closes with SAE and opens again after SAE falls. The sense reset is
+* held on outside read cycles.
 VSAE SAE_S 0 PWL(0 0 9.3n 0 9.4n {vdd} 12.2n {vdd} 12.3n 0
 + 25.3n 0 25.4n {vdd} 28.2n {vdd} 28.3n 0)
 RSAE SAE_S SAE 1k
-VISO ISO_S 0 PWL(0 0 9.3n 0 9.4n {vdd} 12.4n {vdd} 12.5n 0
-+ 25.3n 0 25.4n {vdd} 28.4n {vdd} 28.5n 0)
+VISO ISO_S 0 PWL(0 {vdd} 8.2n {vdd} 8.3n 0 9.3n 0 9.4n {vdd} 12.4n {vdd} 12.5n 0
++ 16.2n 0 16.3n {vdd} 24.2n {vdd} 24.3n 0 25.3n 0 25.4n {vdd} 28.4n {vdd} 28.5n 0)
 RISO ISO_S ISO 1k
+VSRB SRB_S 0 PWL(0 0 8.2n 0 8.3n {vdd} 16.2n {vdd} 16.3n 0
++ 24.2n 0 24.3n {vdd})
+RSRB SRB_S SRB 1k
 
 .control
 set num_threads=1

@@ -44,7 +44,7 @@ RT3       t3_src    t3         1k
 * Registers, decoder, control and delay line as in moiret_macro
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ceq weq set dly clki ckn clkw pre_b wlen sae iso wen vdd 0 moiret_control
+XCTRL     clk we ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 XREGCE    ce  clki 0   ceq  ceqb vdd 0 moiret_dff
@@ -69,18 +69,21 @@ CPRE_B    pre_b     0          2f
 CWLEN     wlen      0          9f
 CSAE      sae       0          2f
 CISO      iso       0          2f
+CSRB      srb       0          2f
 CWEN      wen       0          2f
 
 * the 16 columns on the control nets: their gates lumped in one device
 * each, with their wire as the drawn column extracts it
-XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=96 l=0.15 as=27.8 ad=27.8 ps=192.6 pd=192.6
-CLSAE     sae       0          64f
+XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
+CLSAE     sae       0          18f
 XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
 CLISO     iso       0          27f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=65.6 l=0.15 as=19.0 ad=19.0 ps=131.8 pd=131.8
-CLPRE     pre_b     0          101f
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=45.44 l=0.15 as=13.18 ad=13.18 ps=91.5 pd=91.5
+CLPRE     pre_b     0          27f
+XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 as=5.85 ad=5.85 ps=40.9 pd=40.9
+CLSRB     srb       0          34f
 XLWEN     0         wen        0     0   sky130_fd_pr__nfet_01v8 w=48 l=0.15 as=13.9 ad=13.9 ps=96.6 pd=96.6
-CLWEN     wen       0          32f
+CLWEN     wen       0          28f
 
 * Word lines 0 and 15, the two that are read, carry their driver, wire and
 * 32 pass gates as in the trim die. The other rows carry their driver

@@ -45,8 +45,8 @@ CWBLB BLB 0 10.6f
 * ------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------
-XSA BL BLB SAE ISO PRE_B SO SOB VDD VSS moiret_senseamp
-XOL SO SOB SAE Q VDD VSS moiret_outlatch
+XSA BL BLB SAE ISO SRB SO SOB VDD VSS moiret_senseamp
+XOL SO SOB Q VDD VSS moiret_outlatch
 
 * 10 fF of wire and one dfxtp_1 D pin (1.47 fF at ss_n40C_1v60), rounded up
 CQ Q 0 12f
@@ -57,6 +57,10 @@ CQ Q 0 12f
 * precharge off
 VPRE PRE_S 0 PWL(0 0 0.5n 0 0.6n {vdd} 4.2n {vdd} 4.3n 0)
 RPRE PRE_S PRE_B 1k
+
+* sense reset off, as through every read cycle
+VSRB SRB_S 0 {vdd}
+RSRB SRB_S SRB 1k
 
 * Each bitline hangs on its own 1 kOhm source, so both sides see the same
 * load. The trial pulls one of them down by dbl or dblb.
@@ -305,8 +309,9 @@ end
 * ------------------------------------------------------------------
 * Reset after a full-swing read
 * ------------------------------------------------------------------
-* PRE_B falls at 4.25 ns. The pair is judged 1.5 ns later, well before
-* the next START would come in the macro at ss_cold.
+* Isolation opens at 4.0 ns and PRE_B falls at 4.25 ns, so the pair
+* returns through isolation. It is judged 1.5 ns later, well before the
+* next START would come in the macro at ss_cold.
 alterparam dbl = 0
 alterparam dblb = 0.1
 alterparam qinit = 0

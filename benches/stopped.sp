@@ -8,9 +8,10 @@ Moiret output hold with the clock stopped high
 * ------------------------------------------------------------------
 * Supply and held controls
 * ------------------------------------------------------------------
-* With the clock stopped high after a read, the control holds SAE and
-* ISO high, precharge off and every word line low. After a write it
-* holds SAE and ISO low, precharge off, the word line and WEN high.
+* With the clock stopped high after a read, the control holds SAE, ISO
+* and SRB high, precharge off and every word line low. After a write it
+* holds SAE and SRB low, ISO high, precharge off, the word line and WEN
+* high.
 VDD VDD 0 {vdd}
 
 VHIGH high_src 0 {vdd}
@@ -23,8 +24,10 @@ RWENR  low_src  WEN_R   1k
 RWLR   low_src  WL_R    1k
 
 RSAEW  low_src  SAE_W   1k
-RISOW  low_src  ISO_W   1k
+RISOW  high_src ISO_W   1k
 RPREW  high_src PRE_B_W 1k
+RSRBR  high_src SRB_R   1k
+RSRBW  low_src  SRB_W   1k
 RWENW  high_src WEN_W   1k
 RWLW   high_src WL_W    1k
 
@@ -40,13 +43,13 @@ RDR    low_src  D_R     1k
 * over at 0 V and the other at half supply. After a read the pair
 * floats and leaks there, after a write the driver holds the low line.
 XREAD1 WL_R 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_B_R WEN_R D_R SAE_R ISO_R Q_R1 VDD 0 moiret_column
++ PRE_B_R WEN_R D_R SAE_R ISO_R SRB_R Q_R1 VDD 0 moiret_column
 XREAD0 WL_R 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_B_R WEN_R D_R SAE_R ISO_R Q_R0 VDD 0 moiret_column
++ PRE_B_R WEN_R D_R SAE_R ISO_R SRB_R Q_R0 VDD 0 moiret_column
 XWRITE1 WL_W 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_B_W WEN_W D_W1 SAE_W ISO_W Q_W1 VDD 0 moiret_column
++ PRE_B_W WEN_W D_W1 SAE_W ISO_W SRB_W Q_W1 VDD 0 moiret_column
 XWRITE0 WL_W 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_B_W WEN_W D_W0 SAE_W ISO_W Q_W0 VDD 0 moiret_column
++ PRE_B_W WEN_W D_W0 SAE_W ISO_W SRB_W Q_W0 VDD 0 moiret_column
 
 * 10 fF of wire and one flip-flop D pin each
 CQR1 Q_R1 0 12f
@@ -69,15 +72,15 @@ CQW0 Q_W0 0 12f
 .ic v(xread0.so)=0 v(xread0.sob)={vdd}
 .ic v(xread0.xout.x)=0 v(xread0.xout.xb)={vdd} v(Q_R0)=0
 
-* write of 0 after a read of 1: the sense nodes follow the bitlines
+* write of 0 after a read of 1: the reset holds the sense nodes high
 .ic v(xwrite1.bl)=0 v(xwrite1.blb)={vdd/2}
-.ic v(xwrite1.so)=0 v(xwrite1.sob)={vdd/2}
+.ic v(xwrite1.so)={vdd} v(xwrite1.sob)={vdd}
 .ic v(xwrite1.xout.x)={vdd} v(xwrite1.xout.xb)=0 v(Q_W1)={vdd}
 .ic v(xwrite1.xcell0.q)=0 v(xwrite1.xcell0.qb)={vdd}
 
 * write of 1 after a read of 0
 .ic v(xwrite0.bl)={vdd/2} v(xwrite0.blb)=0
-.ic v(xwrite0.so)={vdd/2} v(xwrite0.sob)=0
+.ic v(xwrite0.so)={vdd} v(xwrite0.sob)={vdd}
 .ic v(xwrite0.xout.x)=0 v(xwrite0.xout.xb)={vdd} v(Q_W0)=0
 .ic v(xwrite0.xcell0.q)={vdd} v(xwrite0.xcell0.qb)=0
 

@@ -85,7 +85,7 @@ RSEL15    sel15_src sel15      1k
 * Control and delay line
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ce we set dly clki ckn clkw pre_b wlen sae iso wen vdd 0 moiret_control
+XCTRL     clk we ce we set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 * Bench load on the starved ramp node of the delay line. It stretches a
@@ -110,18 +110,21 @@ CPRE_B    pre_b     0          2f
 CWLEN     wlen      0          9f
 CSAE      sae       0          2f
 CISO      iso       0          2f
+CSRB      srb       0          2f
 CWEN      wen       0          2f
 
 * the other 15 columns on the control nets: their gates, lumped in one
 * device each, and their wire as the drawn column extracts it
-XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=90 l=0.15 as=26.1 ad=26.1 ps=180.6 pd=180.6
-CLSAE     sae       0          60f
+XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=30 l=0.15 as=8.70 ad=8.70 ps=60.6 pd=60.6
+CLSAE     sae       0          17f
 XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.6 pd=60.6
 CLISO     iso       0          25f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=61.5 l=0.15 as=17.8 ad=17.8 ps=123.6 pd=123.6
-CLPRE     pre_b     0          95f
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 as=12.35 ad=12.35 ps=85.8 pd=85.8
+CLPRE     pre_b     0          26f
+XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15 as=5.48 ad=5.48 ps=38.4 pd=38.4
+CLSRB     srb       0          32f
 XLWEN     0         wen        0     0   sky130_fd_pr__nfet_01v8 w=45 l=0.15 as=13.1 ad=13.1 ps=90.6 pd=90.6
-CLWEN     wen       0          30f
+CLWEN     wen       0          27f
 
 * ------------------------------------------------------------------------
 * Rows and column
@@ -200,7 +203,7 @@ XPGL15    vdd       wl15       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as
 XPGH15    vdd       wl15       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 
 XCOL      wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+         pre_b wen d sae iso q vdd 0 moiret_column
++         pre_b wen d sae iso srb q vdd 0 moiret_column
 CQ        q         0          12f
 
 * each read starts from the stored pattern

@@ -14,7 +14,7 @@ Moiret write flip of one cell through the write driver
 VDD VDD 0 {vdd}
 
 XCOL WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ PRE_B WEN D SAE ISO Q VDD 0 moiret_column
++ PRE_B WEN D SAE ISO SRB Q VDD 0 moiret_column
 
 * Q load of the macro: 10 fF of wire and one flip-flop D pin
 CQ Q 0 12f
@@ -96,11 +96,14 @@ RPRE pre_src pre_in 1k
 XPRE0 pre_in PREN VDD 0 moiret_inv wn=0.84 wp=1.68
 XPRE1 PREN PRE_B VDD 0 moiret_inv wn=3.00 wp=6.00
 
-* SAE stays low and ISO open through a write, as the control holds them.
+* Through a write the control holds SAE low, isolation closed and the
+* sense reset on.
 VSAE sae_src 0 0
 RSAE sae_src SAE 1k
-VISO iso_src 0 0
+VISO iso_src 0 {vdd}
 RISO iso_src ISO 1k
+VSRB srb_src 0 0
+RSRB srb_src SRB 1k
 
 * ------------------------------------------------------------------
 * Initial state

@@ -63,13 +63,16 @@ code, done, fail                      output     4, 1, 1          found code and
 The clock's high phase holds the access and its low phase restores. On the
 rising edge the input registers capture A, D, WE and CE, precharge turns off,
 and a replica of the slowest decode path raises START once the row decode has
-settled. START opens the word-line enable through a plain buffer and starts
-the trimmed delay line. When the delay line's output DLY rises, the word-line
-enable falls, SAE rises, isolation closes and the latch resolves. The output
-latch is transparent only while SAE is high, so Q changes on a read alone.
-When CLK falls, START falls through the replica, SAE falls and closes the
-output latch, and precharge turns on once the word lines are low. A write
-holds its word line until CLK falls.
+settled. In a read, isolation opens as the access type is decoded, and the
+sense reset is released. START opens the word-line enable through a plain
+buffer and starts the trimmed delay line. When the delay line's output DLY
+rises, the word-line enable falls, SAE rises, isolation closes and the latch
+resolves. The resolved sense node sets the output latch, so Q changes on a
+read alone. When CLK falls, START falls through the replica, SAE falls,
+isolation opens, and precharge turns on once the word lines are low and
+restores the bitlines and the sense nodes together. In writes and idle cycles
+isolation stays closed and the sense reset holds the sense nodes high, so the
+output latch keeps Q. A write holds its word line until CLK falls.
 
 3. Timing
 =========

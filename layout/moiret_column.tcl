@@ -406,76 +406,68 @@ pin VSS metal3 -1.4 [expr {$cell_height / 2.0}] 5
 # ----------------------------------------------------------------------------
 
 # Metal3 columns: VDD at 0 and VSS at 1.4 either side run the whole column.
-# SAE, Q, PRE_B and DB use 0.7, SO and SOB 2.1, X, XB and the bitlines 2.84,
-# and SON and SOBN 3.54, each on its own rows.
+# SAE, PRE_B, DB and the output latch nodes use 0.7, SO and SOB 2.1, the
+# bitlines 2.84, and Q 3.4, each on its own rows.
 set top moiret_column
 load $top -silent
 set y 0
 
-# output latch: buffer NMOS and storage NMOS
+# output buffer, in a row of its own so that the latch rows stay mirrored
 set y [row $top $y {
-    {XOUT_XMLN0 nfet 0.42 0.15 -1.1 XB X   VSS}
-    {XOUT_XMBN  nfet 1.00 0.15  0.0 XB Q   VSS}
-    {XOUT_XMLN1 nfet 0.42 0.15  1.1 X  VSS XB}
+    {XOUT_XMBN  nfet 1.00 0.15 -2.0  XB  Q   VSS}
+    {XOUT_XMBP  pfet 2.00 0.15  1.2  XB  Q   VDD}
 } {
-    {X   0 {-2.84}}
-    {Q   0 {-0.7}}
-    {XB  0 {2.84}}
-    {VSS 1 {-1.4 1.4}}
+    {Q   0 {-3.4}}
+    {VSS 1 {-1.4}}
+    {VDD 1 {0}}
 } {
-    {XB 0 {2.84}}
-    {X  1 {-2.84}}
+    {XB  0 {-0.7}}
 } {
-    {p -1.6 1.6}
+    {p -2.6 -0.9}
+    {n 0.6 2.4}
+}]
+
+# output latch: NMOS, sense-node devices next to VSS
+set y [row $top $y {
+    {XOUT_XMNB0 nfet 0.84 0.15 -1.6  SO  VSS NB}
+    {XOUT_XMNB1 nfet 0.84 0.15 -0.55 X   NB  XB}
+    {XOUT_XMNA1 nfet 0.84 0.15  0.55 XB  X   NA}
+    {XOUT_XMNA0 nfet 0.84 0.15  1.6  SOB NA  VSS}
+} {
+    {NB  0 {}}
+    {NA  0 {}}
+    {XB  1 {-0.7}}
+    {X   1 {0.7}}
+    {VSS 2 {-1.4 1.4}}
+} {
+    {SO  0 {-2.1}}
+    {X   0 {0.7}}
+    {SOB 0 {2.1}}
+    {XB  1 {-0.7}}
+} {
+    {p -2.2 2.2}
 }]
 
 # output latch: PMOS
+# The cross-coupled pair sits in the middle, with X and XB on verticals
+# beside the VDD rail, so that both latch nodes stay short. The X side is
+# under SOB and the XB side under SO.
 set y [row $top $y {
-    {XOUT_XMSP0 pfet 0.84 0.15 -2.6 SO  SON VDD}
-    {XOUT_XMLP0 pfet 1.26 0.15 -1.3 XB  X   VDD}
-    {XOUT_XMBP  pfet 3.00 0.15  0.5 XB  Q   VDD}
-    {XOUT_XMLP1 pfet 1.26 0.15  1.5 X   VDD XB}
-    {XOUT_XMSP1 pfet 0.84 0.15  2.6 SOB VDD SOBN}
+    {XOUT_XMPB0 pfet 0.42 0.15 -1.6  SO  VDD XB}
+    {XOUT_XMPB1 pfet 0.42 0.15 -0.55 X   VDD XB}
+    {XOUT_XMPA1 pfet 0.42 0.15  0.55 XB  X   VDD}
+    {XOUT_XMPA0 pfet 0.42 0.15  1.6  SOB X   VDD}
 } {
-    {SON  0 {-3.54}}
-    {Q    0 {-0.7}}
-    {SOBN 0 {3.54}}
-    {X    1 {-2.84}}
-    {XB   1 {2.84}}
-    {VDD  2 {0}}
+    {XB  0 {-0.7}}
+    {X   0 {0.7}}
+    {VDD 1 {0}}
 } {
     {SO  0 {-2.1}}
+    {X   0 {0.7}}
     {SOB 0 {2.1}}
-    {XB  1 {2.84} {-3.04}}
-    {X   2 {-2.84} {3.04}}
+    {XB  1 {-0.7}}
 } {
-    {n -3.0 3.0}
-}]
-
-# output latch: sense node inverters and write stacks, NMOS
-set y [row $top $y {
-    {XOUT_XMSN0 nfet 0.84 0.15 -3.1  SO   VSS SON}
-    {XOUT_XMD0  nfet 2.00 0.15 -2.05 SON  X   N0}
-    {XOUT_XME0  nfet 2.00 0.15 -1.0  SAE  N0  VSS}
-    {XOUT_XME1  nfet 2.00 0.15  1.0  SAE  VSS N1}
-    {XOUT_XMD1  nfet 2.00 0.15  2.05 SOBN N1  XB}
-    {XOUT_XMSN1 nfet 0.84 0.15  3.1  SOB  SOBN VSS}
-} {
-    {SON  0 {-3.54}}
-    {N0   0 {}}
-    {N1   0 {}}
-    {SOBN 0 {3.54}}
-    {X    1 {-2.84}}
-    {XB   1 {2.84}}
-    {VSS  2 {-1.4 1.4}}
-} {
-    {SAE  0 {-0.7 0.7}}
-    {SON  0 {-3.54}}
-    {SOBN 0 {3.54}}
-    {SO   1 {-2.1}}
-    {SOB  1 {2.1}}
-} {
-    {p -3.5 3.5}
+    {n -2.2 2.2}
 }]
 
 # sense amplifier: input pair and tail
@@ -502,17 +494,17 @@ set y [row $top $y {
 
 # sense amplifier: restoring loads and reset
 set y [row $top $y {
-    {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 PRE_B SO  VDD}
-    {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB   SO  VDD}
-    {XSENSE_XMREQ pfet 0.42 0.15  0.0 PRE_B SO  SOB}
-    {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO    VDD SOB}
-    {XSENSE_XMRS1 pfet 0.42 0.15  2.4 PRE_B VDD SOB}
+    {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 SRB SO  VDD}
+    {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB SO  VDD}
+    {XSENSE_XMREQ pfet 0.42 0.15  0.0 SRB SO  SOB}
+    {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO  VDD SOB}
+    {XSENSE_XMRS1 pfet 0.42 0.15  2.4 SRB VDD SOB}
 } {
     {SO  0 {-2.1}}
     {SOB 0 {2.1}}
     {VDD 1 {0}}
 } {
-    {PRE_B     0 {-0.7 0.7}}
+    {SRB       0 {}}
     {VDD/below 1 {0} {-2.5 2.5}}
     {SO        2 {-2.1}}
     {SOB       3 {2.1}}
@@ -520,6 +512,8 @@ set y [row $top $y {
 } {
     {n -2.8 2.8}
 }]
+
+set srb_y $::track_y($top,SRB,upper)
 
 # isolation, precharge and equalize
 set y [row $top $y {
@@ -590,8 +584,16 @@ foreach x {-2.84 2.84} {
     via1_at $x $step_y
     via2_at $x $step_y
 }
+# SAE, PRE_B and Q each meet one row, so their short verticals are stretched
+# to the minimum metal3 area.
+set sae_y $::track_y($top,SAE,upper)
+set q_y $::track_y($top,Q,lower)
+set pre_y $::track_y($top,PRE_B,upper)
 verticals $top [dict create BL [list $array_y $step_y] BLB [list $array_y $step_y] \
-    VDD [list 0 $array_y] VSS [list 0 $array_y]]
+    VDD [list 0 $array_y] VSS [list 0 $array_y] \
+    SAE [list [expr {$sae_y - 0.4}] [expr {$sae_y + 0.4}]] \
+    Q [list [expr {$q_y - 0.4}] [expr {$q_y + 0.4}]] \
+    PRE_B [list [expr {$pre_y - 0.4}] [expr {$pre_y + 0.4}]]]
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -608,9 +610,10 @@ pin WEN   metal2  0.0 $wen_y 18
 pin D     metal2  2.0 $d_y 19
 pin SAE   metal3 -0.7 [lindex $::vertical_y($top,SAE,-0.7) 0] 20
 pin ISO   metal2  0.0 $iso_y 21
-pin Q     metal3 -0.7 [lindex $::vertical_y($top,Q,-0.7) 0] 22
-pin VDD   metal3  0.0 [expr {$array_y / 2.0}] 23
-pin VSS   metal3 -1.4 [expr {$array_y / 2.0}] 24
+pin SRB   metal2  0.0 $srb_y 22
+pin Q     metal3 -3.4 [lindex $::vertical_y($top,Q,-3.4) 0] 23
+pin VDD   metal3  0.0 [expr {$array_y / 2.0}] 24
+pin VSS   metal3 -1.4 [expr {$array_y / 2.0}] 25
 
 # bitline names for benches that probe the pair
 tag BL  metal3 -2.84 [expr {$array_y - 0.3}]

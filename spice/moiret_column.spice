@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt moiret_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN D SAE ISO Q VDD VSS
++ PRE_B WEN D SAE ISO SRB Q VDD VSS
 
 * cells
 XCELL0  BL BLB WL0  VDD VSS moiret_bitcell
@@ -29,7 +29,7 @@ XCELL15 BL BLB WL15 VDD VSS moiret_bitcell
 * periphery
 XPRE   BL BLB PRE_B VDD moiret_precharge
 XWRITE BL BLB D WEN VDD VSS moiret_writedriver
-XSENSE BL BLB SAE ISO PRE_B SO SOB VDD VSS moiret_senseamp
-XOUT   SO SOB SAE Q VDD VSS moiret_outlatch
+XSENSE BL BLB SAE ISO SRB SO SOB VDD VSS moiret_senseamp
+XOUT   SO SOB Q VDD VSS moiret_outlatch
 
 .ends moiret_column

@@ -2,7 +2,7 @@
 * moiret_control.spice : clock buffer and access phase logic
 * ------------------------------------------------------------------
 
-.subckt moiret_control CLK WEIN CE WE SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN VDD VSS
+.subckt moiret_control CLK WEIN CE WE SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS
 
 * clock buffer
 * 1.0/2.0 then 2.0/4.0: 7 register clock pins, the clock gate and 60 um of wire, about 35 fF
@@ -50,18 +50,28 @@ XWLG SET FIREBD CE VDD WLENB VDD VSS moiret_nand4 wn=4.00 wp=2.52
 XWLB WLENB WLEN VDD VSS moiret_inv wn=3.00 wp=6.00
 
 * sense enable
-* 5.0/10.0: 16 latch tails, 32 output-latch stacks and wire, about 150 fF
+* 5.0/10.0 for 16 latch tails and wire, about 70 fF, because its input is
+* most of the load on FIREB, which sets the word-line pulse at code 0. At
+* 2.0/4.0 the code-0 pulse of a tt die no longer reached half supply.
 XSAE FIREB SAE VDD VSS moiret_inv wn=5.00 wp=10.00
 
 * isolation
-* ISO rises with SAE and falls four gates after it, so the output
-* latch has closed before the bitlines reach the sense nodes again
+* In a read, ISO rises with SAE and falls four gates after it, so the sense
+* latch has let go before the bitlines reach the sense nodes again. Outside
+* reads it stays high, because a written bitline on a sense node would set
+* the output latch.
 XHLD0 FIREB HLD1 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLD1 HLD1  HLD2 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLD2 HLD2  HLD3 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLD3 HLD3  HLD4 VDD VSS moiret_inv wn=0.42 wp=0.84
+XHLDR HLD3  RDB  HLDR VDD VSS moiret_nor2 wn=0.42 wp=0.84
 * NAND2 1.26/8.0: 32 isolation gates and wire, about 55 fF, on the rising edge
-XISO  FIREB HLD4 ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
+XISO  FIREB HLDR ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
+
+* sense reset
+* SRB follows RD, so it switches only between a read and another access.
+* 0.84/1.68: 48 reset gates and wire, about 50 fF
+XSRB  RDB   SRB  VDD VSS moiret_inv wn=0.84 wp=1.68
 
 * precharge
 * Precharge stays off while the clock is high, while the bitlines are
@@ -70,11 +80,12 @@ XISO  FIREB HLD4 ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
 XWLD0 WLEN WLD1 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
 XWLD1 WLD1 WLD2 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
 XWLD2 WLD2 WLDB VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
-XPR0  CLKI ISO  IDLE VDD VSS moiret_nor2 wn=0.84 wp=3.36
+XHOLD FIREB HLD4 HOLD VDD VSS moiret_nand2 wn=0.42 wp=0.42
+XPR0  CLKI HOLD IDLE VDD VSS moiret_nor2 wn=0.84 wp=3.36
 XPR1  WLDB IDLE PRB0 VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XPR2  PRB0 PR1  VDD VSS moiret_inv wn=1.00 wp=2.00
-* 3.0/6.0: 48 precharge gates and wire, about 75 fF
-XPR3  PR1  PRE_B VDD VSS moiret_inv wn=3.00 wp=6.00
+* 2.0/4.0: 48 precharge gates and wire, about 110 fF
+XPR3  PR1  PRE_B VDD VSS moiret_inv wn=2.00 wp=4.00
 
 * write enable
 XWE0 SET  WR  WENB VDD VSS moiret_nand2 wn=0.84 wp=0.84

@@ -9,11 +9,11 @@
 + VDD VSS
 
 * control
-XCTRL CLK WE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN VDD VSS moiret_control
+XCTRL CLK WE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS moiret_control
 XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
 
 * control wires
-* PRE_B, SAE, ISO and WEN cross the array inside each drawn column, so only
+* PRE_B, SAE, ISO, SRB and WEN cross the array inside each drawn column, so only
 * 10 um from the control to the first column is added here. WLEN runs the
 * 44 um height of the 16 word-line drivers. 60 um of clock.
 CCLKI  CLKI  VSS 9f
@@ -22,6 +22,7 @@ CPRE_B PRE_B VSS 2f
 CWLEN  WLEN  VSS 9f
 CSAE   SAE   VSS 2f
 CISO   ISO   VSS 2f
+CSRB   SRB   VSS 2f
 CWEN   WEN   VSS 2f
 
 * input registers
@@ -96,36 +97,36 @@ CWL15 WL15 VSS 2f
 
 * columns
 XCOL0  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ0 SAE ISO Q0 VDD VSS moiret_column
++ PRE_B WEN DQ0 SAE ISO SRB Q0 VDD VSS moiret_column
 XCOL1  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ1 SAE ISO Q1 VDD VSS moiret_column
++ PRE_B WEN DQ1 SAE ISO SRB Q1 VDD VSS moiret_column
 XCOL2  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ2 SAE ISO Q2 VDD VSS moiret_column
++ PRE_B WEN DQ2 SAE ISO SRB Q2 VDD VSS moiret_column
 XCOL3  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ3 SAE ISO Q3 VDD VSS moiret_column
++ PRE_B WEN DQ3 SAE ISO SRB Q3 VDD VSS moiret_column
 XCOL4  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ4 SAE ISO Q4 VDD VSS moiret_column
++ PRE_B WEN DQ4 SAE ISO SRB Q4 VDD VSS moiret_column
 XCOL5  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ5 SAE ISO Q5 VDD VSS moiret_column
++ PRE_B WEN DQ5 SAE ISO SRB Q5 VDD VSS moiret_column
 XCOL6  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ6 SAE ISO Q6 VDD VSS moiret_column
++ PRE_B WEN DQ6 SAE ISO SRB Q6 VDD VSS moiret_column
 XCOL7  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ7 SAE ISO Q7 VDD VSS moiret_column
++ PRE_B WEN DQ7 SAE ISO SRB Q7 VDD VSS moiret_column
 XCOL8  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ8 SAE ISO Q8 VDD VSS moiret_column
++ PRE_B WEN DQ8 SAE ISO SRB Q8 VDD VSS moiret_column
 XCOL9  WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ9 SAE ISO Q9 VDD VSS moiret_column
++ PRE_B WEN DQ9 SAE ISO SRB Q9 VDD VSS moiret_column
 XCOL10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ10 SAE ISO Q10 VDD VSS moiret_column
++ PRE_B WEN DQ10 SAE ISO SRB Q10 VDD VSS moiret_column
 XCOL11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ11 SAE ISO Q11 VDD VSS moiret_column
++ PRE_B WEN DQ11 SAE ISO SRB Q11 VDD VSS moiret_column
 XCOL12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ12 SAE ISO Q12 VDD VSS moiret_column
++ PRE_B WEN DQ12 SAE ISO SRB Q12 VDD VSS moiret_column
 XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ13 SAE ISO Q13 VDD VSS moiret_column
++ PRE_B WEN DQ13 SAE ISO SRB Q13 VDD VSS moiret_column
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ14 SAE ISO Q14 VDD VSS moiret_column
++ PRE_B WEN DQ14 SAE ISO SRB Q14 VDD VSS moiret_column
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WEN DQ15 SAE ISO Q15 VDD VSS moiret_column
++ PRE_B WEN DQ15 SAE ISO SRB Q15 VDD VSS moiret_column
 
 .ends moiret_macro

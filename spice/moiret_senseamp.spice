@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * Junction areas assume 0.29 um of drain or source diffusion per device.
 
-.subckt moiret_senseamp BL BLB SAE ISO PRE_B SO SOB VDD VSS
+.subckt moiret_senseamp BL BLB SAE ISO SRB SO SOB VDD VSS
 
 * input isolation
 * 1.0/0.15: a resolved sense node returns to the bitline level within the precharge phase
@@ -26,10 +26,11 @@ XMP1 SOB SO  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.30 as=0.244 ad=0.244 ps=
 XMTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 as=0.580 ad=0.580 ps=4.58 pd=4.58
 
 * reset
-* 0.42/0.15 each: a full-swing pair is equal within the precharge phase at ss_cold,
-* and the added sense-node load stays equal on both sides
-XMRS0 SO  PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMRS1 SOB PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMREQ SO  PRE_B SOB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* SRB is low outside read cycles and holds the pair high for the output latch.
+* Within reads the precharge restores the pair through isolation, so SRB does
+* not switch on a read. 0.42/0.15 each: equal added load on both sides.
+XMRS0 SO  SRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMRS1 SOB SRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMREQ SO  SRB SOB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .ends moiret_senseamp

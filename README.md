@@ -15,6 +15,12 @@ load that TRIM switches in, so each step follows both device types as the shorte
 does. Code 0 gives a complete word-line pulse that reads no die. The column is drawn in Magic from
 the kit's device generators, and every bench that places the column simulates its extraction.
 
+The resolved sense nodes set the output latch directly, a NAND latch with no enable, so both nodes
+must be high whenever the column is not sensing. The sense reset (SRB) follows the registered read
+flag and holds them high through writes, idle cycles and a stopped clock, and isolation stays closed
+outside read cycles so that a written bitline never reaches them. Within reads the precharge
+restores the sense nodes through isolation, and SRB does not switch.
+
 ## Block diagram
 
 ```
@@ -25,11 +31,11 @@ the kit's device generators, and every bench that places the column simulates it
    |               |               [ decode replica ] --START--> [ delay line ] --SET,DLY--+  |
    |               |                                                                        |  |
    +--------> [ control ] <-----------------------------------------------------------------+  |
-                 |  PRE_B  WEN  SAE  ISO  WLEN                                                 |
+                 |  PRE_B  WEN  SAE  ISO  SRB  WLEN                                            |
                  v                                                                             v
    +---------------------------------------------------------------------------------------------+
    | 16 drawn columns: 16 bit cells, precharge and equalize, write driver, isolated latch sense  |
-   | amplifier with reset, output latch                                                         |
+   | amplifier with reset, output latch set by the sense nodes                                  |
    +---------------------------------------------------------------------------------------------+
                                           |
                                        Q[15:0]
