@@ -84,14 +84,14 @@ The setup and hold times below are at the pins, at half supply, the worse of
 both data directions (for A, word 7 to 8 and back). A negative setup time means
 that the input may change after the clock edge. They come from ``make timing``
 (schematic decks of the control, registers, decoder, delay line and row drivers
-with the columns as lumped loads), run on commit 1a3a715 with the timing decks
-uncommitted, and are kept in doc/timing.csv.
+with the columns as lumped loads), run on commit 459ef7e, and are kept in
+doc/timing.csv.
 
 =====  ===============  ===============  ===============  ===============  ===============
 Input  tt               ss_hot           ss_cold          ff_cold          sf_cold
 =====  ===============  ===============  ===============  ===============  ===============
-A      -83 / 120 ps     -122 / 176 ps    -118 / 180 ps    -62 / 86 ps      -105 / 150 ps
-D      -230 / 275 ps    -341 / 391 ps    -346 / 404 ps    -166 / 202 ps    -294 / 340 ps
+A      -84 / 120 ps     -122 / 176 ps    -118 / 180 ps    -62 / 86 ps      -105 / 150 ps
+D      -230 / 275 ps    -341 / 395 ps    -342 / 408 ps    -166 / 202 ps    -294 / 340 ps
 WE     -10 / 124 ps     -1 / 174 ps      17 / 178 ps      -19 / 89 ps      -14 / 152 ps
 CE     -83 / 120 ps     -122 / 176 ps    -118 / 176 ps    -58 / 86 ps      -101 / 150 ps
 =====  ===============  ===============  ===============  ===============  ===============
@@ -103,8 +103,8 @@ the other inputs because the data registers take the gated clock.
 3.2 Clock phases
 ----------------
 
-The shortest high phase is the one at which the output latch still closes on a
-resolved Q at code 15, the longest pulse. The shortest low phase is the one
+The shortest high phase is the one at which Q is resolved at code 15, the
+longest pulse, when SAE falls and the sense latch lets go. The shortest low phase is the one
 after a code-15 read at which the bitline pair is equal within 5 mV when the
 next word line starts and the next read of the opposite data is right. Both
 come from the same ``make timing`` run, on a deck that holds the control, the
@@ -114,15 +114,17 @@ columns lumped.
 ========================================  =======  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold  sf_cold
 ========================================  =======  =======  =======  =======  =======
-Shortest high phase at code 15 (ns)       2.54     3.70     3.56     1.65     2.92
-Shortest low phase (ns)                   1.85     2.68     2.84     1.36     2.54
-CLK fall to precharge on (ns)             1.68     2.41     2.51     1.24     2.15
+Shortest high phase at code 15 (ns)       2.54     3.70     3.58     1.65     3.00
+Shortest low phase (ns)                   2.16     3.03     3.23     1.63     2.93
+CLK fall to precharge on (ns)             1.38     1.98     2.07     1.01     1.74
 ========================================  =======  =======  =======  =======  =======
 
 The clock of every bench is 8 ns with a 50% duty cycle, so the 4 ns phases
-keep 0.30 ns of margin at the slowest corner in each phase. At code 15 and the
-slow corners Q settles about 1 ns after the falling edge. This is allowed,
-because SAE and the output latch close later still.
+keep 0.30 ns of margin at the slowest corner in the high phase and 0.77 ns in
+the low phase. The low phase is longer than before the output latch took the
+sense nodes directly, because within reads the sense nodes return to the rail
+through isolation alone. At code 15 and the slow corners Q settles about 1 ns
+after the falling edge. This is allowed, because SAE falls later still.
 
 3.3 Read access
 ---------------
@@ -273,7 +275,9 @@ Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV mi
 
 One column, with 16 bit cells, precharge, write driver, sense amplifier and
 output latch, is drawn in Magic and is clean in DRC and LVS. Its bounding box is
-7.52 um by 79.85 um, 600 um2 (CI, column configuration). The row periphery,
+7.48 um by 75.66 um, 566 um2 (CI, column configuration). The output buffer has
+a row of its own below the latch rows, so that the latch and the sense amplifier
+are mirrored about the column's middle. The row periphery,
 control and delay line are not drawn, so no area is given for the whole macro.
 
 .. image:: moiret_column.png

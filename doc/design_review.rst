@@ -335,3 +335,58 @@ second, with the test or run that covers it now.
      - The record gives the three blocks apart against their one budget of
        0.7 pJ.
      - The energy record by block (doc/energy.rst).
+
+5. Review of the output latch change
+====================================
+
+The output latch set by the sense nodes changes how the column is
+sequenced, so the change was worked through case by case before it was
+drawn, and its runs checked each case. These findings were not read by a
+reviewer outside the work. The table below gives each with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - A latch with no enable takes any low sense node as a read. With the
+       reset on PRE_B, a write with the clock stopped high leaves the sense
+       latch floating with its tail off, and by analysis its leakage
+       resolves it to one side.
+     - high
+     - The reset devices take SRB, which follows the registered read flag
+       and holds both sense nodes high outside read cycles.
+     - ``stopped_clock`` (the write columns hold SRB low and isolation
+       closed); the pattern bench checks Q at the end of every cycle.
+   * - G2
+     - With isolation open in a write, the written bitline pulls a sense
+       node low and sets the latch.
+     - high
+     - Isolation is held closed outside read cycles (HLDR in the control).
+       The precharge logic takes the former isolation signal, HOLD.
+     - ``pattern_errors`` at every corner; ``bitline_equalize`` after a
+       write of either value.
+   * - G3
+     - Within a run of reads SRB stays high, so the sense pair returns to
+       the rail only through isolation.
+     - medium
+     - Isolation opens four gates after SAE falls, before precharge, as
+       before.
+     - ``sense_reset`` (sense bench, SRB high) and the low phase of
+       ``make timing``.
+   * - G4
+     - A lighter SAE load with a smaller driver lightens FIREB, shortens
+       every word-line pulse and loses the code-0 pulse on a tt die.
+     - high
+     - The SAE driver keeps 5.0/10.0.
+     - ``trim_offset`` and ``trim_code0_fails`` at every corner.
+   * - G5
+     - A latch node routed past one sense node only makes the pair unequal.
+     - medium
+     - The Q buffer has its own row and the latch rows are mirrored.
+     - The extracted column (SO 9.61 fF, SOB 9.62 fF); the trim rows.

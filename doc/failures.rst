@@ -464,3 +464,71 @@ bitline or sense-node swing at the searched code, which the code-0 rows and
 the search's margin of 100 mV against each bit do not allow in this
 architecture, or lighter PRE_B, SAE and register clocks. The read_energy row
 stays open at 8.83 pJ.
+
+23. Output latch set by the sense nodes, and the energy that remains
+====================================================================
+
+The output latch is now a NAND latch set directly by SO and SOB, with no
+enable and no ratioed write. Both sense nodes must then be high whenever the
+column is not sensing, which note 22 found the old sequencing could not
+promise: after a write with the clock stopped high the sense latch floated
+with its tail off. The reset devices of the sense amplifier moved from PRE_B
+to a new column line SRB, which follows the registered read flag. It holds
+the pair high through writes, idle cycles and a stopped clock, and does not
+switch within a run of reads, where the precharge restores the pair through
+isolation. Isolation stays closed outside read cycles, so that a written
+bitline never reaches a sense node. The bitline pair was 0.3 to 1.5 mV apart
+after a write and 3.5 ns of precharge (column bench, tt, ss_cold and
+ff_cold), against the 20.9 mV of note 22's form, which kept the reset on
+PRE_B and left the pair to float during writes.
+
+The runs below are the read bench's pattern deck at tt and code 3 over its
+first 8 reads, outside the repository, as in note 22, with the drawn column
+extracted and a supply for each block.
+
+===========================================================  =========
+Form                                                          pJ a read
+===========================================================  =========
+Macro of note 22, for reference                              8.79
+Schematic latch, 2 fF estimated on X and XB, SAE 3.0/6.0     6.72
+As above with SO, PRE_B and SAE wire cut by hand to 35-40%   6.18
+First drawing, X and XB on verticals at the column edge      6.62
+Final drawing, SAE driver 2.0/4.0                            6.46
+===========================================================  =========
+
+Three failures were met on the way.
+
+- With the SAE driver at 2.0/4.0 for its lighter load, FIREB fell about
+  20 ps sooner, and on 2 of the 8 tt trim dies the code-0 word line no
+  longer reached half supply (trim bench at tt: ``pulse_ps_0 must be
+  positive``). The driver is kept at 5.0/10.0, so FIREB carries its former
+  load. The code-0 pulse is 121 to 174 ps on the tt dies.
+- With the Q buffer in the latch rows, its gate track ran over the SO side,
+  and the extraction gave SO 10.40 fF against SOB 9.97 fF. The buffer now
+  has a row of its own below the mirrored latch rows, and SO and SOB
+  extract at 9.61 and 9.62 fF.
+- The first drawing put X and XB on verticals at the column edge, so each
+  crossed both latch rows on long tracks (X 5.95 fF, XB 7.20 fF of wire).
+  Verticals beside the VDD rail give 4.36 and 6.39 fF.
+
+The change saves about 2.3 pJ, nearly all of it in the output latch, but
+the limit of 6 pJ is still missed. In the final dev run the columns' bitline
+and sense-node restore took 1.97 pJ, the output latches 1.06, the sense
+latches 0.23, the control 1.64, the registers 0.58, the delay line,
+decoder and word-line drivers 0.86 and the data registers 0.13 pJ. The
+bitlines and sense nodes still swing fully at the searched code (note 22),
+and the control's four large drivers are set by the columns' gates. The
+levers left move the trim curve: a smaller sense pair or isolation device,
+or a word line that falls sooner after isolation at every code but code 0.
+Each changes t_min, and the trim rows have little margin at ss_cold
+(trim_ratio 1.208 against 1.2, step 0.251 against 0.25, trim bench, 8
+dies). They were not tried.
+
+The mismatch draws of a deck follow the order of its devices, and the new
+extraction orders them differently, so the 8 trim dies are new samples.
+Their offsets spread from -33.8 to 37.6 mV at tt, against -17.7 to 17.9 mV
+before, while the schematic sense bench, whose draws did not move, gives
+29.3 mV worst of 30 at ss_cold as before. The cause of the wider spread
+was not isolated. On these dies model_boundary is at most 0.096, at
+ss_cold, so note 19's die no longer exists; its cause, the model's one
+slew for each cell, is unchanged.

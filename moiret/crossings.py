@@ -673,7 +673,7 @@ def render(results, corners, fused=None):
         chosen = [result for result in results if result.job.group == group]
         if not chosen:
             continue
-        parts += [_section(number, title), paragraph(sentence + " Wall times are with two runs at once, and CPU times include signoff's own."), ""]
+        parts += [_section(number, title), paragraph(sentence + " Wall times depend on how many runs shared the machine (``--jobs``), and CPU times include signoff's own."), ""]
         parts.append(table(["Bench", "Corner", "Samples", "Figures", "Status", "Wall (s)", "CPU (s)", "Run"],
                             _result_rows(chosen, corners, labels)))
         parts.append("")

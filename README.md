@@ -139,15 +139,13 @@ the die's model. Its figures over the 8 dies of each corner are given below.
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
-at ss_hot and ss_cold, the stopped clock, and the tt dies at their fused code over supply and
-temperature, on the circuits of this landing with the benches before commit 148cb67
-(doc/crossings.rst). `make fused` read two dies of each other process at their fused code over
-supply and temperature on commit 1a3a715 with the runner's changes uncommitted
-(doc/fused_code.rst): every die kept at least 1.30 times its t_min with no bit error, so the trim
-procedure adds no guard code. `make timing` measured setup, hold and the shortest clock phases on
-commit 1a3a715 with the timing decks uncommitted (doc/timing.csv): the high phase needs 3.70 ns at
-ss_hot and the low phase 2.84 ns at ss_cold, so the output latch closes on a resolved Q at code 15
-in the 4 ns high phase.
+at ss_hot and ss_cold, the stopped clock, and the dies of every process at their fused code over
+supply and temperature, on commit 459ef7e, four runs at a time (doc/crossings.rst, with the slow,
+fast and skewed dies also in doc/fused_code.rst). All 121 runs met their rows, and every die kept
+at least 1.27 times its t_min with no bit error, so the trim procedure adds no guard code. `make
+timing` measured setup, hold and the shortest clock phases on the same commit (doc/timing.csv): the
+high phase needs 3.70 ns at ss_hot and the low phase 3.23 ns at ss_cold, so Q is resolved at code
+15 within the 4 ns high phase and the pair is restored within the low phase.
 
 ## CI time
 
