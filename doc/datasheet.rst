@@ -18,6 +18,10 @@ the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
 34f983b on 2026-12-23 (SIGNOFF OPEN, every failing item on the pending list).
+Those runs are of the former output latch. The output latch set by the sense
+nodes, the sense reset and the isolation sequence of commit 459ef7e are
+described in section 2, and their CI figures are not in this datasheet yet,
+except where a section names a newer run.
 The CI run of commit 24abc5e on 2026-12-24, on the same circuits, gave the
 same figures and added the droop figures of Section 4, which are marked CI
 24abc5e. The plots of Sections 3 to 6 are drawn from that run.

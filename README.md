@@ -43,6 +43,16 @@ restores the sense nodes through isolation, and SRB does not switch.
 
 ## Results
 
+The output latch, the sense reset and the isolation sequence changed in commit 459ef7e (failure
+note 'Output latch set by the sense nodes, and the energy that remains'). The tables below are still
+those of the former circuits, and no CI run of the new circuits had been made when they were
+written. Runs of the new circuits outside CI give about 6.5 pJ a read at tt (read bench pattern
+deck, first 8 reads, on 459ef7e), the trim rows met at all five corners (`signoff sim`, 8 dies a
+corner, trim_ratio 1.208 to 1.70, model_boundary at most 0.096), sense_offset 29.3 mV at ss_cold,
+bitline_equalize 0.3 to 1.5 mV, a column of 566 um2, and the records named below. The committed
+model parameter files are also of the former circuits until `make model-params` is run on a new
+sign-off, so the read bench's model_parameter_drift is not 0.
+
 The tables below are from the CI run of 2026-12-23 on commit 34f983b, `.ci/run` in a fresh clone
 with an empty HOME, signoff running four runs at a time on 8 cores. It ended `SIGNOFF OPEN`, with
 every failing item on the pending list, in 2408 s. The macro benches (pattern, read, trim, stopped)
