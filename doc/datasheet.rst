@@ -108,8 +108,8 @@ the other inputs because the data registers take the gated clock.
 ----------------
 
 The shortest high phase is the one at which Q is resolved at code 15, the
-longest pulse, when SAE falls and the sense latch lets go. The shortest low phase is the one
-after a code-15 read at which the bitline pair is equal within 5 mV when the
+longest pulse, when SAE falls and the sense latch lets go. The shortest low
+phase is the one after a code-15 read at which the bitline pair is equal within 5 mV when the
 next word line starts and the next read of the opposite data is right. Both
 come from the same ``make timing`` run, on a deck that holds the control, the
 delay line, one extracted column and its row periphery, with the other 15
@@ -280,9 +280,9 @@ Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV mi
 One column, with 16 bit cells, precharge, write driver, sense amplifier and
 output latch, is drawn in Magic and is clean in DRC and LVS. Its bounding box is
 7.48 um by 75.66 um, 566 um2 (CI, column configuration). The output buffer has
-a row of its own below the latch rows, so that the latch and the sense amplifier
-are mirrored about the column's middle. The row periphery,
-control and delay line are not drawn, so no area is given for the whole macro.
+a row of its own below the latch rows, so that the latch and the sense
+amplifier are mirrored about the column's middle. The row periphery, control
+and delay line are not drawn, so no area is given for the whole macro.
 
 .. image:: moiret_column.png
 

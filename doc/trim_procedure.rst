@@ -97,8 +97,8 @@ fs         2     1.27             1.62 V, -40 C                          0
 Every die comes from one ``make crossings`` run on commit 459ef7e (the
 crossings record, section 'Fused code on each die'), and the slow, fast and
 skewed ones are also in the fused-code record. Every die met the budget with
-at least 0.17 to spare, so no guard code is added: the code that the search finds at the test condition is fused as it
-is. The delay line's ramp is charged by a PMOS and an NMOS path, so the pulse
+at least 0.17 to spare, so no guard code is added: the code that the search
+finds at the test condition is fused as it is. The delay line's ramp is charged by a PMOS and an NMOS path, so the pulse
 follows the cell's read current across supply and temperature. The slow, fast
 and skewed processes were read on two dies each, so their smallest ratios rest
 on fewer dies than the typical one.

@@ -45,11 +45,13 @@ restores the sense nodes through isolation, and SRB does not switch.
 
 The output latch, the sense reset and the isolation sequence changed in commit 459ef7e (failure
 note 'Output latch set by the sense nodes, and the energy that remains'). The tables below are still
-those of the former circuits, and no CI run of the new circuits had been made when they were
-written. Runs of the new circuits outside CI give about 6.5 pJ a read at tt (read bench pattern
-deck, first 8 reads, on 459ef7e), the trim rows met at all five corners (`signoff sim`, 8 dies a
-corner, trim_ratio 1.208 to 1.70, model_boundary at most 0.096), sense_offset 29.3 mV at ss_cold,
-bitline_equalize 0.3 to 1.5 mV, a column of 566 um2, and the records named below. The committed
+those of the former circuits. The CI run of 2026-12-24 on commit 010335b, `.ci/run` in a fresh
+clone with an empty HOME, ran the new circuits and ended `SIGNOFF OPEN` in 2320 s, with read energy
+at 6.53 pJ at tt, read access from 1.35 ns (ff_cold) to 3.00 ns (ss_cold), the column clean in DRC
+and LVS, and every other row met. Runs of the same circuits with `signoff sim` before it gave the
+trim rows at all five corners (8 dies a corner, trim_ratio 1.208 to 1.70, model_boundary at most
+0.096), sense_offset 29.3 mV at ss_cold, bitline_equalize 0.3 to 1.5 mV and a column of 566 um2.
+The other figures of the tables below were not redrawn from that run. The committed
 model parameter files are also of the former circuits until `make model-params` is run on a new
 sign-off, so the read bench's model_parameter_drift is not 0.
 
@@ -159,35 +161,32 @@ high phase needs 3.70 ns at ss_hot and the low phase 3.23 ns at ss_cold, so Q is
 
 ## CI time
 
-The time of each bench in the CI run of 24abc5e, taken from its run folders (first to last file
+The time of each bench in the CI run of 010335b, taken from its run folders (first to last file
 written), is given below. Four runs shared the 8 cores at a time. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 6 | 6 | 0.3 |
-| delayline | 5 | 13 | 13 | 1.1 |
-| leakage | 1 | 10 | 10 | 0.2 |
-| pattern | 1 | 674 | 674 | 11.2 |
-| read | 5 | 824 | 1187 | 68.7 |
-| rsnm | 30 | 6 | 7 | 2.8 |
-| sense | 30 | 8 | 10 | 3.9 |
-| stopped | 2 | 13 | 17 | 0.4 |
-| trim | 40 | 98 | 156 | 65.1 |
-| trim_flow | 1 | 117 | 117 | 2.0 |
-| trim_logic, trim_reset | 2 | 1 | 2 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 219 | 219 | 3.6 |
-| fault trim_bits_swapped (delay line) | 1 | 64 | 64 | 1.1 |
+| column (column.toml) | 3 | 4 | 4 | 0.2 |
+| delayline | 5 | 10 | 10 | 0.8 |
+| leakage | 1 | 6 | 6 | 0.1 |
+| pattern | 1 | 580 | 580 | 9.7 |
+| read | 5 | 739 | 1084 | 61.6 |
+| rsnm | 30 | 6 | 7 | 3.0 |
+| sense | 30 | 6 | 7 | 3.1 |
+| stopped | 2 | 9 | 11 | 0.3 |
+| trim | 40 | 88 | 138 | 59.0 |
+| trim_flow | 1 | 83 | 83 | 1.4 |
+| trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 183 | 183 | 3.0 |
+| fault trim_bits_swapped (delay line) | 1 | 49 | 49 | 0.8 |
 | fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
 
-The total is about 160 minutes, and the longest run (read at ff_cold) took 19.8 minutes. The CI of
-cceeed6, whose benches are those of this run but for the droop figures, took 4960 s on two cores of
-this machine (`taskset -c 0,1`, clean clone, empty HOME), 165 run-minutes two at a time against 149
-in its 8-core table, or 1.11 times. The 2-core estimate is the table's run-minutes times 1.11 over
-2, which must stay within 100 minutes with the longest run within 25 minutes in the table. Here it
-is about 89 minutes. The same benches with eight runs at once (CI run of fe79177) came to 174
-minutes in this table, so signoff runs at most four at a time. The pattern bench, whose deck has not
-changed since the CI run of 8f3ef05 but for six saved bitlines, took 674 s here against 525 s
-there, for a reason not found.
+The total is about 143 minutes, and the longest run (read at ff_cold) took 18.1 minutes. The CI of
+cceeed6 took 4960 s on two cores of this machine (`taskset -c 0,1`, clean clone, empty HOME), 165
+run-minutes two at a time against 149 in its 8-core table, or 1.11 times. The 2-core estimate is the
+table's run-minutes times 1.11 over 2, which must stay within 100 minutes with the longest run
+within 25 minutes in the table. Here it is about 79 minutes. The same benches with eight runs at
+once (CI run of fe79177) came to 174 minutes in this table, so signoff runs at most four at a time.
 
 ## Use
 
