@@ -172,7 +172,7 @@ XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=
 CLSAE     sae       0          18f
 XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
 CLISO     iso       0          27f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=45.44 l=0.15 as=13.18 ad=13.18 ps=91.5 pd=91.5
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=22.72 l=0.15 as=6.59 ad=6.59 ps=46.0 pd=46.0
 CLPRE     pre_b     0          27f
 XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 as=5.85 ad=5.85 ps=40.9 pd=40.9
 CLSRB     srb       0          34f
@@ -215,7 +215,8 @@ XWD0      vdd vdd dq0 0 vdd 0 moiret_writedriver
 *   D   write: the register output alone, as the write driver reads it
 *       only while WEN is high
 *   WE  write: WEN and CLKW above 90%, SAE below 0.2 V; read: SAE above
-*       90%, WEN and CLKW below 0.2 V
+*       90%, WEN below 0.2 V (CLKW is held high outside writes, and a
+*       capture by the data registers in a read changes nothing)
 *   CE  read: WLEN above half supply and SAE above 90%; idle: WLEN, SAE
 *       and WEN below 0.2 V
 * The expected level is the new one for setup and the old one for hold,
@@ -522,7 +523,7 @@ while test < 16
           let ok = 0
         end
       else
-        if vecmax(v(sae)) < high_level or vecmax(v(wen)) > quiet or vecmax(v(clkw)) > quiet
+        if vecmax(v(sae)) < high_level or vecmax(v(wen)) > quiet
           let ok = 0
         end
       end

@@ -414,8 +414,8 @@ set y 0
 
 # output buffer, in a row of its own so that the latch rows stay mirrored
 set y [row $top $y {
-    {XOUT_XMBN  nfet 1.00 0.15 -2.0  XB  Q   VSS}
-    {XOUT_XMBP  pfet 2.00 0.15  1.2  XB  Q   VDD}
+    {XOUT_XMBN  nfet 0.60 0.15 -2.0  XB  Q   VSS}
+    {XOUT_XMBP  pfet 1.20 0.15  1.2  XB  Q   VDD}
 } {
     {Q   0 {-3.4}}
     {VSS 1 {-1.4}}
@@ -429,10 +429,10 @@ set y [row $top $y {
 
 # output latch: NMOS, sense-node devices next to VSS
 set y [row $top $y {
-    {XOUT_XMNB0 nfet 0.84 0.15 -1.6  SO  VSS NB}
-    {XOUT_XMNB1 nfet 0.84 0.15 -0.55 X   NB  XB}
-    {XOUT_XMNA1 nfet 0.84 0.15  0.55 XB  X   NA}
-    {XOUT_XMNA0 nfet 0.84 0.15  1.6  SOB NA  VSS}
+    {XOUT_XMNB0 nfet 0.42 0.15 -1.6  SO  VSS NB}
+    {XOUT_XMNB1 nfet 0.42 0.15 -0.55 X   NB  XB}
+    {XOUT_XMNA1 nfet 0.42 0.15  0.55 XB  X   NA}
+    {XOUT_XMNA0 nfet 0.42 0.15  1.6  SOB NA  VSS}
 } {
     {NB  0 {}}
     {NA  0 {}}
@@ -518,9 +518,9 @@ set srb_y $::track_y($top,SRB,upper)
 # isolation, precharge and equalize
 set y [row $top $y {
     {XSENSE_XMISO0 pfet 1.00 0.15 -2.3  ISO   SO  BL}
-    {XPRE_XMPRE0   pfet 1.00 0.15 -1.15 PRE_B BL  VDD}
-    {XPRE_XMEQ     pfet 0.84 0.15  0.0  PRE_B BL  BLB}
-    {XPRE_XMPRE1   pfet 1.00 0.15  1.15 PRE_B VDD BLB}
+    {XPRE_XMPRE0   pfet 0.50 0.15 -1.15 PRE_B BL  VDD}
+    {XPRE_XMEQ     pfet 0.42 0.15  0.0  PRE_B BL  BLB}
+    {XPRE_XMPRE1   pfet 0.50 0.15  1.15 PRE_B VDD BLB}
     {XSENSE_XMISO1 pfet 1.00 0.15  2.3  ISO   BLB SOB}
 } {
     {SO  0 {-2.1}}

@@ -13,7 +13,10 @@ XCK1 CKN CLKI VDD VSS moiret_inv wn=2.00 wp=4.00
 * The data registers are clocked only on a write, because their clock
 * pins are about 1.1 pJ of every read. WEIN, the WE pin, is latched
 * while the clock is low. The latch takes both phases from CLKI, so it
-* opens only after CLKI has fallen and the gated clock cannot glitch.
+* opens only after CLKI has fallen.
+* Outside writes CLKW is held high, so the masters stay closed and D pins
+* that move during reads draw nothing. As the latch opens after a write,
+* CLKW can dip low once and the registers take D again, which no read uses.
 XGLC  CLKI CLKIB VDD VSS moiret_inv wn=0.42 wp=0.84
 XGLN0 WEIN CLKIB WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGLP0 WEIN CLKI  WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -22,7 +25,7 @@ XGLI  WEL  WELB VDD VSS moiret_inv wn=0.42 wp=0.84
 XGLK  WELB WELK VDD VSS moiret_inv wn=0.42 wp=0.42 l=0.30
 XGLN1 WELK CLKI  WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XGLP1 WELK CLKIB WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGCK  CLKI WEL  CLKWB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+XGCK  CLKI WELB CLKWB VDD VSS moiret_nor2 wn=0.84 wp=1.68
 * 1.5/3.0: 16 register clock pins and 45 um of wire, about 40 fF
 XGCB  CLKWB CLKW VDD VSS moiret_inv wn=1.50 wp=3.00
 
@@ -83,9 +86,9 @@ XWLD2 WLD2 WLDB VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
 XHOLD FIREB HLD4 HOLD VDD VSS moiret_nand2 wn=0.42 wp=0.42
 XPR0  CLKI HOLD IDLE VDD VSS moiret_nor2 wn=0.84 wp=3.36
 XPR1  WLDB IDLE PRB0 VDD VSS moiret_nand2 wn=0.84 wp=0.84
-XPR2  PRB0 PR1  VDD VSS moiret_inv wn=1.00 wp=2.00
-* 2.0/4.0: 48 precharge gates and wire, about 110 fF
-XPR3  PR1  PRE_B VDD VSS moiret_inv wn=2.00 wp=4.00
+XPR2  PRB0 PR1  VDD VSS moiret_inv wn=0.60 wp=1.20
+* 1.2/2.4: 48 precharge gates and wire, about 65 fF
+XPR3  PR1  PRE_B VDD VSS moiret_inv wn=1.20 wp=2.40
 
 * write enable
 XWE0 SET  WR  WENB VDD VSS moiret_nand2 wn=0.84 wp=0.84
