@@ -170,7 +170,7 @@ XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=30 l=0.15 as=
 CLSAE     sae       0          17f
 XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.6 pd=60.6
 CLISO     iso       0          25f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=21.3 l=0.15 as=6.18 ad=6.18 ps=43.2 pd=43.2
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 as=7.31 ad=7.31 ps=51.0 pd=51.0
 CLPRE     pre_b     0          26f
 XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15 as=5.48 ad=5.48 ps=38.4 pd=38.4
 CLSRB     srb       0          32f

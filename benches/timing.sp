@@ -172,7 +172,7 @@ XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=
 CLSAE     sae       0          18f
 XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
 CLISO     iso       0          27f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=22.72 l=0.15 as=6.59 ad=6.59 ps=46.0 pd=46.0
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 as=7.80 ad=7.80 ps=54.4 pd=54.4
 CLPRE     pre_b     0          27f
 XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 as=5.85 ad=5.85 ps=40.9 pd=40.9
 CLSRB     srb       0          34f

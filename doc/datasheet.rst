@@ -72,11 +72,14 @@ sense reset is released. START opens the word-line enable through a plain
 buffer and starts the trimmed delay line. When the delay line's output DLY
 rises, the word-line enable falls, SAE rises, isolation closes and the latch
 resolves. The resolved sense node sets the output latch, so Q changes on a
-read alone. When CLK falls, START falls through the replica, SAE falls,
-isolation opens, and precharge turns on once the word lines are low and
-restores the bitlines and the sense nodes together. In writes and idle cycles
+read alone. When CLK falls, precharge turns on once the word lines are low,
+while the sense latch still holds. START falls through the replica, SAE
+falls and isolation opens, and the sense nodes return to the rail through
+the bitlines. In writes and idle cycles
 isolation stays closed and the sense reset holds the sense nodes high, so the
-output latch keeps Q. A write holds its word line until CLK falls.
+output latch keeps Q. A write holds its word line until CLK falls. The data
+registers are clocked only in a write. Outside writes their clock is held
+high, so D may change in any other cycle without switching them.
 
 3. Timing
 =========

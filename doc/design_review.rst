@@ -375,8 +375,9 @@ reviewer outside the work. The table below gives each with its test.
      - Within a run of reads SRB stays high, so the sense pair returns to
        the rail only through isolation.
      - medium
-     - Isolation opens four gates after SAE falls, before precharge, as
-       before.
+     - Isolation opens four gates after SAE falls. Since the sizing of
+       section 6, precharge starts as the clock falls, before isolation
+       opens (G6).
      - ``sense_reset`` (sense bench, SRB high) and the low phase of
        ``make timing``.
    * - G4
@@ -390,3 +391,49 @@ reviewer outside the work. The table below gives each with its test.
      - medium
      - The Q buffer has its own row and the latch rows are mirrored.
      - The extracted column (SO 9.61 fF, SOB 9.62 fF); the trim rows.
+
+6. Review of the read-energy sizing
+===================================
+
+The devices resized for read energy (failure note 24) change the restore,
+the decode and the data-register clock, so each case below was worked
+through before the CI run that checks it. These findings were not read by
+a reviewer outside the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G6
+     - Precharge and equalizer at 0.50 and 0.42 um, started as before
+       after isolation opens, need a low phase of 4.03 ns at ss_cold
+       (``make timing``), more than the 4 ns of the bench clock.
+     - high
+     - Precharge starts as the clock falls, because the sense reset no
+       longer hangs on PRE_B. The equalizer keeps 0.84 um, since the pair
+       within 5 mV sets the low phase, and the precharge devices take
+       0.42 um.
+     - The shortest low phase of ``make timing``; ``bitline_equalize``
+       (column bench); ``pattern_errors`` at every corner.
+   * - G7
+     - With CLKW held high outside writes, CLKW can dip low as the WE latch
+       opens after a write, and the data registers take D in a cycle that
+       does not write.
+     - low
+     - None. No read uses the data registers, and the next write takes D
+       at its own edge.
+     - ``pattern_errors`` (writes after reads and reads after writes);
+       D and WE setup and hold in ``make timing``.
+   * - G8
+     - Smaller decoder NAND4s slow the row decode, so a word line could
+       rise before its row has settled.
+     - medium
+     - The replica row keeps the same NAND4 load, so START follows the
+       decode.
+     - ``word_line_isolation``; A setup and hold in ``make timing``;
+       ``read_access`` at every corner.

@@ -532,3 +532,69 @@ before, while the schematic sense bench, whose draws did not move, gives
 was not isolated. On these dies model_boundary is at most 0.096, at
 ss_cold, so note 19's die no longer exists; its cause, the model's one
 slew for each cell, is unchanged.
+
+24. Read energy still above 6 pJ with the new output latch
+==========================================================
+
+After note 23 the read bench drew 6.53 pJ at tt and code 3 (CI run of
+010335b), against the specification's 6 pJ. The block split of note 23
+showed no one large item left, so each device that switches on every read
+was checked against the load it drives, and the devices sized for loads or
+times they no longer meet were made smaller. The runs below are the pattern
+deck at tt and code 3 over its first 8 reads, outside the repository, as in
+notes 22 and 23.
+
+===========================================================  =========
+Form                                                          pJ a read
+===========================================================  =========
+Macro of note 23                                              6.52
+Precharge 0.50 and equalizer 0.42, PRE_B driver 1.2/2.4,      6.04
+output latch NMOS 0.42, Q buffer 0.6/1.2, decoder NAND4
+0.84/0.42
+As above, and the data-register clock held high outside       5.91
+writes
+As above, and the sense amplifier's tail at 1.4 um, not kept  5.85
+===========================================================  =========
+
+- The precharge devices had been sized to restore 35 fF within 0.5 ns at
+  ss, and PRE_B drives them in every column on every read. At 0.50 um with
+  a 0.42 um equalizer, ``make timing`` then needed a low phase of 4.03 ns
+  at ss_cold, against 3.23 ns before and the 4 ns of the bench clock.
+  Precharge had waited for isolation to open, a rule left from the time
+  when the sense reset hung on PRE_B. It now starts as the clock falls, so
+  the bitlines are restored while the latch still holds, and only the
+  sense node's return through isolation is left to the end of the phase.
+  Runs of the phases deck at ss_cold outside the repository then gave
+  3.66 ns at 0.50 and 0.42 um, 3.43 ns at 0.60 and 0.60 um, and 3.39 ns
+  at 0.42 and 0.84 um, since the pair within 5 mV is what the last part
+  of the phase waits for. The precharge devices are 0.42 um and the
+  equalizer keeps 0.84 um.
+- The NAND output latch flips without a ratioed fight, so its NMOS stacks
+  need no more than the smallest width. The sense-node NMOS had loaded
+  each sense node with a 0.84 um gate.
+- The address lines move on most reads of the pattern, bit 0 on every
+  one, and eight NAND4 inputs load each. The replica row carries the same
+  NAND4 load, so START still follows the decode.
+- The masters of the 16 data registers were open whenever CLKW was low,
+  which is the whole of every read, so D pins that change during reads
+  switched them. The pattern changes D in every cycle, and this cost 0.13
+  pJ a read. CLKW is now held high outside writes. As the WE latch opens
+  after a write, CLKW can dip low once and the registers take D, which no
+  read uses.
+- The smaller tail saved 0.06 pJ more but slows the sense latch, which
+  the model and the trim rows follow. It was not kept, so the sense
+  amplifier is as before.
+
+With precharge from the clock's fall, 0.42 um precharge devices and the
+0.84 um equalizer, the read bench at tt and code 3 drew 5.95 pJ a read
+(``signoff sim`` outside CI), and the phases deck needed 3.39 ns of low
+phase at ss_cold (``make timing``).
+
+The trim bench at ss_cold, where note 23 left the trim rows least margin,
+gave trim_ratio 1.41 to 1.60, the smallest step 0.276 t_min and
+model_boundary at most 0.098 on the final form (``signoff sim`` outside CI,
+8 dies). Each redrawn column orders its extracted devices differently, so
+the 8 dies are new mismatch draws again (offsets -14.8 to 18.2 mV at
+ss_cold), and their figures do not compare die by die with note 23's. The
+model boundary of 0.098 on one die is close to its limit of 0.1. Its cause
+was not examined on that die. Note 19 describes the model's known limit.

@@ -518,9 +518,9 @@ set srb_y $::track_y($top,SRB,upper)
 # isolation, precharge and equalize
 set y [row $top $y {
     {XSENSE_XMISO0 pfet 1.00 0.15 -2.3  ISO   SO  BL}
-    {XPRE_XMPRE0   pfet 0.50 0.15 -1.15 PRE_B BL  VDD}
-    {XPRE_XMEQ     pfet 0.42 0.15  0.0  PRE_B BL  BLB}
-    {XPRE_XMPRE1   pfet 0.50 0.15  1.15 PRE_B VDD BLB}
+    {XPRE_XMPRE0   pfet 0.42 0.15 -1.15 PRE_B BL  VDD}
+    {XPRE_XMEQ     pfet 0.84 0.15  0.0  PRE_B BL  BLB}
+    {XPRE_XMPRE1   pfet 0.42 0.15  1.15 PRE_B VDD BLB}
     {XSENSE_XMISO1 pfet 1.00 0.15  2.3  ISO   BLB SOB}
 } {
     {SO  0 {-2.1}}

@@ -66,7 +66,6 @@ XSAE FIREB SAE VDD VSS moiret_inv wn=5.00 wp=10.00
 XHLD0 FIREB HLD1 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLD1 HLD1  HLD2 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLD2 HLD2  HLD3 VDD VSS moiret_inv wn=0.42 wp=0.84
-XHLD3 HLD3  HLD4 VDD VSS moiret_inv wn=0.42 wp=0.84
 XHLDR HLD3  RDB  HLDR VDD VSS moiret_nor2 wn=0.42 wp=0.84
 * NAND2 1.26/8.0: 32 isolation gates and wire, about 55 fF, on the rising edge
 XISO  FIREB HLDR ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
@@ -77,17 +76,18 @@ XISO  FIREB HLDR ISO VDD VSS moiret_nand2 wn=1.26 wp=8.00
 XSRB  RDB   SRB  VDD VSS moiret_inv wn=0.84 wp=1.68
 
 * precharge
-* Precharge stays off while the clock is high, while the bitlines are
-* isolated, and until the word lines have followed WLEN down (three
-* long-channel gates, against the driver's two with their heavy load).
+* Precharge stays off while the clock is high and until the word lines have
+* followed WLEN down (three long-channel gates, against the driver's two with
+* their heavy load). It does not wait for isolation to open. The sense reset
+* is on SRB, so the bitlines are restored while the latch still holds, and
+* each sense node returns through isolation once SAE has fallen.
 XWLD0 WLEN WLD1 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
 XWLD1 WLD1 WLD2 VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
 XWLD2 WLD2 WLDB VDD VSS moiret_inv wn=0.42 wp=0.84 l=0.30
-XHOLD FIREB HLD4 HOLD VDD VSS moiret_nand2 wn=0.42 wp=0.42
-XPR0  CLKI HOLD IDLE VDD VSS moiret_nor2 wn=0.84 wp=3.36
+XPR0  CLKI IDLE VDD VSS moiret_inv wn=0.42 wp=0.84
 XPR1  WLDB IDLE PRB0 VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XPR2  PRB0 PR1  VDD VSS moiret_inv wn=0.60 wp=1.20
-* 1.2/2.4: 48 precharge gates and wire, about 65 fF
+* 1.2/2.4: 48 precharge gates and wire, about 75 fF
 XPR3  PR1  PRE_B VDD VSS moiret_inv wn=1.20 wp=2.40
 
 * write enable
