@@ -437,3 +437,11 @@ a reviewer outside the work.
        decode.
      - ``word_line_isolation``; A setup and hold in ``make timing``;
        ``read_access`` at every corner.
+   * - G9
+     - Without the hold gate FIREB is lighter and falls sooner, so every
+       word-line pulse is shorter, and under mismatch the code-0 pulse of
+       an sf_cold die no longer reaches half supply (as in G4).
+     - high
+     - FD0 is 0.60/1.20, which lengthens the word line's tail after
+       isolation.
+     - ``trim_offset`` and ``trim_code0_fails`` at every corner.

@@ -585,16 +585,29 @@ As above, and the sense amplifier's tail at 1.4 um, not kept  5.85
   the model and the trim rows follow. It was not kept, so the sense
   amplifier is as before.
 
+Taking the hold gate off FIREB made FIREB lighter, and with the new
+mismatch draws the code-0 word line of one sf_cold trim die no longer
+reached half supply (trim bench: ``pulse_ps_0 must be positive``) and that
+of another lasted 24 ps. Three changes were run on the same draws with
+``signoff sim`` at sf_cold. A weaker FIREB pull-down (NAND2 NMOS at 3.0
+and 2.4 um) delays isolation along with the word line's fall; at 2.4 um
+every die kept its code-0 pulse, but the model boundary of the fastest die
+rose to 0.119. FD1 at 1.0/2.0 lost two code-0 pulses. FD0 at 0.60/1.20
+lengthens the word line's tail after isolation, and every die kept a
+code-0 pulse of at least 119 ps, with model_boundary at most 0.090 and the
+smallest step 0.259 t_min. FD0 is 0.60/1.20.
+
 With precharge from the clock's fall, 0.42 um precharge devices and the
 0.84 um equalizer, the read bench at tt and code 3 drew 5.95 pJ a read
 (``signoff sim`` outside CI), and the phases deck needed 3.39 ns of low
 phase at ss_cold (``make timing``).
 
-The trim bench at ss_cold, where note 23 left the trim rows least margin,
-gave trim_ratio 1.41 to 1.60, the smallest step 0.276 t_min and
-model_boundary at most 0.098 on the final form (``signoff sim`` outside CI,
-8 dies). Each redrawn column orders its extracted devices differently, so
-the 8 dies are new mismatch draws again (offsets -14.8 to 18.2 mV at
-ss_cold), and their figures do not compare die by die with note 23's. The
-model boundary of 0.098 on one die is close to its limit of 0.1. Its cause
-was not examined on that die. Note 19 describes the model's known limit.
+On the final form the trim bench met every trim row at all five corners
+(``signoff sim`` outside CI, 8 dies a corner). At ss_cold, where note 23
+left the trim rows least margin, trim_ratio was 1.40 to 1.57, the smallest
+step 0.267 t_min and model_boundary at most 0.099. Each redrawn column
+orders its extracted devices differently, so the 8 dies are new mismatch
+draws again (offsets -14.8 to 18.2 mV at ss_cold), and their figures do
+not compare die by die with note 23's. The model boundary of 0.099 on one
+die is close to its limit of 0.1. Its cause was not examined on that die.
+Note 19 describes the model's known limit.

@@ -44,7 +44,9 @@ XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=4.00 wp=2.00
 * word-line enable
 * The word lines fall two gates after isolation closes, so that code 0
 * gives a whole word-line pulse that still reads no die.
-XFD0 FIREB FIREBN  VDD VSS moiret_inv wn=0.84 wp=1.68
+* FD0 0.60/1.20: its delay is the code-0 pulse's margin under mismatch. At
+* 0.84/1.68 one sf_cold trim die of 8 lost its code-0 pulse.
+XFD0 FIREB FIREBN  VDD VSS moiret_inv wn=0.60 wp=1.20
 XFD1 FIREBN FIREBD VDD VSS moiret_inv wn=1.50 wp=3.00
 * NAND4 4.0/2.52 with one input tied high, SET next to the output: both
 * edges of the enable are short, so a short code still gives a whole pulse
