@@ -17,14 +17,8 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
-34f983b on 2026-12-23 (SIGNOFF OPEN, every failing item on the pending list).
-Those runs are of the former output latch. The output latch set by the sense
-nodes, the sense reset and the isolation sequence of commit 459ef7e are
-described in section 2, and their CI figures are not in this datasheet yet,
-except where a section names a newer run.
-The CI run of commit 24abc5e on 2026-12-24, on the same circuits, gave the
-same figures and added the droop figures of Section 4, which are marked CI
-24abc5e. The plots of Sections 3 to 6 are drawn from that run.
+5894dc7 on 2026-12-24, which ended SIGNOFF PASS with nothing on the pending
+list. The plots of Sections 3 to 6 are drawn from that run.
 
 1. Ports
 ========
@@ -91,21 +85,22 @@ The setup and hold times below are at the pins, at half supply, the worse of
 both data directions (for A, word 7 to 8 and back). A negative setup time means
 that the input may change after the clock edge. They come from ``make timing``
 (schematic decks of the control, registers, decoder, delay line and row drivers
-with the columns as lumped loads), run on commit 459ef7e, and are kept in
+with the columns as lumped loads), run on commit 5894dc7, and are kept in
 doc/timing.csv.
 
 =====  ===============  ===============  ===============  ===============  ===============
 Input  tt               ss_hot           ss_cold          ff_cold          sf_cold
 =====  ===============  ===============  ===============  ===============  ===============
-A      -84 / 120 ps     -122 / 176 ps    -118 / 180 ps    -62 / 86 ps      -105 / 150 ps
-D      -230 / 275 ps    -341 / 395 ps    -342 / 408 ps    -166 / 202 ps    -294 / 340 ps
-WE     -10 / 124 ps     -1 / 174 ps      17 / 178 ps      -19 / 89 ps      -14 / 152 ps
-CE     -83 / 120 ps     -122 / 176 ps    -118 / 176 ps    -58 / 86 ps      -101 / 150 ps
+A      -83 / 120 ps     -118 / 176 ps    -114 / 172 ps    -58 / 86 ps      -96 / 146 ps
+D      -213 / 249 ps    -307 / 361 ps    -311 / 374 ps    -153 / 180 ps    -281 / 327 ps
+WE     -82 / 114 ps     -119 / 170 ps    -110 / 169 ps    -60 / 80 ps      -97 / 148 ps
+CE     -79 / 120 ps     -114 / 167 ps    -109 / 168 ps    -58 / 86 ps      -96 / 146 ps
 =====  ===============  ===============  ===============  ===============  ===============
 
-Each entry is setup / hold. WE sets the data-register clock gate as well as its
-register, which is why it alone needs setup. D is held about 150 ps longer than
-the other inputs because the data registers take the gated clock.
+Each entry is setup / hold. D is held 100 to 200 ps longer than the other
+inputs because the data registers take the gated clock. The data-register
+clock is held high outside writes, so the read case of WE is judged on WEN
+and SAE alone, and WE needs no more setup than the other inputs.
 
 3.2 Clock phases
 ----------------
@@ -121,17 +116,18 @@ columns lumped.
 ========================================  =======  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold  sf_cold
 ========================================  =======  =======  =======  =======  =======
-Shortest high phase at code 15 (ns)       2.54     3.70     3.58     1.65     3.00
-Shortest low phase (ns)                   2.16     3.03     3.23     1.63     2.93
-CLK fall to precharge on (ns)             1.38     1.98     2.07     1.01     1.74
+Shortest high phase at code 15 (ns)       2.59     3.73     3.71     1.69     2.98
+Shortest low phase (ns)                   2.22     3.08     3.38     1.65     3.26
+CLK fall to precharge on (ns)             0.34     0.49     0.45     0.26     0.40
 ========================================  =======  =======  =======  =======  =======
 
 The clock of every bench is 8 ns with a 50% duty cycle, so the 4 ns phases
-keep 0.30 ns of margin at the slowest corner in the high phase and 0.77 ns in
-the low phase. The low phase is longer than before the output latch took the
-sense nodes directly, because within reads the sense nodes return to the rail
-through isolation alone. At code 15 and the slow corners Q settles about 1 ns
-after the falling edge. This is allowed, because SAE falls later still.
+keep 0.27 ns of margin at the slowest corner in the high phase and 0.62 ns in
+the low phase. Precharge starts as the clock falls, while the sense latch
+still holds, and the low phase is set by the pair coming within 5 mV after
+each sense node has returned to the rail through isolation. At code 15 and
+the slow corners Q settles about 1 ns after the falling edge. This is
+allowed, because SAE falls later still.
 
 3.3 Read access
 ---------------
@@ -152,19 +148,21 @@ code of the search's rule on trim die 1 is given for comparison.
 Figure                                       tt       ss_hot   ss_cold  ff_cold  sf_cold
 ===========================================  =======  =======  =======  =======  =======
 Code (model search, 100 mV die)              3        3        3        3        3
-Code (rule on trim die 1)                    2        3        3        2        2
-CLK to START                                 0.72     1.06     1.15     0.50     0.94
-START to WLEN                                0.40     0.55     0.58     0.26     0.49
-WLEN to word line at 50%                     0.13     0.18     0.19     0.08     0.17
-Word-line pulse                              0.57     0.82     0.81     0.42     0.65
-DLY to SAE                                   0.18     0.24     0.25     0.13     0.23
-SAE to the last Q bit                        0.50     0.73     0.76     0.35     0.67
-Access, CLK to every Q bit within 10%        2.02     2.93     3.09     1.40     2.58
+Code (rule on trim die 1)                    3        3        3        3        3
+CLK to START                                 0.71     1.06     1.13     0.49     0.91
+START to WLEN                                0.39     0.55     0.57     0.25     0.48
+WLEN to word line at 50%                     0.13     0.18     0.20     0.09     0.18
+Word-line pulse                              0.59     0.83     0.82     0.43     0.68
+DLY to SAE                                   0.12     0.17     0.17     0.08     0.15
+SAE to the last Q bit                        0.60     0.89     0.94     0.42     0.85
+Access, CLK to every Q bit within 10%        2.05     3.01     3.17     1.42     2.66
 ===========================================  =======  =======  =======  =======  =======
 
 Every bit of the pattern read right at every corner (pattern_errors, 0 bits).
-The worst access, 3.09 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
-stretch goal.
+The worst access, 3.17 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
+stretch goal. SAE to the last Q bit is about 0.1 to 0.2 ns longer than with
+the former 1.0/2.0 Q buffer and 0.84 um latch stacks, which were made smaller
+for read energy.
 
 .. image:: read_access.png
 
@@ -174,26 +172,30 @@ stretch goal.
 Energy is taken from the supply over a whole clock cycle, averaged over the
 reads and over the writes of the pattern, at the read bench's code (CI, read
 bench, whole macro with the extracted column). The specification's limit on
-read energy at typical is 6 pJ, and it is not met. At the searched code the
-selected bitlines and the sense nodes swing fully, because the word line
-stays up for about 0.3 ns after isolation closes so that code 0 still gives
-a whole pulse (failure note 'Output latch without a fight, and the bitline
-floor').
+read energy at typical is 6 pJ, and it is met with 5.95 pJ. The selected
+bitlines and the sense nodes still swing fully at the searched code, because
+the word line stays up for about 0.3 ns after isolation closes so that code 0
+still gives a whole pulse (failure note 'Output latch without a fight, and
+the bitline floor'). The energy was brought under the limit by the output
+latch set by the sense nodes and by sizing each device that switches on
+every read to its load (failure note 'Read energy still above 6 pJ with the
+new output latch').
 
 The table below gives the supply energy per access.
 
 ===========================  =======  =======  =======  =======  =======
 Figure                       tt       ss_hot   ss_cold  ff_cold  sf_cold
 ===========================  =======  =======  =======  =======  =======
-Read energy (pJ)             8.83     7.35     6.92     10.52    6.71
-Write energy (pJ)            8.45     6.44     5.07     11.94    4.94
+Read energy (pJ)             5.95     4.88     4.65     7.10     4.56
+Write energy (pJ)            5.58     4.68     4.28     6.74     4.17
 ===========================  =======  =======  =======  =======  =======
 
 Write energy has no limit in the specification.
 
 The table below gives the read energy of each block at tt and code 3,
 against the plan's budget (``make energy`` on the read run of CI 24abc5e,
-doc/energy.rst).
+doc/energy.rst). It is of the circuits of that run, before the output latch
+and sizing changes, and has not been redrawn for CI 5894dc7.
 
 =========================================  ========  ========
 Block                                      pJ        Budget
@@ -210,8 +212,8 @@ The selected bitline swings fully in every read at the searched code. The
 table below gives the largest fall of a bitline of columns 0, 7 and 15 below
 its level as the word line rises, over the pattern's reads, and the trim
 die's sense-pair differential toward the stored value as isolation closes at
-the same code (CI 24abc5e, read bench). The sense nodes carry 11.1 fF of
-extracted wire each, and the bitlines 10.6 and 10.5 fF (extraction of the drawn
+the same code (CI, read bench). The sense nodes carry 9.60 and 9.61 fF of
+extracted wire, and the bitlines 10.41 and 10.27 fF (extraction of the drawn
 column in that run). Figure
 read_bitlines.png shows column 0, SAE and the word line through the first
 read at tt.
@@ -219,8 +221,8 @@ read at tt.
 =====================================  =======  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold  sf_cold
 =====================================  =======  =======  =======  =======  =======
-Bitline droop (mV)                     1901     1645     1719     2115     1740
-Sense pair at isolation close (mV)     467      356      323      480      312
+Bitline droop (mV)                     1860     1617     1667     2062     1680
+Sense pair at isolation close (mV)     463      339      308      528      300
 =====================================  =======  =======  =======  =======  =======
 
 .. image:: read_bitlines.png
@@ -241,13 +243,13 @@ at every corner. The figures over the 8 dies of each corner are given below
 ======================================  ============  ============  ============  ============  ============
 Figure                                  tt            ss_hot        ss_cold       ff_cold       sf_cold
 ======================================  ============  ============  ============  ============  ============
-t_min (ps)                              233 to 358    391 to 524    363 to 533    181 to 258    288 to 438
-Code-0 pulse (ps)                       145 to 173    227 to 272    240 to 276    105 to 123    144 to 193
-Code-15 pulse (ps)                      2098 to 2247  3086 to 3239  2823 to 3001  1371 to 1486  2274 to 2490
-Smallest step over t_min                0.35          0.33          0.30          0.32          0.31
-Largest step over t_min                 0.74          0.59          0.61          0.72          0.73
-Code chosen on the die's model          2 (6), 3 (2)  2 (6), 3 (2)  2 (5), 3 (3)  2 (6), 3 (2)  2 (5), 3 (3)
-Pulse over t_min at that code           1.49 to 1.98  1.32 to 1.71  1.38 to 1.78  1.46 to 1.89  1.44 to 1.89
+t_min (ps)                              299 to 399    449 to 566    502 to 600    222 to 286    421 to 502
+Code-0 pulse (ps)                       128 to 191    192 to 296    212 to 303    98 to 141     119 to 229
+Code-15 pulse (ps)                      2094 to 2232  3038 to 3256  2766 to 3025  1384 to 1463  2250 to 2470
+Smallest step over t_min                0.32          0.31          0.27          0.28          0.26
+Largest step over t_min                 0.63          0.55          0.44          0.61          0.53
+Code chosen on the die's model          2 (3), 3 (5)  2 (2), 3 (6)  3 (8)         2 (2), 3 (6)  3 (8)
+Pulse over t_min at that code           1.27 to 1.65  1.37 to 1.62  1.40 to 1.57  1.28 to 1.60  1.36 to 1.57
 ======================================  ============  ============  ============  ============  ============
 
 Every die fails at code 0 and none fails above code 1, so no die raises the
@@ -270,8 +272,8 @@ sample.
 ============================================================  ========  ==========  ===================
 Figure                                                        Value     Limit       Where
 ============================================================  ========  ==========  ===================
-Sense offset, largest of 30 samples, 2 ns to resolve          28.7 mV   100 mV max  ss_cold
-SO and SOB apart 1.5 ns after precharge starts                0.09 mV   50 mV max   ss_cold
+Sense offset, largest of 30 samples, 2 ns to resolve          29.3 mV   100 mV max  ss_cold
+SO and SOB apart 1.5 ns after precharge starts                0.22 mV   50 mV max   ss_cold
 Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV min   sf_cold
 ============================================================  ========  ==========  ===================
 
@@ -282,7 +284,7 @@ Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV mi
 
 One column, with 16 bit cells, precharge, write driver, sense amplifier and
 output latch, is drawn in Magic and is clean in DRC and LVS. Its bounding box is
-7.48 um by 75.66 um, 566 um2 (CI, column configuration). The output buffer has
+7.48 um by 74.49 um, 557 um2 (CI, column configuration). The output buffer has
 a row of its own below the latch rows, so that the latch and the sense
 amplifier are mirrored about the column's middle. The row periphery, control
 and delay line are not drawn, so no area is given for the whole macro.
@@ -297,10 +299,11 @@ ports. It reads a parameter file written for each corner by the read bench's
 block simulations of that corner: the path deck (clock to START, and clock
 fall to output-latch close) and trim die 1. The files of the five corners are
 committed as model/moiret_<corner>.params, copied by ``make model-params``
-from the read runs of CI 24abc5e, so that the model runs without a sign-off
+from the read runs of CI 5894dc7, so that the model runs without a sign-off
 run. The read bench prints the largest difference of one parameter between
-its fresh file and the committed one (model_params_diff_pct), 0% at every
-corner in the CI run of 494fb7d. A read of row R at code K, bit B
+its fresh file and the committed one (model_params_diff_pct). In the CI run
+of 5894dc7 it was 182 to 199%, because the files then committed were of the
+former circuits. A read of row R at code K, bit B
 storing V, follows the equations below.
 
 =============  ===============================================================
@@ -330,27 +333,22 @@ asks the access time within 10% at every corner.
 ==========================================  =======  =======  =======  =======  =======
 Figure                                      tt       ss_hot   ss_cold  ff_cold  sf_cold
 ==========================================  =======  =======  =======  =======  =======
-Access, transistors (ns)                    2.02     2.93     3.09     1.40     2.58
-Access, model (ns)                          1.96     2.87     3.01     1.38     2.53
-Model error (%)                             3.0      2.2      2.3      1.7      1.7
-Largest boundary error over t_min, 8 dies   0.057    0.094    0.092    0.037    0.112
+Access, transistors (ns)                    2.05     3.01     3.17     1.42     2.66
+Access, model (ns)                          1.96     2.88     3.02     1.36     2.54
+Model error (%)                             4.5      4.2      4.6      3.7      4.5
+Largest boundary error over t_min, 8 dies   0.082    0.080    0.099    0.069    0.090
 ==========================================  =======  =======  =======  =======  =======
 
 The model's shortest passing pulse lies within 0.1 t_min of the transistors'
-on 39 of the 40 dies. Die 2 at sf_cold is at 0.112, an open item. At its
-boundary the word line is still rising while isolation closes, and the
-cell's bitline slew grows about threefold through the window, which the
-model's one slew for each cell does not follow.
+on all 40 dies. The largest error, 0.099 on die 3 at ss_cold, is close to
+the limit. Where a die's boundary falls while the word line is still rising
+as isolation closes, the cell's bitline slew grows through the window, which
+the model's one slew for each cell does not follow (failure note 'Model
+boundary beyond 0.1 t_min on one sf_cold die').
 
 9. Open items
 =============
 
-The rows below are not met. They are listed in signoff/pending with their
-reasons.
-
-===================================  ==========  ===============  =============================================
-Row                                  Limit       Figure           Note
-===================================  ==========  ===============  =============================================
-read_energy                          6 pJ max    8.83 pJ at tt    three attempts recorded, causes in section 4
-model_boundary (project)             0.1 max     0.112 (sf_cold)  one die of 40, recorded in the failure notes
-===================================  ==========  ===============  =============================================
+No row of the specification or of the project is open, and signoff/pending
+is empty. The stretch row on access time, 2.5 ns, is missed at ss_hot,
+ss_cold and sf_cold (3.17 ns at ss_cold), and gates nothing.

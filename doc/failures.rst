@@ -597,10 +597,10 @@ lengthens the word line's tail after isolation, and every die kept a
 code-0 pulse of at least 119 ps, with model_boundary at most 0.090 and the
 smallest step 0.259 t_min. FD0 is 0.60/1.20.
 
-With precharge from the clock's fall, 0.42 um precharge devices and the
-0.84 um equalizer, the read bench at tt and code 3 drew 5.95 pJ a read
-(``signoff sim`` outside CI), and the phases deck needed 3.39 ns of low
-phase at ss_cold (``make timing``).
+On the final form, with precharge from the clock's fall, 0.42 um
+precharge devices, the 0.84 um equalizer and FD0 at 0.60/1.20, the read
+bench at tt and code 3 drew 5.95 pJ a read (CI run of 5894dc7), and ``make
+timing`` on the same commit needed a low phase of 3.38 ns at ss_cold.
 
 On the final form the trim bench met every trim row at all five corners
 (``signoff sim`` outside CI, 8 dies a corner). At ss_cold, where note 23

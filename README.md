@@ -18,8 +18,9 @@ the kit's device generators, and every bench that places the column simulates it
 The resolved sense nodes set the output latch directly, a NAND latch with no enable, so both nodes
 must be high whenever the column is not sensing. The sense reset (SRB) follows the registered read
 flag and holds them high through writes, idle cycles and a stopped clock, and isolation stays closed
-outside read cycles so that a written bitline never reaches them. Within reads the precharge
-restores the sense nodes through isolation, and SRB does not switch.
+outside read cycles so that a written bitline never reaches them. Within reads SRB does not
+switch. Precharge starts as the clock falls, and each sense node returns through isolation and its
+bitline once SAE has fallen.
 
 ## Block diagram
 
@@ -43,65 +44,54 @@ restores the sense nodes through isolation, and SRB does not switch.
 
 ## Results
 
-The output latch, the sense reset and the isolation sequence changed in commit 459ef7e (failure
-note 'Output latch set by the sense nodes, and the energy that remains'). The tables below are still
-those of the former circuits. The CI run of 2026-12-24 on commit 010335b, `.ci/run` in a fresh
-clone with an empty HOME, ran the new circuits and ended `SIGNOFF OPEN` in 2320 s, with read energy
-at 6.53 pJ at tt, read access from 1.35 ns (ff_cold) to 3.00 ns (ss_cold), the column clean in DRC
-and LVS, and every other row met. Runs of the same circuits with `signoff sim` before it gave the
-trim rows at all five corners (8 dies a corner, trim_ratio 1.208 to 1.70, model_boundary at most
-0.096), sense_offset 29.3 mV at ss_cold, bitline_equalize 0.3 to 1.5 mV and a column of 566 um2.
-The other figures of the tables below were not redrawn from that run. The committed
-model parameter files are also of the former circuits until `make model-params` is run on a new
-sign-off, so the read bench's model_parameter_drift is not 0.
-
-The tables below are from the CI run of 2026-12-23 on commit 34f983b, `.ci/run` in a fresh clone
-with an empty HOME, signoff running four runs at a time on 8 cores. It ended `SIGNOFF OPEN`, with
-every failing item on the pending list, in 2408 s. The macro benches (pattern, read, trim, stopped)
-simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire
-loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
-datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
-model. Rows marked pending are listed with their reasons in `signoff/pending`. The CI runs of
-2026-12-24 on commits 97350a7 and 24abc5e, whose circuits are those of 34f983b and whose benches
-differ from them by the shared trim-die characterisation of cceeed6 and, in 24abc5e, by the droop
-figures, gave every figure in their values.csv equal to the tables below and ended `SIGNOFF OPEN`
-in 2537 s and 2597 s. The droop and sense-pair figures below are from the CI run of 24abc5e. The CI
-run of 494fb7d, which adds the committed model parameter files, gave the same figures, a model
-parameter drift of 0% at every corner, and ended `SIGNOFF OPEN` in 2597 s.
+The tables below are from the CI run of 2026-12-24 on commit 5894dc7, `.ci/run` in a fresh clone
+with an empty HOME, signoff running four runs at a time on 8 cores. It ended `SIGNOFF PASS` for both
+configurations, with nothing on the pending list, in 3193 s. The macro benches (pattern, read,
+trim, stopped) simulate the extracted drawn column inside the schematic rest of the macro, with
+estimated wire loads outside the columns. The sense, read-SNM, leakage and delay-line benches are
+schematic. The datasheet (doc/datasheet.rst) gives the same figures by corner with the interface
+timing and the model. Read energy came under the specification's 6 pJ with the output latch set by
+the sense nodes (commit 459ef7e) and the sizing of commit 6a14bb2 (failure notes 'Output latch set
+by the sense nodes, and the energy that remains' and 'Read energy still above 6 pJ with the new
+output latch').
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, pattern bit errors at code 15 | 0 | 0 bits | tt | met |
 | pattern_errors at the searched code | 0 | 0 bits | every corner | met |
-| read_access at the searched code | at most 3.5 ns | 1.40 to 3.09 ns | ff_cold to ss_cold | met |
+| read_access at the searched code | at most 3.5 ns | 1.42 to 3.17 ns | ff_cold to ss_cold | met |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
-| sense_offset, largest of 30 samples | at most 100 mV | 28.7 mV | ss_cold | met |
-| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.32 to 1.98 | every corner | met |
-| read_energy at the searched code | at most 6 pJ | 8.83 pJ | tt | pending |
-| model_agreement, model access against transistors | at most 10% | 1.7 to 3.0% | every corner | met |
+| sense_offset, largest of 30 samples | at most 100 mV | 29.3 mV | ss_cold | met |
+| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.27 to 1.65 | every corner | met |
+| read_energy at the searched code | at most 6 pJ | 5.95 pJ | tt | met |
+| model_agreement, model access against transistors | at most 10% | 3.7 to 4.6% | every corner | met |
 | trim_bench, failed checks of the search's bench | 0 | 0 | Icarus | met |
 | trim_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
 | trim_setup_slack, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns | routed trim logic | met |
 | trim_hold_slack, slow and fast Liberty, 5% derate | at least 0 | 0.158 ns | routed trim logic | met |
 | trim_route, detailed-route violations | 0 | 0 | routed trim logic | met |
-| read_access_stretch | at most 2.5 ns | 2.93 and 3.09 ns | ss_hot, ss_cold | missed (stretch) |
+| read_access_stretch | at most 2.5 ns | 3.01, 3.17 and 2.66 ns | ss_hot, ss_cold, sf_cold | missed (stretch) |
 | array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
-| column_area | none | 600 um2 | drawn column | measured (stretch) |
-| bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1645 to 2115 mV | ss_hot to ff_cold | measured |
-| sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 312 to 480 mV | sf_cold to ff_cold | measured |
-| model_parameter_drift (project), fresh model parameters against the committed file | none | 0% | every corner (CI run of 494fb7d) | measured |
-| model_boundary (project), model t_min against transistors | at most 0.1 | 0.112 | sf_cold die 2 | pending |
+| column_area | none | 557 um2 | drawn column | measured (stretch) |
+| bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1617 to 2062 mV | ss_hot to ff_cold | measured |
+| sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 300 to 528 mV | sf_cold to ff_cold | measured |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 182 to 199% | every corner, against files of the former circuits | measured |
+| model_boundary (project), model t_min against transistors | at most 0.1 | 0.099 | ss_cold die 3 | met |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
-| trim_offset (project), code-0 pulse | at least 1 ps | 105 to 276 ps | every corner | met |
+| trim_offset (project), code-0 pulse | at least 1 ps | 98 to 303 ps | every corner | met |
 | trim_code0_fails (project) | 1 | 1 on every die | every corner | met |
-| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.304 | ss_cold | met |
-| trim_step_max (project), largest step over t_min | at most 0.75 | 0.737 | tt | met |
-| word_line_load_match (project) | at most 5% | 0.85 and 0.90% | ss_hot, ss_cold | met |
-| sense_reset (project), SO and SOB apart | at most 50 mV | 0.09 mV | ss_cold, 30 samples | met |
+| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.259 | sf_cold | met |
+| trim_step_max (project), largest step over t_min | at most 0.75 | 0.628 | tt | met |
+| word_line_load_match (project) | at most 5% | 1.10 and 3.46% | ss_hot, ss_cold | met |
+| sense_reset (project), SO and SOB apart | at most 50 mV | 0.22 mV | ss_cold, 30 samples | met |
 | stopped_clock (project) | 1 | 1 | tt, ff_cold | met |
-| word_line_isolation (project) | at most 0.2 V | 0.016 V | tt | met |
+| word_line_isolation (project) | at most 0.2 V | 0.015 V | tt | met |
 | delay_line_reset (project) | 1 | 1 | every corner | met |
-| bitline_equalize (column, extracted) | at most 5 mV | 0.70 to 0.86 mV | tt, ss_cold, ff_cold | met |
+| bitline_equalize (column, extracted) | at most 5 mV | 1.43 to 1.66 mV | tt, ss_cold, ff_cold | met |
+
+The committed model parameter files were copied from the read runs of this CI run afterwards
+(`make model-params`), so the drift above compares the fresh files with those of the former
+circuits.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
@@ -122,19 +112,19 @@ latch without a fight, and the bitline floor').
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
 | Code (model search) | 3 | 3 | 3 | 3 | 3 |
-| Code (rule on trim die 1) | 2 | 3 | 3 | 2 | 2 |
-| CLK to START | 0.72 | 1.06 | 1.15 | 0.50 | 0.94 |
-| START to WLEN | 0.40 | 0.55 | 0.58 | 0.26 | 0.49 |
-| WLEN to word line at 50% | 0.13 | 0.18 | 0.19 | 0.08 | 0.17 |
-| Word-line pulse | 0.57 | 0.82 | 0.81 | 0.42 | 0.65 |
-| DLY to SAE | 0.18 | 0.24 | 0.25 | 0.13 | 0.23 |
-| SAE to the last Q bit | 0.50 | 0.73 | 0.76 | 0.35 | 0.67 |
-| Access (CLK to every Q bit within 10%) | 2.02 | 2.93 | 3.09 | 1.40 | 2.58 |
-| Model access | 1.96 | 2.87 | 3.01 | 1.38 | 2.53 |
-| Energy per read (pJ) | 8.83 | 7.35 | 6.92 | 10.52 | 6.71 |
-| Bitline droop (mV) | 1901 | 1645 | 1719 | 2115 | 1740 |
-| Sense pair at isolation close, trim die 1 (mV) | 467 | 356 | 323 | 480 | 312 |
-| Energy per write (pJ) | 8.45 | 6.44 | 5.07 | 11.94 | 4.94 |
+| Code (rule on trim die 1) | 3 | 3 | 3 | 3 | 3 |
+| CLK to START | 0.71 | 1.06 | 1.13 | 0.49 | 0.91 |
+| START to WLEN | 0.39 | 0.55 | 0.57 | 0.25 | 0.48 |
+| WLEN to word line at 50% | 0.13 | 0.18 | 0.20 | 0.09 | 0.18 |
+| Word-line pulse | 0.59 | 0.83 | 0.82 | 0.43 | 0.68 |
+| DLY to SAE | 0.12 | 0.17 | 0.17 | 0.08 | 0.15 |
+| SAE to the last Q bit | 0.60 | 0.89 | 0.94 | 0.42 | 0.85 |
+| Access (CLK to every Q bit within 10%) | 2.05 | 3.01 | 3.17 | 1.42 | 2.66 |
+| Model access | 1.96 | 2.88 | 3.02 | 1.36 | 2.54 |
+| Energy per read (pJ) | 5.95 | 4.88 | 4.65 | 7.10 | 4.56 |
+| Bitline droop (mV) | 1860 | 1617 | 1667 | 2062 | 1680 |
+| Sense pair at isolation close, trim die 1 (mV) | 463 | 339 | 308 | 528 | 300 |
+| Energy per write (pJ) | 5.58 | 4.68 | 4.28 | 6.74 | 4.17 |
 
 The trim bench finds each die's shortest passing word-line pulse t_min (time above half the
 supply, all 32 cases of the column), characterises the die for the model, and runs the search on
@@ -142,27 +132,31 @@ the die's model. Its figures over the 8 dies of each corner are given below.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_min (ps) | 233 to 358 | 391 to 524 | 363 to 533 | 181 to 258 | 288 to 438 |
-| Model t_min (ps) | 241 to 352 | 355 to 511 | 333 to 533 | 183 to 255 | 271 to 454 |
-| Largest model error over t_min | 0.057 | 0.094 | 0.092 | 0.037 | 0.112 |
-| Code-0 pulse (ps) | 145 to 173 | 227 to 272 | 240 to 276 | 105 to 123 | 144 to 193 |
-| Code on the die's model | 2 (6 dies), 3 (2) | 2 (6), 3 (2) | 2 (5), 3 (3) | 2 (6), 3 (2) | 2 (5), 3 (3) |
-| Pulse over t_min | 1.49 to 1.98 | 1.32 to 1.71 | 1.38 to 1.78 | 1.46 to 1.89 | 1.44 to 1.89 |
+| t_min (ps) | 299 to 399 | 449 to 566 | 502 to 600 | 222 to 286 | 421 to 502 |
+| Model t_min (ps) | 295 to 373 | 413 to 536 | 452 to 562 | 225 to 274 | 383 to 483 |
+| Largest model error over t_min | 0.082 | 0.080 | 0.099 | 0.069 | 0.090 |
+| Code-0 pulse (ps) | 128 to 191 | 192 to 296 | 212 to 303 | 98 to 141 | 119 to 229 |
+| Code on the die's model | 2 (3 dies), 3 (5) | 2 (2), 3 (6) | 3 (8) | 2 (2), 3 (6) | 3 (8) |
+| Pulse over t_min | 1.27 to 1.65 | 1.37 to 1.62 | 1.40 to 1.57 | 1.28 to 1.60 | 1.36 to 1.57 |
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
 at ss_hot and ss_cold, the stopped clock, and the dies of every process at their fused code over
-supply and temperature, on commit 459ef7e, four runs at a time (doc/crossings.rst, with the slow,
+supply and temperature, on commit 5894dc7, four runs at a time (doc/crossings.rst, with the slow,
 fast and skewed dies also in doc/fused_code.rst). All 121 runs met their rows, and every die kept
 at least 1.27 times its t_min with no bit error, so the trim procedure adds no guard code. `make
 timing` measured setup, hold and the shortest clock phases on the same commit (doc/timing.csv): the
-high phase needs 3.70 ns at ss_hot and the low phase 3.23 ns at ss_cold, so Q is resolved at code
+high phase needs 3.73 ns at ss_hot and the low phase 3.38 ns at ss_cold, so Q is resolved at code
 15 within the 4 ns high phase and the pair is restored within the low phase.
 
 ## CI time
 
 The time of each bench in the CI run of 010335b, taken from its run folders (first to last file
 written), is given below. Four runs shared the 8 cores at a time. Each fault is one rerun folder.
+The CI run of 5894dc7 runs the same benches on the same decks, with smaller devices in the column
+and the control, but it shared the machine with `make timing` for its first 40 minutes and with
+`make crossings` for its last 15. Its folders add up to 199 run-minutes, with the read at ff_cold
+the longest at 24.2 minutes, which is not a measure of CI alone, so the table is kept from 010335b.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
@@ -226,7 +220,7 @@ means that every failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 24abc5e (`make model-params`) |
+| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 5894dc7 (`make model-params`) |
 | rtl/ | the trim search, synthesisable SystemVerilog |
 | tb/ | Icarus testbenches of the model and the trim search |
 | flow/ | the trim search's OpenROAD flow settings and constraints |
