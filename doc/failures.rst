@@ -607,7 +607,7 @@ On the final form the trim bench met every trim row at all five corners
 left the trim rows least margin, trim_ratio was 1.40 to 1.57, the smallest
 step 0.267 t_min and model_boundary at most 0.099. Each redrawn column
 orders its extracted devices differently, so the 8 dies are new mismatch
-draws again (offsets -14.8 to 18.2 mV at ss_cold), and their figures do
+draws again (offsets -14.7 to 18.1 mV at ss_cold), and their figures do
 not compare die by die with note 23's. The model boundary of 0.099 on one
 die is close to its limit of 0.1. Its cause was not examined on that die.
 Note 19 describes the model's known limit.
