@@ -349,6 +349,9 @@ boundary beyond 0.1 t_min on one sf_cold die').
 9. Open items
 =============
 
-No row of the specification or of the project is open, and signoff/pending
-is empty. The stretch row on access time, 2.5 ns, is missed at ss_hot,
-ss_cold and sf_cold (3.17 ns at ss_cold), and gates nothing.
+No row of the specification is open. The project's CI-time budget is
+missed: about 191 run-minutes and a longest run of 25.9 minutes (CI run of
+be62024), against a 2-core estimate of 100 minutes and 25 minutes. It stands
+in signoff/pending as ci_time. The stretch row on access time, 2.5 ns, is
+missed at ss_hot, ss_cold and sf_cold (3.17 ns at ss_cold), and gates
+nothing.

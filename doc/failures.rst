@@ -611,3 +611,21 @@ draws again (offsets -14.7 to 18.1 mV at ss_cold), and their figures do
 not compare die by die with note 23's. The model boundary of 0.099 on one
 die is close to its limit of 0.1. Its cause was not examined on that die.
 Note 19 describes the model's known limit.
+
+25. CI over its time budget again
+=================================
+
+The CI run of be62024, alone on the machine in a fresh clone, came to about
+191 run-minutes in the README's CPU table, a 2-core estimate of about 106
+minutes against 100, with the read at ff_cold the longest run at 25.9
+minutes against 25. The CI run of 010335b, whose benches are the same, had
+come to 143 minutes and 18.1 minutes. Every bench took longer, including
+the schematic sense bench (9 s a sample against 6 s) and the read-SNM bench
+(8 s against 6 s), whose circuits did not change, and the pattern bench
+(715 s against 580 s). The CI runs of 5894dc7 and 78fe431, which shared the
+machine with other runs, came to 199 and 185 run-minutes. The cause of the
+slower runs was not isolated, as in note 21. The budget is missed and
+stands on the pending list as ci_time. Fewer trim dies or a shorter
+characterisation in the read bench are the levers named in note 21, and
+neither has been tried.
+

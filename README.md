@@ -151,36 +151,37 @@ high phase needs 3.73 ns at ss_hot and the low phase 3.38 ns at ss_cold, so Q is
 
 ## CI time
 
-The time of each bench in the CI run of 010335b, taken from its run folders (first to last file
-written), is given below. Four runs shared the 8 cores at a time. Each fault is one rerun folder.
-The CI run of 5894dc7 runs the same benches on the same decks, with smaller devices in the column
-and the control, but it shared the machine with `make timing` for its first 40 minutes and with
-`make crossings` for its last 15. Its folders add up to 199 run-minutes, with the read at ff_cold
-the longest at 24.2 minutes, which is not a measure of CI alone, so the table is kept from 010335b.
+The time of each bench in the CI run of be62024, taken from its run folders (first to last file
+written), is given below. It ran alone on the machine, a fresh clone with an empty HOME, with four
+runs sharing the 8 cores at a time, and ended `SIGNOFF PASS` in 3106 s. Each fault is one rerun
+folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 4 | 4 | 0.2 |
-| delayline | 5 | 10 | 10 | 0.8 |
-| leakage | 1 | 6 | 6 | 0.1 |
-| pattern | 1 | 580 | 580 | 9.7 |
-| read | 5 | 739 | 1084 | 61.6 |
-| rsnm | 30 | 6 | 7 | 3.0 |
-| sense | 30 | 6 | 7 | 3.1 |
-| stopped | 2 | 9 | 11 | 0.3 |
-| trim | 40 | 88 | 138 | 59.0 |
-| trim_flow | 1 | 83 | 83 | 1.4 |
-| trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 183 | 183 | 3.0 |
-| fault trim_bits_swapped (delay line) | 1 | 49 | 49 | 0.8 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
+| column (column.toml) | 3 | 6 | 8 | 0.3 |
+| delayline | 5 | 13 | 16 | 1.1 |
+| leakage | 1 | 11 | 11 | 0.2 |
+| pattern | 1 | 715 | 715 | 11.9 |
+| read | 5 | 975 | 1552 | 81.3 |
+| rsnm | 30 | 8 | 11 | 4.2 |
+| sense | 30 | 9 | 11 | 4.3 |
+| stopped | 2 | 13 | 17 | 0.4 |
+| trim | 40 | 118 | 177 | 78.6 |
+| trim_flow | 1 | 129 | 129 | 2.1 |
+| trim_logic, trim_reset | 2 | 1 | 2 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 283 | 283 | 4.7 |
+| fault trim_bits_swapped (delay line) | 1 | 70 | 70 | 1.2 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 143 minutes, and the longest run (read at ff_cold) took 18.1 minutes. The CI of
+The total is about 191 minutes, and the longest run (read at ff_cold) took 25.9 minutes. The CI of
 cceeed6 took 4960 s on two cores of this machine (`taskset -c 0,1`, clean clone, empty HOME), 165
 run-minutes two at a time against 149 in its 8-core table, or 1.11 times. The 2-core estimate is the
 table's run-minutes times 1.11 over 2, which must stay within 100 minutes with the longest run
-within 25 minutes in the table. Here it is about 79 minutes. The same benches with eight runs at
-once (CI run of fe79177) came to 174 minutes in this table, so signoff runs at most four at a time.
+within 25 minutes in the table. Here it is about 106 minutes, and the longest run is 0.9 minutes
+over, so both are missed and stand on the pending list as `ci_time` (failure note 'CI over its time
+budget again'). The CI run of 010335b, whose benches are the same, came to 143 minutes and 18.1
+minutes in this table. The same benches with eight runs at once (CI run of fe79177) came to 174
+minutes in this table, so signoff runs at most four at a time.
 
 ## Use
 
