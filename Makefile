@@ -15,6 +15,10 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && echo 4 || echo $$n)
 
 .PHONY: all test pytest signoff stimulus layout pattern read sense rsnm trim leakage delayline clean
 
+# A generator that fails part way must not leave a stimulus file that looks
+# up to date to the next make.
+.DELETE_ON_ERROR:
+
 all: stimulus
 
 # ----------------------------------------------------------------------------

@@ -147,13 +147,25 @@ def test_deck_runs_on_the_copy_and_saves_every_block():
     assert ".include /out/moiret_macro.spice" in deck
     assert "/tree/spice/moiret_macro.spice" not in deck
     for kept in (".include /run/cells.spice", ".include /tree/benches/pattern_stimulus.sp",
-                 ".options klu", "set num_threads=1", "tran 0.1n $&pattern_stop"):
+                 "set num_threads=1", "tran 0.1n $&pattern_stop"):
         assert kept in deck
+    assert "klu" not in deck.lower() and ".options" not in deck
     assert "pattern.txt" not in deck and "v(q0)" not in deck
     names = " ".join(["i(vdd)", *VECTORS.values()])
     assert f"save {names}\ntran" in deck
     assert f"wrdata energy.txt {names}\n.endc" in deck
     assert VECTORS["columns"] == "i(v.xmacro.vcolumns)"
+
+
+@pytest.mark.parametrize("line, left", [
+    (".options klu", ""),
+    (".options KLU noinit", ".options noinit"),
+    (".option noinit klu reltol=1e-4", ".option noinit reltol=1e-4"),
+    (".options noinit", ".options noinit"),
+    ("* .options klu", "* .options klu"),
+])
+def test_klu_leaves_the_options(line, left):
+    assert energy.without_klu(f"VDD vdd 0 1.8\n{line}\n.end") == f"VDD vdd 0 1.8\n{left}\n.end"
 
 
 def test_deck_stops_after_the_given_cycles():
@@ -330,8 +342,10 @@ def test_record_names_the_run_and_gives_every_block(tmp_path):
     result = energy.block_energies(block_waves(), VDD, VECTORS)
     text = energy.render(run, result, "abc1234", [])
     first = text.split("\n", 1)[0]
-    for part in ("Generated", "make energy", "moiret/energy.py", str(run.folder), "abc1234", "tt", "code 3"):
+    for part in ("Generated", "make energy", "moiret/energy.py", "commit abc1234", "tt", "code 3"):
         assert part in first
+    assert str(run.folder) not in text and str(tmp_path) not in text
+    assert f"Before, {energy.BEFORE_COMMIT} (pJ)" in text
     assert "\n1. Read energy\n" in text
     columns = [line for line in text.split("\n") if line.startswith("Columns")][0].split()
     assert columns[1:] == [energy.significant(result["columns"] * 1e12), "2.6", "4.87"]
