@@ -193,20 +193,23 @@ Write energy (pJ)            5.58     4.68     4.28     6.74     4.17
 Write energy has no limit in the specification.
 
 The table below gives the read energy of each block at tt and code 3,
-against the plan's budget (``make energy`` on the read run of CI 24abc5e,
-doc/energy.rst). It is of the circuits of that run, before the output latch
-and sizing changes, and has not been redrawn for CI 5894dc7.
+against the plan's budget (``make energy`` on the read run of the CI run of
+9a7e436, doc/energy.rst).
 
 =========================================  ========  ========
 Block                                      pJ        Budget
 =========================================  ========  ========
-Columns                                    4.87      2.6
-Control and control wires                  2.43      1.65
-Address, CE, WE and replica registers      0.56      0.5
-Delay line, decoder, word-line drivers     0.85      0.7
-Data registers                             0.13      0.13
-Total                                      8.83      5.6
+Columns                                    3.09      2.6
+Control and control wires                  1.55      1.65
+Address, CE, WE and replica registers      0.50      0.5
+Delay line, decoder, word-line drivers     0.78      0.7
+Data registers                             0.03      0.13
+Total                                      5.95      5.6
 =========================================  ========  ========
+
+The columns are 0.49 pJ over their budget, because the bitline still swings
+fully and the sense nodes carry 9.6 fF of wire each. The control and the
+data registers are under theirs.
 
 The selected bitline swings fully in every read at the searched code. The
 table below gives the largest fall of a bitline of columns 0, 7 and 15 below
@@ -349,9 +352,23 @@ boundary beyond 0.1 t_min on one sf_cold die').
 9. Open items
 =============
 
-No row of the specification is open. The project's CI-time budget is
-missed: about 191 run-minutes and a longest run of 25.9 minutes (CI run of
-be62024), against a 2-core estimate of 100 minutes and 25 minutes. It stands
-in signoff/pending as ci_time. The stretch row on access time, 2.5 ns, is
-missed at ss_hot, ss_cold and sf_cold (3.17 ns at ss_cold), and gates
-nothing.
+No row of the specification or of the project is open. CI ends within its
+100-minute budget on two cores (4919 s, CI run of 9a7e436). The stretch
+row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
+(3.17 ns at ss_cold), and gates nothing.
+
+The following are known and not yet fixed:
+
+- A write can be lost at the input timings of Section 3.1. The WE setup
+  there was judged on CLKW and not on a written word, and a write that
+  follows a read or an idle cycle needs WE before the edge, early enough for
+  the data registers' masters to open. Until Section 3.1 is measured on the
+  written word, a controller should change its inputs 0.3 to 0.5 ns after
+  the rising edge. At that timing the review of 070e973 lost no write in a
+  stream of 64 random cycles at tt, ss_hot, ss_cold, ff_cold, sf_cold and
+  fs_cold.
+- CLKW can dip to about 1.3 V after a write that is followed by a read or an
+  idle cycle, while the write's word line is still high.
+- The code-0 word-line tail is set by the input load of the SAE driver and
+  by FD0, not by a delay of its own.
+- Read energy meets its limit by 0.8% at tt (5.95 pJ against 6 pJ).

@@ -133,8 +133,8 @@ fix and the test or run that covers it. A test named as "not built yet" is in
      - high
      - Each bench's CPU time is recorded. Trim reads start from initial
        conditions, and faults aim at short rows.
-     - The README records the CPU time of every bench, its 2-core estimate
-       and the wall time of ``.ci/run``.
+     - The README records the CPU time of every bench and the wall time of
+       ``.ci/run`` on two cores.
    * - R12
      - 256 cells at ff, 1.98 V, 125 C leak about 2.9 uA, three times the
        stretch row.
@@ -226,10 +226,9 @@ run at tt and code 15. The table below gives each finding in the same form.
      - high
      - The trim bench is a plain deck that bisects over the codes and saves
        only the measured nodes, and the read bench's die stops at the code.
-     - The CPU table of the README with its 2-core estimate, the table's
-       run-minutes times 1.11 over 2, within 100 minutes, and the longest run
-       within 25 minutes. The factor is that of the CI of cceeed6 run on two
-       cores (4960 s).
+     - The wall time of the final ``.ci/run`` of each stage on two cores
+       (``taskset -c 0,1``, a clean clone, an empty HOME), within 100
+       minutes, in the README beside its CPU table.
    * - D7
      - The shortest clock low phase was not known.
      - low
@@ -274,12 +273,13 @@ second, with the test or run that covers it now.
    * - E2
      - Read energy is 8.83 pJ at tt, 47% over the specification.
      - high
-     - An energy pass over the output latch, recorded with its runs in
-       the failure note 'Output latch without a fight, and the bitline floor'. The best drawn form saved 0.36 pJ and cost 0.09 ns of
-       access at tt, so it was not kept and the row stays open.
-     - ``read_energy`` in CI, on ``signoff/pending``; ``make energy`` writes
-       the energy of each block against the plan's budget
-       (doc/energy.rst).
+     - An output latch set by the sense nodes, then each device that
+       switches on every read sized to its load (failure notes 'Output
+       latch set by the sense nodes, and the energy that remains' and 'Read
+       energy still above 6 pJ with the new output latch'). Read energy is
+       5.95 pJ at tt (CI run of 5894dc7), so the row is met.
+     - ``read_energy`` in CI. ``make energy`` writes the energy of each
+       block against the plan's budget (doc/energy.rst).
    * - E3
      - The sense nodes carry more wire than the bitlines, and SAE to the
        last Q takes 0.50 ns at tt and 0.76 ns at ss_cold.
@@ -303,9 +303,8 @@ second, with the test or run that covers it now.
    * - E6
      - The 2-core factor of 1.75 no longer held.
      - note
-     - The 2-core estimate is the table's run-minutes times 1.11 over 2,
-       within 100 minutes, with the longest run within 25 minutes.
-     - The README's CPU table at each landing.
+     - The estimate gave way to a measured run, as in H5.
+     - The README's 2-core wall time at each landing.
    * - F1
      - The word line cannot fall with isolation, because code 0 must close
        isolation before the cell turns on and still give a whole pulse.
@@ -445,3 +444,29 @@ a reviewer outside the work.
      - FD0 is 0.60/1.20, which lengthens the word line's tail after
        isolation.
      - ``trim_offset`` and ``trim_code0_fails`` at every corner.
+
+6. Review of the read-energy stage
+==================================
+
+The landed commit 070e973 was reviewed by runs of the whole macro with its
+inputs at chosen times against the rising edge. The review reported H1 to
+H5. H1 to H4, on input timing, the write clock gate, the code-0 tail and
+the read-energy margin, are open, and the datasheet's open items name them.
+The table below gives H5 with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H5
+     - The 2-core time of CI was estimated from the 8-core CPU table, and
+       the same benches gave 143 and 191 run-minutes in two tables.
+     - note
+     - CI's time is measured. The final ``.ci/run`` of each stage runs on
+       two cores, and its wall time must stay within 100 minutes.
+     - The README's 2-core wall time at each landing.

@@ -544,17 +544,17 @@ times they no longer meet were made smaller. The runs below are the pattern
 deck at tt and code 3 over its first 8 reads, outside the repository, as in
 notes 22 and 23.
 
-===========================================================  =========
-Form                                                          pJ a read
-===========================================================  =========
-Macro of note 23                                              6.52
-Precharge 0.50 and equalizer 0.42, PRE_B driver 1.2/2.4,      6.04
+==============================================================  =========
+Form                                                            pJ a read
+==============================================================  =========
+Macro of note 23                                                6.52
+Precharge 0.50 and equalizer 0.42, PRE_B driver 1.2/2.4,        6.04
 output latch NMOS 0.42, Q buffer 0.6/1.2, decoder NAND4
 0.84/0.42
-As above, and the data-register clock held high outside       5.91
+As above, and the data-register clock held high outside         5.91
 writes
-As above, and the sense amplifier's tail at 1.4 um, not kept  5.85
-===========================================================  =========
+As above, and the sense amplifier's tail at 1.4 um, not kept    5.85
+==============================================================  =========
 
 - The precharge devices had been sized to restore 35 fF within 0.5 ns at
   ss, and PRE_B drives them in every column on every read. At 0.50 um with
@@ -628,4 +628,13 @@ slower runs was not isolated, as in note 21. The budget is missed and
 stands on the pending list as ci_time. Fewer trim dies or a shorter
 characterisation in the read bench are the levers named in note 21, and
 neither has been tried.
+
+The estimate itself was the fault. The run-minutes of an 8-core table move
+by a third between runs of the same benches, and the factor taken from one
+2-core run does not carry over. The design review of 070e973 ran ``.ci/run``
+on two cores and measured 5053 s, and the last ``.ci/run`` of 9a7e436 on
+cores 0 and 1 of this machine took 4919 s from the test command's start,
+1 h 22 min in all, with 161 run-minutes in its own table and the read at
+ff_cold the longest run at 20.6 minutes. CI's time is now that measured run,
+within the budget of 100 minutes, and ci_time is off the pending list.
 

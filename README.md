@@ -44,16 +44,16 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-24 on commit 5894dc7, `.ci/run` in a fresh clone
-with an empty HOME, signoff running four runs at a time on 8 cores. It ended `SIGNOFF PASS` for both
-configurations, with nothing on the pending list, in 3193 s. The macro benches (pattern, read,
-trim, stopped) simulate the extracted drawn column inside the schematic rest of the macro, with
-estimated wire loads outside the columns. The sense, read-SNM, leakage and delay-line benches are
-schematic. The datasheet (doc/datasheet.rst) gives the same figures by corner with the interface
-timing and the model. Read energy came under the specification's 6 pJ with the output latch set by
-the sense nodes (commit 459ef7e) and the sizing of commit 6a14bb2 (failure notes 'Output latch set
-by the sense nodes, and the energy that remains' and 'Read energy still above 6 pJ with the new
-output latch').
+The tables below are from the CI run of 2026-12-25 on commit 9a7e436, `.ci/run` in a fresh clone
+with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
+configurations, with nothing on the pending list, and every figure equal to that of the CI run of
+5894dc7, whose circuits are the same. The macro benches (pattern, read, trim, stopped) simulate the
+extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
+the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
+(doc/datasheet.rst) gives the same figures by corner with the interface timing and the model. Read
+energy came under the specification's 6 pJ with the output latch set by the sense nodes (commit
+459ef7e) and the sizing of commit 6a14bb2 (failure notes 'Output latch set by the sense nodes, and
+the energy that remains' and 'Read energy still above 6 pJ with the new output latch').
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ output latch').
 | column_area | none | 557 um2 | drawn column | measured (stretch) |
 | bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1617 to 2062 mV | ss_hot to ff_cold | measured |
 | sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 300 to 528 mV | sf_cold to ff_cold | measured |
-| model_parameter_drift (project), fresh model parameters against the committed file | none | 182 to 199% | every corner, against files of the former circuits | measured |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 0% | every corner | measured |
 | model_boundary (project), model t_min against transistors | at most 0.1 | 0.099 | ss_cold die 3 | met |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
 | trim_offset (project), code-0 pulse | at least 1 ps | 98 to 303 ps | every corner | met |
@@ -89,9 +89,8 @@ output latch').
 | delay_line_reset (project) | 1 | 1 | every corner | met |
 | bitline_equalize (column, extracted) | at most 5 mV | 1.43 to 1.66 mV | tt, ss_cold, ff_cold | met |
 
-The committed model parameter files were copied from the read runs of this CI run afterwards
-(`make model-params`), so the drift above compares the fresh files with those of the former
-circuits.
+The committed model parameter files were copied from the read runs of the CI run of 5894dc7
+(`make model-params`), and the fresh files of this run equal them.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
@@ -151,37 +150,34 @@ high phase needs 3.73 ns at ss_hot and the low phase 3.38 ns at ss_cold, so Q is
 
 ## CI time
 
-The time of each bench in the CI run of be62024, taken from its run folders (first to last file
-written), is given below. It ran alone on the machine, a fresh clone with an empty HOME, with four
-runs sharing the 8 cores at a time, and ended `SIGNOFF PASS` in 3106 s. Each fault is one rerun
-folder.
+The last `.ci/run` of commit 9a7e436 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
+bash .ci/run`, a fresh clone, an empty HOME). Its test command took 4919 s (82 minutes), and the
+whole `.ci/run` 1 h 22 min 10 s, within the budget of 100 minutes, with at most 2.6 GB resident.
+The machine was not otherwise idle: up to five single-threaded simulations (the energy record of
+doc/energy.rst and interface-timing runs) shared cores 2 to 7 for most of the run. The time of
+each bench in that run, taken from its run folders (first to last file written, two runs sharing
+the two cores), is given below. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 6 | 8 | 0.3 |
-| delayline | 5 | 13 | 16 | 1.1 |
-| leakage | 1 | 11 | 11 | 0.2 |
-| pattern | 1 | 715 | 715 | 11.9 |
-| read | 5 | 975 | 1552 | 81.3 |
-| rsnm | 30 | 8 | 11 | 4.2 |
-| sense | 30 | 9 | 11 | 4.3 |
-| stopped | 2 | 13 | 17 | 0.4 |
-| trim | 40 | 118 | 177 | 78.6 |
-| trim_flow | 1 | 129 | 129 | 2.1 |
+| column (column.toml) | 3 | 6 | 7 | 0.3 |
+| delayline | 5 | 15 | 18 | 1.3 |
+| leakage | 1 | 12 | 12 | 0.2 |
+| pattern | 1 | 620 | 620 | 10.3 |
+| read | 5 | 810 | 1233 | 67.5 |
+| rsnm | 30 | 8 | 9 | 3.8 |
+| sense | 30 | 7 | 10 | 3.5 |
+| stopped | 2 | 11 | 13 | 0.4 |
+| trim | 40 | 100 | 167 | 66.7 |
+| trim_flow | 1 | 127 | 127 | 2.1 |
 | trim_logic, trim_reset | 2 | 1 | 2 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 283 | 283 | 4.7 |
-| fault trim_bits_swapped (delay line) | 1 | 70 | 70 | 1.2 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 202 | 202 | 3.4 |
+| fault trim_bits_swapped (delay line) | 1 | 61 | 61 | 1.0 |
 | fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 191 minutes, and the longest run (read at ff_cold) took 25.9 minutes. The CI of
-cceeed6 took 4960 s on two cores of this machine (`taskset -c 0,1`, clean clone, empty HOME), 165
-run-minutes two at a time against 149 in its 8-core table, or 1.11 times. The 2-core estimate is the
-table's run-minutes times 1.11 over 2, which must stay within 100 minutes with the longest run
-within 25 minutes in the table. Here it is about 106 minutes, and the longest run is 0.9 minutes
-over, so both are missed and stand on the pending list as `ci_time` (failure note 'CI over its time
-budget again'). The CI run of 010335b, whose benches are the same, came to 143 minutes and 18.1
-minutes in this table. The same benches with eight runs at once (CI run of fe79177) came to 174
-minutes in this table, so signoff runs at most four at a time.
+The total is about 161 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+20.6 minutes. The 8-core tables of earlier runs gave 143 to 199 run-minutes for the same benches,
+so CI's time is measured on two cores at each landing and no longer estimated from such a table.
 
 ## Use
 
@@ -201,7 +197,7 @@ slow, fast and skewed processes at their fused code and writes `doc/fused_code.r
 measures setup, hold and the clock phases into `doc/timing.csv`, and `make plots RUN=...` draws
 the datasheet's plots from the last `make signoff`. `make energy` runs the read bench at tt and
 then its whole-macro deck again with a zero-volt source on each block's supply, and writes the read
-energy of each block against the plan's budget into `doc/energy.rst` (about 25 minutes;
+energy of each block against the plan's budget into `doc/energy.rst` (about 35 minutes;
 `ENERGY_RUN=<read run folder>` reuses a run). `make model-params` copies the model's
 parameter file of every corner from the read runs of the last `make signoff` to
 `model/moiret_<corner>.params`, and fails if a corner is missing. The read bench then prints
