@@ -25,10 +25,15 @@ all: stimulus
 # Generated bench inputs
 # ----------------------------------------------------------------------------
 
-stimulus: benches/pattern_stimulus.sp benches/pattern_ic.sp
+stimulus: benches/pattern_stimulus.sp benches/read_stimulus.sp benches/pattern_ic.sp
 
-benches/pattern_stimulus.sp: moiret/pattern.py
+# The pattern bench takes its input times from the published setup times,
+# and the read bench checks its launch against the published hold times.
+benches/pattern_stimulus.sp: moiret/pattern.py doc/timing.csv
 	$(PYTHON) -m moiret.pattern stimulus > $@
+
+benches/read_stimulus.sp: moiret/pattern.py doc/timing.csv
+	$(PYTHON) -m moiret.pattern controller > $@
 
 benches/pattern_ic.sp: moiret/pattern.py
 	$(PYTHON) -m moiret.pattern ic > $@
@@ -84,9 +89,12 @@ crossings: stimulus layout
 
 .PHONY: timing plots fused
 
-# Runs for about 25 minutes, two simulations at a time, and writes doc/timing.csv.
+# Each corner's setup and hold deck runs for about 30 minutes on one thread,
+# so the whole record takes about 90 minutes with two simulations at a time
+# and about 35 with TIMING_JOBS=5. Writes doc/timing.csv.
+TIMING_JOBS ?= 2
 timing: layout
-	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/timing.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) benches/timing.py --jobs $(TIMING_JOBS)
 
 # The trims at 1.8 V and 27 C and the fused-code reads on the slow, fast and
 # skewed processes, four simulations at a time; writes doc/fused_code.rst.

@@ -44,7 +44,7 @@ RT3       t3_src    t3         1k
 * Registers, decoder, control and delay line as in moiret_macro
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
+XCTRL     clk we ce ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 XREGCE    ce  clki 0   ceq  ceqb vdd 0 moiret_dff
@@ -125,7 +125,7 @@ CWL12     wl12      0          2f
 CWL13     wl13      0          2f
 CWL14     wl14      0          2f
 
-.ic v(xctrl.wel)=0
+.ic v(xctrl.wlb)={vdd}
 
 .options klu
 

@@ -43,7 +43,7 @@ save v(clk) i(vdd)
 + v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
-+ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
++ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae) v(xmacro.clkw)
 + v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol7.bl) v(xmacro.xcol7.blb)
 + v(xmacro.xcol15.bl) v(xmacro.xcol15.blb)
 tran 0.1n $&pattern_stop
@@ -54,7 +54,7 @@ wrdata pattern.txt v(clk) i(vdd)
 + v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11)
 + v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
-+ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae)
++ v(xmacro.start) v(xmacro.wlen) v(xmacro.dly) v(xmacro.sae) v(xmacro.clkw)
 + v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol7.bl) v(xmacro.xcol7.blb)
 + v(xmacro.xcol15.bl) v(xmacro.xcol15.blb)
 .endc

@@ -59,7 +59,7 @@ RT3       trim_src  t3         1k
 * Control, delay line and registers
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
+XCTRL     clk we ce ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 * control wires as in moiret_macro
@@ -208,7 +208,7 @@ CLWEN     wen       0          27f
 .ic v(xregce.s1)=0
 .ic v(xregwe.s1)={vdd}
 .ic v(xregrep.s1)=0
-.ic v(xctrl.wel)=0
+.ic v(xctrl.wlb)={vdd}
 
 .options klu noinit
 

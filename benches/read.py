@@ -14,7 +14,8 @@ from moiret import MeasureError
 from moiret.characterise import isolation_differential_mv
 from moiret.decks import body, characterised_die, drawn, simulate, with_margins
 from moiret.model import largest_difference_pct, published_path, read_parameters, run_access, write_parameters
-from moiret.pattern import bitline_droop, load_match_pct, read_path, wave_figures, word_line_edge
+from moiret.pattern import (bitline_droop, load_match_pct, read_path, wave_figures, word_line_edge,
+                            write_clock_dip)
 from moiret.search import run_search
 from moiret.waves import load
 
@@ -38,10 +39,14 @@ def die_header(folder, header):
 
 
 def macro_deck(header, netlist, code):
+    """The pattern deck at the trim code, driven as a controller clocked on the same edge."""
     bits = " ".join(f"trim{bit}={(code >> bit) & 1}" for bit in range(4))
     text, count = re.subn(r"(?m)^\.param trim0=.*$", f".param {bits}", drawn(body("pattern.sp"), netlist))
     if count != 1:
         sys.exit("read: benches/pattern.sp has no single .param line for the trim bits")
+    text, count = re.subn(r"(?m)^(\.include \S*/benches/)pattern_stimulus\.sp$", r"\1read_stimulus.sp", text)
+    if count != 1:
+        sys.exit("read: benches/pattern.sp has no single include of pattern_stimulus.sp")
     return (f"* moiret read at code {code}\n"
             f".include {header}\n.include {netlist}\n{text}")
 
@@ -82,6 +87,7 @@ def main():
         edge = word_line_edge(waves, vdd)
         match = load_match_pct(edge, die["figures"])
         droop = bitline_droop(waves, vdd)
+        dip = write_clock_dip(waves, vdd)
         sense_mv = isolation_differential_mv(characterised["trials"], code)
     except MeasureError as error:
         sys.exit(f"read: {error}")
@@ -96,6 +102,10 @@ def main():
         print(f"macro_{name} = {edge[name]:.6g}")
         print(f"die_{name} = {die['figures'][name]:.6g}")
     print(f"wl_match_pct = {match:.6g}")
+
+    # the data-register clock outside writes
+    print(f"write_clock_dip_mv = {dip['write_clock_dip_mv']:.6g}")
+    print(f"write_clock_dip_cycle = {dip['cycle']}")
 
     # bitline droop, and the trim die's sense pair at this code
     print(f"bitline_droop_mv = {droop['bitline_droop_mv']:.6g}")

@@ -1,4 +1,4 @@
-Moiret input setup and hold against CLK
+Moiret setup and hold judged on the written and the read word
 * ------------------------------------------------------------------------
 * timing.sp : setup and hold of A, D, WE and CE
 * ------------------------------------------------------------------------
@@ -6,29 +6,28 @@ Moiret input setup and hold against CLK
 .include $ROOT/spice/moiret_decoder.spice
 .include $ROOT/spice/moiret_wldriver.spice
 .include $ROOT/spice/moiret_control.spice
+.include $ROOT/spice/moiret_column.spice
 
 * ------------------------------------------------------------------------
 * Supply and bench sources
 * ------------------------------------------------------------------------
 
-* register contents at the start of a trial, set by alterparam and reset
-.param    a_start   = 7
-.param    ce_start  = 1
-.param    we_start  = 1
-.param    d_start   = 0
-.param    we_pin    = 1
-.param    a0_start  = {a_start - 2*floor(a_start/2)}
-.param    a1_start  = {floor(a_start/2) - 2*floor(a_start/4)}
-.param    a2_start  = {floor(a_start/4) - 2*floor(a_start/8)}
-.param    a3_start  = {floor(a_start/8)}
+* start of a trial, set by alterparam and reset: the stored checkerboard
+* (word w holds w % 2, inverted when pattern is 1) with word 7 apart, the
+* output latch, the data register and the clock-gate latch
+.param    pattern  = 0
+.param    q_start  = 0
+.param    dq_start = 0
+.param    we_start = 0
+.param    word7    = 0
 
-.csparam  supply     = {vdd}
-.csparam  clock_edge = 1.5e-9
+.csparam  supply   = {vdd}
 
 VDD       vdd       0          {vdd}
 
-* clock rises once, at 1.5 ns at the source, and stays high
-VCLK      clk_src   0          PWL(0 0 1.45n 0 1.55n {vdd})
+* clock, 8 ns with a 50% duty cycle, rising at 1, 9 and 17 ns
+VCLK      clk_src   0          PWL(0 0 0.95n 0 1.05n {vdd} 4.95n {vdd} 5.05n 0 8.95n 0 9.05n {vdd}
++                              12.95n {vdd} 13.05n 0 16.95n 0 17.05n {vdd} 20.95n {vdd} 21.05n 0)
 RCLK      clk_src   clk        1k
 
 * pins, each rewritten by alter in every trial
@@ -36,19 +35,19 @@ VA0       a0_src    0          PWL(0 0 1n 0)
 VA1       a1_src    0          PWL(0 0 1n 0)
 VA2       a2_src    0          PWL(0 0 1n 0)
 VA3       a3_src    0          PWL(0 0 1n 0)
-VCE       ce_src    0          PWL(0 0 1n 0)
+VD        d_src     0          PWL(0 0 1n 0)
 VWE       we_src    0          PWL(0 0 1n 0)
-VD0       d0_src    0          PWL(0 0 1n 0)
+VCE       ce_src    0          PWL(0 0 1n 0)
 RA0       a0_src    a0         1k
 RA1       a1_src    a1         1k
 RA2       a2_src    a2         1k
 RA3       a3_src    a3         1k
-RCE       ce_src    ce         1k
+RD        d_src     d          1k
 RWE       we_src    we         1k
-RD0       d0_src    d0         1k
+RCE       ce_src    ce         1k
 
-* trim code 0, the shortest pulse, so that a read fires SAE early
-VTRIM     trim_src  0          0
+* trim code 15, the longest pulse, so that every read of the column is sure
+VTRIM     trim_src  0          {vdd}
 RT0       trim_src  t0         1k
 RT1       trim_src  t1         1k
 RT2       trim_src  t2         1k
@@ -58,7 +57,7 @@ RT3       trim_src  t3         1k
 * Control, delay line and registers
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
+XCTRL     clk we ce ceq weq set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 * control wires as in moiret_macro
@@ -77,8 +76,8 @@ XREGA0    a0        clki 0 aq0  aqb0  vdd 0 moiret_dff
 XREGA1    a1        clki 0 aq1  aqb1  vdd 0 moiret_dff
 XREGA2    a2        clki 0 aq2  aqb2  vdd 0 moiret_dff
 XREGA3    a3        clki 0 aq3  aqb3  vdd 0 moiret_dff
-XREGD0    d0        clkw 0 dq0  dqb0  vdd 0 moiret_dff
 XREGREP   0         clki ckn repq rep vdd 0 moiret_dff
+XREGD     d         clkw 0 dq   dqb   vdd 0 moiret_dff
 
 * The other 15 data registers hold their data, so only their clock pins
 * (local clock inverter 0.42/0.84) are placed, lumped in one pair.
@@ -86,119 +85,132 @@ XLCKN     0         clkw       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as
 XLCKP     vdd       clkw       vdd   vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 as=3.654 ad=3.654 ps=25.78 pd=25.78
 
 * ------------------------------------------------------------------------
-* Decoder and rows
+* Decoder, rows and column
 * ------------------------------------------------------------------------
 
 XDEC      aq3 aqb3 aq2 aqb2 aq1 aqb1 aq0 aqb0 rep
 +         row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
 +         start vdd 0 moiret_decoder
 
-* Each word line carries the 2 fF wire to the first column and the word-line
-* wire of 16 drawn columns (1.7 fF each), with their 32 pass gates lumped as
-* in trim.sp: one device that conducts as in a read and one with both ends high.
+* Word-line loads as in trim.sp: the 2 fF wire to the first column, the
+* word-line wire of the other 15 drawn columns and their pass gates lumped
+* in two devices.
 XWLD0     row0      wlen       wl0   vdd 0 moiret_wldriver
-CWL0      wl0       0          29f
-XPGL0     vdd       wl0        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH0     vdd       wl0        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL0      wl0       0          27f
+XPGL0     vdd       wl0        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH0     vdd       wl0        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD1     row1      wlen       wl1   vdd 0 moiret_wldriver
-CWL1      wl1       0          29f
-XPGL1     vdd       wl1        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH1     vdd       wl1        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL1      wl1       0          27f
+XPGL1     vdd       wl1        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH1     vdd       wl1        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD2     row2      wlen       wl2   vdd 0 moiret_wldriver
-CWL2      wl2       0          29f
-XPGL2     vdd       wl2        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH2     vdd       wl2        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL2      wl2       0          27f
+XPGL2     vdd       wl2        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH2     vdd       wl2        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD3     row3      wlen       wl3   vdd 0 moiret_wldriver
-CWL3      wl3       0          29f
-XPGL3     vdd       wl3        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH3     vdd       wl3        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL3      wl3       0          27f
+XPGL3     vdd       wl3        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH3     vdd       wl3        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD4     row4      wlen       wl4   vdd 0 moiret_wldriver
-CWL4      wl4       0          29f
-XPGL4     vdd       wl4        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH4     vdd       wl4        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL4      wl4       0          27f
+XPGL4     vdd       wl4        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH4     vdd       wl4        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD5     row5      wlen       wl5   vdd 0 moiret_wldriver
-CWL5      wl5       0          29f
-XPGL5     vdd       wl5        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH5     vdd       wl5        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL5      wl5       0          27f
+XPGL5     vdd       wl5        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH5     vdd       wl5        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD6     row6      wlen       wl6   vdd 0 moiret_wldriver
-CWL6      wl6       0          29f
-XPGL6     vdd       wl6        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH6     vdd       wl6        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL6      wl6       0          27f
+XPGL6     vdd       wl6        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH6     vdd       wl6        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD7     row7      wlen       wl7   vdd 0 moiret_wldriver
-CWL7      wl7       0          29f
-XPGL7     vdd       wl7        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH7     vdd       wl7        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL7      wl7       0          27f
+XPGL7     vdd       wl7        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH7     vdd       wl7        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD8     row8      wlen       wl8   vdd 0 moiret_wldriver
-CWL8      wl8       0          29f
-XPGL8     vdd       wl8        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH8     vdd       wl8        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL8      wl8       0          27f
+XPGL8     vdd       wl8        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH8     vdd       wl8        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD9     row9      wlen       wl9   vdd 0 moiret_wldriver
-CWL9      wl9       0          29f
-XPGL9     vdd       wl9        0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH9     vdd       wl9        vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL9      wl9       0          27f
+XPGL9     vdd       wl9        0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH9     vdd       wl9        vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD10    row10     wlen       wl10  vdd 0 moiret_wldriver
-CWL10     wl10      0          29f
-XPGL10    vdd       wl10       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH10    vdd       wl10       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL10     wl10      0          27f
+XPGL10    vdd       wl10       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH10    vdd       wl10       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD11    row11     wlen       wl11  vdd 0 moiret_wldriver
-CWL11     wl11      0          29f
-XPGL11    vdd       wl11       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH11    vdd       wl11       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL11     wl11      0          27f
+XPGL11    vdd       wl11       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH11    vdd       wl11       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD12    row12     wlen       wl12  vdd 0 moiret_wldriver
-CWL12     wl12      0          29f
-XPGL12    vdd       wl12       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH12    vdd       wl12       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL12     wl12      0          27f
+XPGL12    vdd       wl12       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH12    vdd       wl12       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD13    row13     wlen       wl13  vdd 0 moiret_wldriver
-CWL13     wl13      0          29f
-XPGL13    vdd       wl13       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH13    vdd       wl13       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL13     wl13      0          27f
+XPGL13    vdd       wl13       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH13    vdd       wl13       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD14    row14     wlen       wl14  vdd 0 moiret_wldriver
-CWL14     wl14      0          29f
-XPGL14    vdd       wl14       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH14    vdd       wl14       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL14     wl14      0          27f
+XPGL14    vdd       wl14       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH14    vdd       wl14       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 XWLD15    row15     wlen       wl15  vdd 0 moiret_wldriver
-CWL15     wl15      0          29f
-XPGL15    vdd       wl15       0     0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XPGH15    vdd       wl15       vdd   0   sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.949 ad=1.949 ps=14.02 pd=14.02
+CWL15     wl15      0          27f
+XPGL15    vdd       wl15       0     0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
+XPGH15    vdd       wl15       vdd   0   sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18
 
-* ------------------------------------------------------------------------
-* Column loads
-* ------------------------------------------------------------------------
+XCOL      wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++         pre_b wen dq sae iso srb q vdd 0 moiret_column
+CQ        q         0          12f
 
-* The 16 columns on the control nets: their gates lumped in one device
-* each, with their wire as the drawn column extracts it (trim.sp scaled
-* from 15 columns to 16).
-XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
-CLSAE     sae       0          18f
-XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.6 pd=64.6
-CLISO     iso       0          27f
-XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 as=7.80 ad=7.80 ps=54.4 pd=54.4
-CLPRE     pre_b     0          27f
-XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 as=5.85 ad=5.85 ps=40.9 pd=40.9
-CLSRB     srb       0          34f
-XLWEN     0         wen        0     0   sky130_fd_pr__nfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.6 pd=96.6
-CLWEN     wen       0          28f
-
-* data register 0 drives the D pin of its column's write driver, which is
-* held off, because WEN is loaded by the lump above
-XWD0      vdd vdd dq0 0 vdd 0 moiret_writedriver
+* the other 15 columns on the control nets, as in trim.sp
+XLSAE     0         sae        0     0   sky130_fd_pr__nfet_01v8 w=30 l=0.15 as=8.70 ad=8.70 ps=60.6 pd=60.6
+CLSAE     sae       0          17f
+XLISO     vdd       iso        vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.6 pd=60.6
+CLISO     iso       0          25f
+XLPRE     vdd       pre_b      vdd   vdd sky130_fd_pr__pfet_01v8 w=25.20 l=0.15 as=7.31 ad=7.31 ps=51.0 pd=51.0
+CLPRE     pre_b     0          26f
+XLSRB     vdd       srb        vdd   vdd sky130_fd_pr__pfet_01v8 w=18.9 l=0.15 as=5.48 ad=5.48 ps=38.4 pd=38.4
+CLSRB     srb       0          32f
+XLWEN     0         wen        0     0   sky130_fd_pr__nfet_01v8 w=45 l=0.15 as=13.1 ad=13.1 ps=90.6 pd=90.6
+CLWEN     wen       0          27f
 
 * ------------------------------------------------------------------------
 * Initial state
 * ------------------------------------------------------------------------
 
-* The slave of every register is a closed loop while the clock is low, so
-* one node of each starts defined (Q is the inverse of S1). The clock-gate
-* latch is open while the clock is low and starts at its pin.
-.ic v(xrega0.s1)={vdd*(1 - a0_start)}
-.ic v(xrega1.s1)={vdd*(1 - a1_start)}
-.ic v(xrega2.s1)={vdd*(1 - a2_start)}
-.ic v(xrega3.s1)={vdd*(1 - a3_start)}
-.ic v(xregce.s1)={vdd*(1 - ce_start)}
-.ic v(xregwe.s1)={vdd*(1 - we_start)}
-.ic v(xregd0.s1)={vdd*(1 - d_start)}
+.ic v(xcol.xcell0.q)={vdd*(pattern)}
+.ic v(xcol.xcell1.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell2.q)={vdd*(pattern)}
+.ic v(xcol.xcell3.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell4.q)={vdd*(pattern)}
+.ic v(xcol.xcell5.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell6.q)={vdd*(pattern)}
+.ic v(xcol.xcell7.q)={vdd*word7}
+.ic v(xcol.xcell8.q)={vdd*(pattern)}
+.ic v(xcol.xcell9.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell10.q)={vdd*(pattern)}
+.ic v(xcol.xcell11.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell12.q)={vdd*(pattern)}
+.ic v(xcol.xcell13.q)={vdd*(1 - pattern)}
+.ic v(xcol.xcell14.q)={vdd*(pattern)}
+.ic v(xcol.xcell15.q)={vdd*(1 - pattern)}
+
+* One node of each closed loop starts defined: the output latch, the
+* register slaves (Q is the inverse of S1) and the clock-gate latch, which
+* is open while the clock is low and starts at its pin. The address starts
+* at word 7, the word of the first cycle.
+.ic v(xcol.xout.x)={vdd*q_start}
+.ic v(xrega0.s1)=0
+.ic v(xrega1.s1)=0
+.ic v(xrega2.s1)=0
+.ic v(xrega3.s1)={vdd}
+.ic v(xregce.s1)=0
+.ic v(xregwe.s1)={vdd}
+.ic v(xregd.s1)={vdd*(1 - dq_start)}
 .ic v(xregrep.s1)=0
-.ic v(xctrl.wel)={vdd*we_pin}
+.ic v(xctrl.wlb)={vdd*(1 - we_start)}
 
 .options klu noinit
 
@@ -206,29 +218,46 @@ XWD0      vdd vdd dq0 0 vdd 0 moiret_writedriver
 * Search
 * ------------------------------------------------------------------------
 
-* Pass criterion. A trial captures right when the register output is
-* within 10% of the supply of the expected level from the moment START
-* rises through half supply (WEN for the data registers) to the end of the
-* trial, and the macro acts on it:
-*   A   write to word 7 or 8: that word line rises above 90% of the supply
-*       and every other word line stays below 0.2 V
-*   D   write: the register output alone, as the write driver reads it
-*       only while WEN is high
-*   WE  write: WEN and CLKW above 90%, SAE below 0.2 V; read: SAE above
-*       90%, WEN below 0.2 V (CLKW is held high outside writes, and a
-*       capture by the data registers in a read changes nothing)
-*   CE  read: WLEN above half supply and SAE above 90%; idle: WLEN, SAE
-*       and WEN below 0.2 V
-* The expected level is the new one for setup and the old one for hold,
-* and each register starts holding the other level, so its output must
-* move. Setup is the clock pin's rising edge minus the data pin's edge,
-* hold the data pin's edge minus the clock pin's, both at half supply, at
-* the latest (setup) or earliest (hold) passing data edge. A is bisected
-* with all four bits changing (word 7 to 8 and back), the others rising
-* and falling.
+* Each test is a bisection on the time at which one pin changes, with the
+* other pins changing 2 ns before the second edge and 2 ns after it. In the
+* write setup tests of WE and CE, D changes at its own setup time instead,
+* found by the D setup test before them. Both pins open the data registers'
+* masters through the clock gate, and a master that opens late must still
+* take a D that arrives at its own limit.
+*
+* Write tests. Cycle 1 reads word 7 or is idle, cycle 2 writes data X to
+* word 8, which holds the inverse, and cycle 3 reads word 8. The data
+* register and word 7 also start at the inverse of X, so that a write that
+* is lost, takes the old data or goes to word 7 leaves Q at the inverse of
+* X at the end of cycle 3.
+*
+* Read tests. Cycle 1 reads word 7, writes it or is idle, and cycle 2
+* reads word 8, which holds X while word 7, the output latch and the data
+* register hold its inverse. A read that is lost or turned into a write
+* leaves Q at the inverse of X at the end of cycle 2.
+*
+* A trial passes when Q is within 10% of the supply of X 6.5 ns after the
+* last edge, because at code 15 and the slow corners Q settles about 1 ns
+* after the clock falls. In a setup test the pin takes its cycle-2 value x
+* before the second edge; in a hold test it leaves it x after the edge (A
+* to word 7, D to the inverse, WE and CE to the other access). Setup is the
+* clock pin's rising edge minus the pin's edge, hold the pin's edge minus
+* the clock pin's, both at half supply, at the passing trial nearest the
+* failing one.
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------------
+* Tests
+* ------------------------------------------------------------------------
+
+* access 0 write, 1 read; pin 0 A, 1 D, 2 WE, 3 CE; kind 0 setup, 1 hold;
+* cycle 1: 0 read, 1 idle, 2 write
+compose test_access values 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1
+compose test_pin    values 0 0 1 1 2 2 2 3 3 0 0 2 2 3 3
+compose test_kind   values 0 1 0 1 0 0 1 0 1 0 1 0 1 0 1
+compose test_before values 0 0 0 0 0 1 0 1 0 0 0 2 0 1 0
 
 * ------------------------------------------------------------------------
 * State
@@ -236,408 +265,363 @@ set num_threads=1
 
 * Every vector is made before the first transient, so that it lives in
 * the const plot and outlasts the plot of each trial.
-let vdd         = supply
-let half        = vdd/2
-let high_level  = 0.9*vdd
-let band        = 0.1*vdd
-let quiet       = 0.2
-let clock_at    = clock_edge
-let stop        = clock_edge + 3.5e-9
-let late        = stop - 0.3e-9
-let early       = 1.2e-9
-let after       = -1.0e-9
-let resolution  = 5e-12
-let ramp        = 50e-12
+let vdd          = supply
+let half         = vdd/2
+let band         = 0.1*vdd
+let edge_one     = 1e-9
+let edge_two     = 9e-9
+let edge_three   = 17e-9
+let tail         = 6.5e-9
+let early        = 2e-9
+let late         = 2e-9
+let spoil_idle   = 1.8e-9
+let ramp         = 50e-12
+let resolution   = 10e-12
+let setup_pass   = 1.2e-9
+let setup_fail   = -0.8e-9
+let hold_pass    = 1.5e-9
+let hold_fail    = -0.8e-9
 
-let test        = 0
-let group       = 0
-let direction   = 0
-let kind        = 0
-let old         = 0
-let new         = 0
-let expected    = 0
-let held        = 0
-let a_value     = 5
-let ce_value    = 1
-let we_value    = 1
-let d_value     = 0
-let a_old       = 5
-let a_new       = 5
-let ce_old      = 1
-let ce_new      = 1
-let we_old      = 1
-let we_new      = 1
-let d_old       = 0
-let d_new       = 0
-let level_old   = 0
-let level_new   = 0
-let bit         = 0
-let k           = 0
-
-let step        = 0
-let x           = 0
-let x_pass      = 0
-let x_fail      = 0
-let pin_margin  = 0
-let pass_margin = 0
-let t_data      = 0
-let t_low_edge  = 0
-let t_high_edge = 0
-let ok          = 0
-let peak        = 0
-let t_window    = 0
-let error       = 0
-let target      = 0
-let row         = 0
-let trials      = 0
-let points      = 0
-let results     = vector(16)*0
-let worst       = 0
+let tests        = length(test_access)
+let row          = 0
+let data         = 0
+let inverse      = 0
+let access       = 0
+let pin          = 0
+let kind         = 0
+let before       = 0
+let stop         = 0
+let step         = 0
+let x            = 0
+let x_pass       = 0
+let x_fail       = 0
+let ok           = 0
+let last         = 0
+let time_a       = 0
+let time_b       = 0
+let time_c       = 0
+let value_one    = 0
+let value_two    = 0
+let value_spoil  = 0
+let value_three  = 0
+let bit          = 0
+let word_spoil   = 0
+let p0           = 0
+let p1           = 0
+let p2           = 0
+let p3           = 0
+let p4           = 0
+let p5           = 0
+let p6           = 0
+let p7           = 0
+let p8           = 0
+let p9           = 0
+let figure       = 0
+let figure_pass  = 0
+let trials       = 0
+let found        = vector(2*length(test_access))*0
+let d_latest     = 0
 
 * ------------------------------------------------------------------------
-* Tests
+* Bisections
 * ------------------------------------------------------------------------
 
-* test = 4*group + 2*kind + direction; group 0 A, 1 D, 2 WE, 3 CE;
-* kind 0 setup, 1 hold; direction 0 rise (A 7 to 8), 1 fall (A 8 to 7)
-while test < 16
-  let group = floor(test/4)
-  let kind = floor(test/2) - 2*floor(test/4)
-  let direction = test - 2*floor(test/2)
+while row < tests
+  let access = test_access[row]
+  let pin = test_pin[row]
+  let kind = test_kind[row]
+  let before = test_before[row]
+  let data = 0
+  while data < 2
+    let inverse = 1 - data
 
-  * levels before and after the data edge
-  if group = 0
-    let old = 7 + direction
-    let new = 15 - old
-  else
-    let old = direction
-    let new = 1 - old
-  end
-  if kind = 0
-    let expected = new
-    let held = old
-  else
-    let expected = old
-    let held = new
-  end
-
-  * static levels of the other pins
-  let a_old = 5
-  let a_new = 5
-  let ce_old = 1
-  let ce_new = 1
-  let we_old = 1
-  let we_new = 1
-  let d_old = 0
-  let d_new = 0
-  if group = 0
-    let a_old = old
-    let a_new = new
-  end
-  if group = 1
-    let d_old = old
-    let d_new = new
-  end
-  if group = 2
-    let we_old = old
-    let we_new = new
-  end
-  if group = 3
-    let we_old = 0
-    let we_new = 0
-    let ce_old = old
-    let ce_new = new
-  end
-
-  * register contents at the start
-  let a_value = 5
-  let ce_value = ce_old
-  let we_value = we_old
-  let d_value = 0
-  if group = 0
-    let a_value = held
-  end
-  if group = 1
-    let d_value = held
-  end
-  if group = 2
-    let we_value = held
-  end
-  if group = 3
-    let ce_value = held
-  end
-  alterparam a_start = $&a_value
-  alterparam ce_start = $&ce_value
-  alterparam we_start = $&we_value
-  alterparam d_start = $&d_value
-  alterparam we_pin = $&we_old
-  reset
-
-  * --- bisection: step 0 the pass side, step 1 the fail side -----------
-  let x_pass = early
-  let x_fail = after
-  let step = 0
-  while step < 2 or x_pass - x_fail > resolution
-    if step = 0
-      let x = x_pass
-    end
-    if step = 1
-      let x = x_fail
-    end
-    if step > 1
-      let x = (x_pass + x_fail)/2
-    end
-    if kind = 0
-      let t_data = clock_at - x
+    * start of the trial
+    if access = 0
+      alterparam pattern = $&inverse
+      let stop = edge_three + tail
     else
-      let t_data = clock_at + x
+      alterparam pattern = $&data
+      let stop = edge_two + tail
     end
-    let t_low_edge = t_data - ramp
-    let t_high_edge = t_data + ramp
-
-    * pin waveforms
-    let level_old = vdd*(a_old - 2*floor(a_old/2))
-    let level_new = vdd*(a_new - 2*floor(a_new/2))
-    alter @va0[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*(floor(a_old/2) - 2*floor(a_old/4))
-    let level_new = vdd*(floor(a_new/2) - 2*floor(a_new/4))
-    alter @va1[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*(floor(a_old/4) - 2*floor(a_old/8))
-    let level_new = vdd*(floor(a_new/4) - 2*floor(a_new/8))
-    alter @va2[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*floor(a_old/8)
-    let level_new = vdd*floor(a_new/8)
-    alter @va3[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*ce_old
-    let level_new = vdd*ce_new
-    alter @vce[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*we_old
-    let level_new = vdd*we_new
-    alter @vwe[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-    let level_old = vdd*d_old
-    let level_new = vdd*d_new
-    alter @vd0[pwl] = [ 0 $&level_old $&t_low_edge $&level_old $&t_high_edge $&level_new ]
-
-    * --- trial ---------------------------------------------------------
-    delete all
-    save v(clk) v(a0) v(d0) v(we) v(ce) v(start) v(wen) v(sae) v(wlen) v(clkw)
-    + v(aq0) v(aq1) v(aq2) v(aq3) v(dq0) v(weq) v(ceq)
-    + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-    + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-    let points = 0
-    tran 50p $&stop
-    let points = length(time)
-    if points < 2
-      echo "timing: the transient failed, test $&test, step $&step"
-      quit 1
+    alterparam word7 = $&inverse
+    alterparam q_start = $&inverse
+    alterparam dq_start = $&inverse
+    let value_one = 0
+    if before = 2
+      let value_one = 1
     end
-    let trials = trials + 1
+    alterparam we_start = $&value_one
+    reset
 
-    * window start: START, or WEN for the data registers
-    let peak = vecmax(v(start))
-    if peak < half
-      echo "timing: START did not rise, test $&test, step $&step"
-      quit 1
+    if kind = 0
+      let x_pass = setup_pass
+      let x_fail = setup_fail
+    else
+      let x_pass = hold_pass
+      let x_fail = hold_fail
     end
-    meas tran t_start_m when v(start)=half rise=1
-    let t_window = t_start_m
-    if group = 1
-      let peak = vecmax(v(wen))
-      if peak < half
-        echo "timing: WEN did not rise in a write, test $&test, step $&step"
+    let step = 0
+    while step < 2 or x_pass - x_fail > resolution
+      if step = 0
+        let x = x_pass
+      end
+      if step = 1
+        let x = x_fail
+      end
+      if step > 1
+        let x = (x_pass + x_fail)/2
+      end
+
+      * --- A: word 7 in cycle 1, then word 8 -----------------------------
+      let time_a = edge_two - early
+      let time_b = edge_two + spoil_idle
+      let time_c = edge_two + late
+      if pin = 0 and kind = 0
+        let time_a = edge_two - x
+      end
+      let word_spoil = 8
+      if pin = 0 and kind = 1
+        let time_b = edge_two + x
+        let word_spoil = 7
+      end
+      let p0 = time_a - ramp
+      let p1 = time_a + ramp
+      let p2 = time_b - ramp
+      let p3 = time_b + ramp
+      let p4 = time_c - ramp
+      let p5 = time_c + ramp
+      let bit = 0
+      while bit < 4
+        let p6 = vdd*(floor(7/2^bit) - 2*floor(7/2^(bit + 1)))
+        let p7 = vdd*(floor(8/2^bit) - 2*floor(8/2^(bit + 1)))
+        let p8 = vdd*(floor(word_spoil/2^bit) - 2*floor(word_spoil/2^(bit + 1)))
+        if bit = 0
+          alter @va0[pwl] = [ 0 $&p6 $&p0 $&p6 $&p1 $&p7 $&p2 $&p7 $&p3 $&p8 $&p4 $&p8 $&p5 $&p7 ]
+        end
+        if bit = 1
+          alter @va1[pwl] = [ 0 $&p6 $&p0 $&p6 $&p1 $&p7 $&p2 $&p7 $&p3 $&p8 $&p4 $&p8 $&p5 $&p7 ]
+        end
+        if bit = 2
+          alter @va2[pwl] = [ 0 $&p6 $&p0 $&p6 $&p1 $&p7 $&p2 $&p7 $&p3 $&p8 $&p4 $&p8 $&p5 $&p7 ]
+        end
+        if bit = 3
+          alter @va3[pwl] = [ 0 $&p6 $&p0 $&p6 $&p1 $&p7 $&p2 $&p7 $&p3 $&p8 $&p4 $&p8 $&p5 $&p7 ]
+        end
+        let bit = bit + 1
+      end
+
+      * --- D: the inverse of X, then X in a write ------------------------
+      let time_a = edge_two - early
+      let time_b = edge_two + spoil_idle
+      if pin = 1 and kind = 0
+        let time_a = edge_two - x
+      end
+      if pin = 1 and kind = 1
+        let time_b = edge_two + x
+      end
+      if access = 0 and kind = 0 and pin > 1
+        let time_a = edge_two - d_latest
+      end
+      let value_one = vdd*inverse
+      let value_two = vdd*data
+      let value_spoil = vdd*data
+      if pin = 1 and kind = 1
+        let value_spoil = vdd*inverse
+      end
+      let value_three = value_two
+      if access = 1
+        let value_two = vdd*inverse
+        let value_spoil = vdd*inverse
+        let value_three = vdd*inverse
+      end
+      let p0 = time_a - ramp
+      let p1 = time_a + ramp
+      let p2 = time_b - ramp
+      let p3 = time_b + ramp
+      let p4 = time_c - ramp
+      let p5 = time_c + ramp
+      alter @vd[pwl] = [ 0 $&value_one $&p0 $&value_one $&p1 $&value_two $&p2 $&value_two $&p3 $&value_spoil $&p4 $&value_spoil $&p5 $&value_three ]
+
+      * --- WE -------------------------------------------------------------
+      let time_a = edge_two - early
+      let time_b = edge_two + spoil_idle
+      if pin = 2 and kind = 0
+        let time_a = edge_two - x
+      end
+      if pin = 2 and kind = 1
+        let time_b = edge_two + x
+      end
+      let value_one = 0
+      if before = 2
+        let value_one = vdd
+      end
+      let value_two = vdd
+      if access = 1
+        let value_two = 0
+      end
+      let value_spoil = value_two
+      if pin = 2 and kind = 1
+        let value_spoil = vdd - value_two
+      end
+      let value_three = 0
+      let p0 = time_a - ramp
+      let p1 = time_a + ramp
+      let p2 = time_b - ramp
+      let p3 = time_b + ramp
+      let p4 = time_c - ramp
+      let p5 = time_c + ramp
+      alter @vwe[pwl] = [ 0 $&value_one $&p0 $&value_one $&p1 $&value_two $&p2 $&value_two $&p3 $&value_spoil $&p4 $&value_spoil $&p5 $&value_three ]
+
+      * --- CE -------------------------------------------------------------
+      let time_a = edge_two - early
+      let time_b = edge_two + spoil_idle
+      if pin = 3 and kind = 0
+        let time_a = edge_two - x
+      end
+      if pin = 3 and kind = 1
+        let time_b = edge_two + x
+      end
+      let value_one = vdd
+      if before = 1
+        let value_one = 0
+      end
+      let value_two = vdd
+      let value_spoil = vdd
+      if pin = 3 and kind = 1
+        let value_spoil = 0
+      end
+      let value_three = vdd
+      let p0 = time_a - ramp
+      let p1 = time_a + ramp
+      let p2 = time_b - ramp
+      let p3 = time_b + ramp
+      let p4 = time_c - ramp
+      let p5 = time_c + ramp
+      alter @vce[pwl] = [ 0 $&value_one $&p0 $&value_one $&p1 $&value_two $&p2 $&value_two $&p3 $&value_spoil $&p4 $&value_spoil $&p5 $&value_three ]
+
+      * --- trial ------------------------------------------------------------
+      delete all
+      save v(clk) v(a0) v(d) v(we) v(ce) v(q) v(clkw) v(dq)
+      let last = 0
+      tran 50p $&stop
+      let last = length(time) - 1
+      if last < 1
+        echo "timing: the transient failed, test $&row, data $&data, step $&step"
         quit 1
       end
-      meas tran t_window_m when v(wen)=half rise=1
-      let t_window = t_window_m
-    end
-    if t_window > late
-      echo "timing: the window starts too late for the trial, test $&test, step $&step"
-      quit 1
-    end
+      let trials = trials + 1
+      let ok = 1
+      if abs(v(q)[last] - vdd*data) > band
+        let ok = 0
+      end
 
-    * register outputs from the window start
-    let ok = 1
-    if group = 0
-      let target = vdd*(expected - 2*floor(expected/2))
-      let error = vecmax(abs(v(aq0) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-      let target = vdd*(floor(expected/2) - 2*floor(expected/4))
-      let error = vecmax(abs(v(aq1) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-      let target = vdd*(floor(expected/4) - 2*floor(expected/8))
-      let error = vecmax(abs(v(aq2) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-      let target = vdd*floor(expected/8)
-      let error = vecmax(abs(v(aq3) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-    end
-    let target = vdd*expected
-    if group = 1
-      let error = vecmax(abs(v(dq0) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-    end
-    if group = 2
-      let error = vecmax(abs(v(weq) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-    end
-    if group = 3
-      let error = vecmax(abs(v(ceq) - target)*(time ge t_window))
-      if error > band
-        let ok = 0
-      end
-    end
-
-    * the macro acts on the captured value
-    if group = 0
-      let row = expected
-      let peak = vecmax(v(wl$&row))
-      if peak < high_level
-        let ok = 0
-      end
-      let k = 0
-      while k < 16
-        if k <> row
-          let peak = vecmax(v(wl$&k))
-          if peak > quiet
-            let ok = 0
-          end
-        end
-        let k = k + 1
-      end
-    end
-    if group = 2
-      if expected = 1
-        if vecmax(v(wen)) < high_level or vecmax(v(clkw)) < high_level or vecmax(v(sae)) > quiet
-          let ok = 0
-        end
+      * pin edge against the second clock edge, at half supply
+      meas tran m_clock when v(clk)=half rise=2
+      if kind = 0
+        let p9 = edge_two - x - 0.3e-9
       else
-        if vecmax(v(sae)) < high_level or vecmax(v(wen)) > quiet
-          let ok = 0
-        end
+        let p9 = edge_two + x - 0.3e-9
       end
-    end
-    if group = 3
-      if expected = 1
-        if vecmax(v(wlen)) < half or vecmax(v(sae)) < high_level
-          let ok = 0
-        end
+      if pin = 0
+        meas tran m_pin when v(a0)=half cross=1 td=$&p9
+      end
+      if pin = 1
+        meas tran m_pin when v(d)=half cross=1 td=$&p9
+      end
+      if pin = 2
+        meas tran m_pin when v(we)=half cross=1 td=$&p9
+      end
+      if pin = 3
+        meas tran m_pin when v(ce)=half cross=1 td=$&p9
+      end
+      if kind = 0
+        let figure = m_clock - m_pin
       else
-        if vecmax(v(wlen)) > quiet or vecmax(v(sae)) > quiet or vecmax(v(wen)) > quiet
-          let ok = 0
-        end
+        let figure = m_pin - m_clock
       end
+      destroy all
+
+      * --- update -----------------------------------------------------------
+      if step = 0 and ok = 0
+        echo "timing: test $&row with data $&data fails with the pin $&x s on the passing side"
+        quit 1
+      end
+      if step = 1 and ok = 1
+        echo "timing: test $&row with data $&data passes with the pin $&x s on the failing side"
+        quit 1
+      end
+      if step <> 1 and ok = 1
+        let x_pass = x
+        let figure_pass = figure
+      end
+      if step > 1 and ok = 0
+        let x_fail = x
+      end
+      let step = step + 1
     end
 
-    * margin at the pins
-    meas tran t_clock_m when v(clk)=half rise=1
-    if group = 0
-      meas tran t_pin_m when v(a0)=half cross=1
+    * --- result -------------------------------------------------------------
+    set name = unknown
+    if row = 0
+      set name = write_a_setup
     end
-    if group = 1
-      meas tran t_pin_m when v(d0)=half cross=1
+    if row = 1
+      set name = write_a_hold
     end
-    if group = 2
-      meas tran t_pin_m when v(we)=half cross=1
+    if row = 2
+      set name = write_d_setup
     end
-    if group = 3
-      meas tran t_pin_m when v(ce)=half cross=1
+    if row = 3
+      set name = write_d_hold
     end
-    if kind = 0
-      let pin_margin = t_clock_m - t_pin_m
-    else
-      let pin_margin = t_pin_m - t_clock_m
+    if row = 4
+      set name = write_we_setup_after_read
     end
-    destroy all
-
-    * --- update ----------------------------------------------------------
-    if step = 0 and ok = 0
-      echo "timing: test $&test fails with the data edge $&x s from the clock on the passing side"
-      quit 1
+    if row = 5
+      set name = write_we_setup_after_idle
     end
-    if step = 1 and ok = 1
-      echo "timing: test $&test passes with the data edge $&x s from the clock on the failing side"
-      quit 1
+    if row = 6
+      set name = write_we_hold
     end
-    if step <> 1 and ok = 1
-      let x_pass = x
-      let pass_margin = pin_margin
+    if row = 7
+      set name = write_ce_setup
     end
-    if step > 1 and ok = 0
-      let x_fail = x
+    if row = 8
+      set name = write_ce_hold
     end
-    let step = step + 1
+    if row = 9
+      set name = read_a_setup
+    end
+    if row = 10
+      set name = read_a_hold
+    end
+    if row = 11
+      set name = read_we_setup
+    end
+    if row = 12
+      set name = read_we_hold
+    end
+    if row = 13
+      set name = read_ce_setup
+    end
+    if row = 14
+      set name = read_ce_hold
+    end
+    let figure = figure_pass*1e12
+    echo "{$name}_d{$&data}_ps = $&figure"
+    let found[2*row + data] = figure_pass
+    let data = data + 1
   end
 
-  let results[test] = pass_margin*1e12
-  let test = test + 1
+  * the latest D of both directions, for the setup tests of WE and CE
+  if access = 0 and pin = 1 and kind = 0
+    let d_latest = vecmax(found[2*row, 2*row + 1])
+    let figure = d_latest*1e12
+    echo "gate_tests_d_setup_ps = $&figure"
+  end
+  let row = row + 1
 end
 
-* ------------------------------------------------------------------------
-* Results
-* ------------------------------------------------------------------------
-
-* each direction, then the larger of the two for each input and kind
-let k = results[0]
-echo "a_setup_7to8_ps = $&k"
-let k = results[1]
-echo "a_setup_8to7_ps = $&k"
-let k = results[2]
-echo "a_hold_7to8_ps = $&k"
-let k = results[3]
-echo "a_hold_8to7_ps = $&k"
-let k = results[4]
-echo "d_setup_rise_ps = $&k"
-let k = results[5]
-echo "d_setup_fall_ps = $&k"
-let k = results[6]
-echo "d_hold_rise_ps = $&k"
-let k = results[7]
-echo "d_hold_fall_ps = $&k"
-let k = results[8]
-echo "we_setup_rise_ps = $&k"
-let k = results[9]
-echo "we_setup_fall_ps = $&k"
-let k = results[10]
-echo "we_hold_rise_ps = $&k"
-let k = results[11]
-echo "we_hold_fall_ps = $&k"
-let k = results[12]
-echo "ce_setup_rise_ps = $&k"
-let k = results[13]
-echo "ce_setup_fall_ps = $&k"
-let k = results[14]
-echo "ce_hold_rise_ps = $&k"
-let k = results[15]
-echo "ce_hold_fall_ps = $&k"
-
-let worst = vecmax(results[0,1])
-echo "a_setup_ps = $&worst"
-let worst = vecmax(results[2,3])
-echo "a_hold_ps = $&worst"
-let worst = vecmax(results[4,5])
-echo "d_setup_ps = $&worst"
-let worst = vecmax(results[6,7])
-echo "d_hold_ps = $&worst"
-let worst = vecmax(results[8,9])
-echo "we_setup_ps = $&worst"
-let worst = vecmax(results[10,11])
-echo "we_hold_ps = $&worst"
-let worst = vecmax(results[12,13])
-echo "ce_setup_ps = $&worst"
-let worst = vecmax(results[14,15])
-echo "ce_hold_ps = $&worst"
 echo "trials = $&trials"
 
 .endc

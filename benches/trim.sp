@@ -85,7 +85,7 @@ RSEL15    sel15_src sel15      1k
 * Control and delay line
 * ------------------------------------------------------------------------
 
-XCTRL     clk we ce we set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
+XCTRL     clk we ce ce we set dly clki ckn clkw pre_b wlen sae iso wen srb vdd 0 moiret_control
 XDELAY    start t0 t1 t2 t3 set dly vdd 0 moiret_delayline
 
 * Bench load on the starved ramp node of the delay line. It stretches a
@@ -230,7 +230,7 @@ CQ        q         0          12f
 * every held node in each iteration of the operating point, and at -40 C
 * that point takes hundreds of iterations.
 .ic v(xcol.xout.x)={vdd*qstart}
-.ic v(xctrl.wel)=0
+.ic v(xctrl.wlb)={vdd}
 
 .options klu
 

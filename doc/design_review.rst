@@ -420,14 +420,15 @@ a reviewer outside the work.
      - The shortest low phase of ``make timing``; ``bitline_equalize``
        (column bench); ``pattern_errors`` at every corner.
    * - G7
-     - With CLKW held high outside writes, CLKW can dip low as the WE latch
-       opens after a write, and the data registers take D in a cycle that
-       does not write.
-     - low
-     - None. No read uses the data registers, and the next write takes D
-       at its own edge.
-     - ``pattern_errors`` (writes after reads and reads after writes);
-       D and WE setup and hold in ``make timing``.
+     - With CLKW held high outside writes, CLKW dipped as the WE latch
+       opened after a write, down to 1.27 V at fs_cold while the write's
+       WEN was still high (review of 070e973, H2).
+     - medium
+     - WENB holds CLKW high while a write is in progress, and the gate
+       takes CE as well as WE (failure note 'Write clock runt after a
+       write').
+     - ``write_clock_dip_mv`` of the read bench at every corner, with
+       every input 0.5 ns after the rising edge.
    * - G8
      - Smaller decoder NAND4s slow the row decode, so a word line could
        rise before its row has settled.
@@ -450,9 +451,9 @@ a reviewer outside the work.
 
 The landed commit 070e973 was reviewed by runs of the whole macro with its
 inputs at chosen times against the rising edge. The review reported H1 to
-H5. H1 to H4, on input timing, the write clock gate, the code-0 tail and
-the read-energy margin, are open, and the datasheet's open items name them.
-The table below gives H5 with its test.
+H5. H3 and H4, on the code-0 tail and the read-energy margin, are open, and
+the datasheet's open items name them. The table below gives the others
+with their tests.
 
 .. list-table::
    :header-rows: 1
@@ -463,6 +464,23 @@ The table below gives H5 with its test.
      - Severity
      - Fix
      - Test or run
+   * - H1
+     - A write after a read or an idle cycle was lost with the inputs at
+       the datasheet's setup times. The WE setup had been judged on CLKW,
+       which idles high.
+     - high
+     - ``make timing`` judges every setup and hold on the word written and
+       read back, WE and CE with D at its own setup, and the datasheet
+       gives the positive write setup of WE and CE (failure note 'A write
+       lost at the published WE setup').
+     - ``function_tt``: the pattern bench with every input 15 ps earlier
+       than its published tt setup, writes after a read and after idle
+       cycles carrying new data.
+   * - H2
+     - CLKW could dip while a write was in progress.
+     - medium
+     - As G7.
+     - ``write_clock_dip_mv`` of the read bench at every corner.
    * - H5
      - The 2-core time of CI was estimated from the 8-core CPU table, and
        the same benches gave 143 and 191 run-minutes in two tables.

@@ -638,3 +638,59 @@ cores 0 and 1 of this machine took 4919 s from the test command's start,
 ff_cold the longest run at 20.6 minutes. CI's time is now that measured run,
 within the budget of 100 minutes, and ci_time is off the pending list.
 
+
+26. A write lost at the published WE setup
+==========================================
+
+The timing deck judged WE in a write by WEN and CLKW reaching 90% of the
+supply. CLKW idles high, so that held at any WE time, and the datasheet
+gave a WE setup of -82 ps at tt. A write that follows a read or an idle
+cycle needs WE at the clock gate early enough for CLKW to fall and for the
+data registers' masters to take D before the edge. Otherwise the registers
+keep the last write's data and the write stores it. The pattern bench did
+not show this, because its inputs changed 2 ns before the edge and each of
+its writes after a read or an idle cycle carried the data that the
+registers already held.
+
+The timing deck now writes a word and reads it back, and judges every setup
+and hold by Q. Run at tt on the clock gate of 9a7e436, with the other pins
+2 ns early, it needed WE 175 ps before the edge in a write after a read or
+an idle cycle. The pattern bench, with every input at the published tt
+setup times of 9a7e436 and writes that carry new data, read that circuit's
+closing word wrong in all 16 bits.
+
+The first run of the deck on the gate of note 27 gave a WE setup of 230 ps
+at tt, with D early. With every input at its tt setup the pattern bench then
+lost 8 bits of the first write after a read and all 16 of the closing
+write. WE at its setup opens the masters only just before the edge, and
+CLKW rises with the clock before a D that arrives 190 ps after the edge has
+passed the master. WE and CE both open the masters through the gate, so
+their write setup tests now hold D at its own setup time, found by the D
+setup test before them, and the datasheet gives the larger setup that
+results. The pattern bench drives every input 15 ps earlier than its
+published tt setup, with writes after a read and after idle cycles that
+carry new data in every bit, so a setup that grows fails CI.
+
+27. Write clock runt after a write
+==================================
+
+The gate latched WE while the clock was low and gave CLKW = CLKI or not
+WEL. After a write followed by a read or an idle cycle, CLKW fell with CLKI
+and rose again when the latch passed the new WE, while the write's WEN was
+still high. The review of 070e973 measured the runt down to 1.38 V at tt and
+1.27 V at fs_cold, 0.15 to 0.22 ns after CLKI fell, with WEN high for
+another 0.5 to 0.9 ns. A deeper runt would have clocked the data registers
+and changed the data of the write in progress. The project's review row G7
+had rated the runt low because no read uses the data registers, and the
+pattern bench did not show it, because its inputs changed 2 ns before the
+edge.
+
+WENB now holds CLKW high while a write is in progress, so the latch can take
+the next cycle's pins as the clock falls and the gate's output cannot move
+until the write has ended. The gate takes CE as well as WE, so idle cycles
+with WE high no longer clock the data registers. The read bench drives its
+inputs 0.5 ns after the rising edge and prints write_clock_dip_mv.
+
+The gate's eight new devices move the mismatch draws of every deck that
+places the control before the column, so the trim dies are new samples
+again, as in notes 23 and 24.

@@ -577,6 +577,13 @@ def snapshot(root=ROOT, destination=SNAPSHOT):
                             ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
     shutil.copy2(Path(root) / "Makefile", target / "Makefile")
 
+    # The pattern runs at the slow corners, whose setup times are not the
+    # typical ones of the pattern bench, so they take the read bench's inputs.
+    controller = target / "benches" / "read_stimulus.sp"
+    if not controller.is_file():
+        raise MeasureError(f"{controller.relative_to(target)} is missing; run make stimulus first")
+    shutil.copy2(controller, target / "benches" / "pattern_stimulus.sp")
+
     # the benches that place the column simulate its drawn layout
     layout = Path(root) / "build" / "layout"
     if not (layout / "moiret_column.gds").is_file():
@@ -616,7 +623,8 @@ GROUPS = [
     ("mismatch", "Write flip with mismatch", "The write flip ran over the mismatch samples below. The "
      "figure is the slowest sample against the write budget of 1 ns."),
     ("pattern", "Whole-macro pattern at code 15", "The checkerboard and its inverse ran on the whole "
-     "macro at the reset code 15 at both slow corners."),
+     "macro at the reset code 15 at both slow corners, with every input changing 0.5 ns after the "
+     "rising edge as in the read bench."),
     ("stopped", "Stopped clock", "Q was held with the clock stopped high after a read and after a write, "
      "with the bitlines leaking from 0 V and half supply."),
     ("fused", "Fused code", "Each die of the trim runs at 1.8 V and 27 C was read at the code chosen "

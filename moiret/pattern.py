@@ -2,7 +2,9 @@
 # pattern.py : checkerboard test pattern, stimulus and checks
 # ----------------------------------------------------------------------------
 
+import csv
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -14,11 +16,20 @@ BITS = 16
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
-SETUP = 2e-9
 SOURCE_OHMS = 1000
 Q_LOAD = "12f"
 SAMPLE_BEFORE_EDGE = 0.2e-9
 CLOSING_WORD = 6
+
+# The pattern bench drives each input at the datasheet's typical setup time
+# less MARGIN, so that a setup that grows fails it. The read bench
+# drives every input LAUNCH after the rising edge, as a controller clocked
+# on the same edge would, which must lie beyond every published hold time.
+TIMING_TABLE = Path(__file__).resolve().parent.parent / "doc" / "timing.csv"
+SETUP_CORNER = "tt"
+MARGIN = 15e-12
+LAUNCH = 0.5e-9
+PINS = ("a", "d", "we", "ce")
 
 # saved bitline pairs: nearest the control, middle and farthest
 DROOP_COLUMNS = (0, 7, 15)
@@ -52,16 +63,19 @@ def cycles():
     then idle cycles around a write and a read of one word.
 
     Each word of the checkerboard is the inverse of its neighbours, so every
-    read of both passes moves every Q bit. The closing write stores the
-    inverse of the Q then held, so its read moves every bit too. Idle cycles
-    change the address, data and WE with CE low.
+    read of both passes moves every Q bit. The inverse is written downwards,
+    so its first write, which follows a read, differs in every bit from the
+    data registers. The closing write follows idle cycles and stores the
+    inverse of the Q then held, so its read moves every bit too and its data
+    differ from the last write's. Idle cycles change the address, data and
+    WE with CE low.
     """
     sequence = []
     for address in range(WORDS):
         sequence.append(Cycle(1, 1, address, checkerboard(address)))
     for address in range(WORDS):
         sequence.append(Cycle(1, 0, address, checkerboard(address)))
-    for address in range(WORDS):
+    for address in reversed(range(WORDS)):
         sequence.append(Cycle(1, 1, address, checkerboard(address, inverse=True)))
     for address in reversed(range(WORDS)):
         sequence.append(Cycle(1, 0, address, checkerboard(address, inverse=True)))
@@ -88,17 +102,73 @@ def stop_time():
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def _pwl(levels, vdd_text):
-    """PWL points for one input that changes SETUP before each rising edge."""
+def _pwl(levels, vdd_text, change_time):
+    """PWL points for one input whose value for cycle k starts its edge at change_time(k)."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] == levels[index - 1]:
             continue
-        change = edge_time(index) - SETUP
+        change = change_time(index)
         points.append((change, levels[index - 1]))
         points.append((change + EDGE, levels[index]))
     body = " ".join(f"{time * 1e9:.4f}n {{{vdd_text}*{level}}}" for time, level in points)
     return f"PWL({body})"
+
+
+def read_timing_table(path=TIMING_TABLE):
+    """Published setup and hold figures, {corner: {figure: seconds}}, from doc/timing.csv."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the timing table {path}: {error.strerror}") from None
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if not rows or rows[0].split(",") != ["corner", "deck", "figure", "value", "unit"]:
+        raise MeasureError(f"{path} has no header line corner,deck,figure,value,unit")
+    wanted = {f"{pin}_{kind}_ps" for pin in PINS for kind in ("setup", "hold")}
+    table = {}
+    for fields in csv.reader(rows[1:]):
+        if len(fields) != 5:
+            raise MeasureError(f"{path}: the line {','.join(fields)!r} has {len(fields)} fields")
+        corner, deck, figure, value, _ = fields
+        if deck != "timing" or figure not in wanted:
+            continue
+        try:
+            seconds = float(value) * 1e-12
+        except ValueError:
+            raise MeasureError(f"{path}: {corner} {figure} is {value!r}, not a number") from None
+        if not np.isfinite(seconds):
+            raise MeasureError(f"{path}: {corner} {figure} is {value}")
+        table.setdefault(corner, {})[figure] = seconds
+    if not table:
+        raise MeasureError(f"{path} holds no setup or hold figure")
+    for corner, figures in table.items():
+        missing = sorted(wanted - set(figures))
+        if missing:
+            raise MeasureError(f"{path}: {corner} has no {', '.join(missing)}")
+    return table
+
+
+def _pin(name):
+    """Timing pin of a macro input: a0 to a3 are A, d0 to d15 are D."""
+    return name.rstrip("0123456789")
+
+
+def setup_change_times(table, corner=SETUP_CORNER):
+    """change_time for each pin: its edge starts its setup time, less the margin, before the clock's."""
+    if corner not in table:
+        raise MeasureError(f"the timing table has no corner {corner}")
+    setups = {pin: table[corner][f"{pin}_setup_ps"] for pin in PINS}
+    return {pin: (lambda index, lead=setups[pin] + MARGIN: edge_time(index) - lead) for pin in PINS}
+
+
+def controller_change_times(table, launch=LAUNCH):
+    """change_time for each pin: every edge starts launch after the rising edge before it."""
+    hold, name = max((figures[f"{pin}_hold_ps"], f"{corner} {pin}_hold_ps")
+                     for corner, figures in table.items() for pin in PINS)
+    if launch <= hold + MARGIN:
+        raise MeasureError(f"the launch of {launch * 1e12:.0f} ps after the edge is not beyond "
+                           f"the largest hold time, {hold * 1e12:.0f} ps ({name}), with margin")
+    return {pin: (lambda index: edge_time(index - 1) + launch) for pin in PINS}
 
 
 def _clock(count, vdd_text):
@@ -119,8 +189,9 @@ def _grid():
     return f"PWL(0 0 {body})"
 
 
-def stimulus(vdd_text="vdd"):
-    """Bench sources for every macro input, each through 1 kOhm."""
+def stimulus(change_times, vdd_text="vdd"):
+    """Bench sources for every macro input, each through 1 kOhm, with the
+    edges of each pin placed by change_times[pin]."""
     sequence = cycles()
     inputs = {"clk": None, "ce": [c.enable for c in sequence], "we": [c.write for c in sequence]}
     for bit in range(4):
@@ -128,9 +199,12 @@ def stimulus(vdd_text="vdd"):
     for bit in range(BITS):
         inputs[f"d{bit}"] = [c.data[bit] for c in sequence]
 
-    lines = ["* Generated by moiret/pattern.py (python3 -m moiret.pattern stimulus); do not edit.", ""]
+    lines = []
     for name, levels in inputs.items():
-        wave = _clock(len(sequence), vdd_text) if levels is None else _pwl(levels, vdd_text)
+        if levels is None:
+            wave = _clock(len(sequence), vdd_text)
+        else:
+            wave = _pwl(levels, vdd_text, change_times[_pin(name)])
         lines.append(f"V{name.upper()} {name}_src 0 {wave}")
         lines.append(f"R{name.upper()} {name}_src {name} {SOURCE_OHMS}")
     lines.append("")
@@ -227,6 +301,35 @@ def _energies(waves, vdd, supply, chosen, count=None):
         if chosen(cycle):
             energies.append(measure.energy(t, current, vdd, edge_time(index), edge_time(index + 1)))
     return energies
+
+
+def write_clock_dip(waves, vdd):
+    """Deepest fall of CLKW below the supply in a cycle that does not write, in mV.
+
+    The window of each such cycle runs from the clock's fall before its
+    rising edge to the clock's fall after it, so that it holds the low phase
+    in which a write's CLKW would fall and the runt that a write ending in
+    it could leave. Returns the dip and the cycle that set it.
+    """
+    t = waves["time"]
+    clock = waves["v(xmacro.clkw)"]
+    if not np.all(np.isfinite(clock)):
+        raise MeasureError("v(xmacro.clkw) holds a value that is not a number")
+    deepest, where = None, None
+    for index, cycle in enumerate(cycles()):
+        if index == 0 or (cycle.enable and cycle.write):
+            continue
+        start = edge_time(index - 1) + PERIOD / 2
+        stop = edge_time(index) + PERIOD / 2
+        keep = (t >= start) & (t <= stop)
+        if not np.any(keep):
+            raise MeasureError(f"the waves hold no point in the window of cycle {index}")
+        dip = vdd - float(np.min(clock[keep]))
+        if deepest is None or dip > deepest:
+            deepest, where = dip, index
+    if deepest is None:
+        raise MeasureError("the pattern has no cycle that does not write")
+    return {"write_clock_dip_mv": deepest * 1e3, "cycle": where}
 
 
 def unselected_word_line_peak(waves):
@@ -378,10 +481,24 @@ def wave_figures(waves, vdd):
 if __name__ == "__main__":
     import sys
 
-    if sys.argv[1:] == ["stimulus"]:
-        print(stimulus(), end="")
-    elif sys.argv[1:] == ["ic"]:
-        print("* Generated by moiret/pattern.py (python3 -m moiret.pattern ic); do not edit.")
-        print(initial_conditions(), end="")
-    else:
-        sys.exit("usage: python3 -m moiret.pattern stimulus|ic")
+    try:
+        if sys.argv[1:] == ["stimulus"]:
+            times = setup_change_times(read_timing_table())
+            print("* Generated by moiret/pattern.py (python3 -m moiret.pattern stimulus) from "
+                  "doc/timing.csv; do not edit.")
+            print(f"* Each input crosses half supply {MARGIN * 1e12:.0f} ps earlier than its "
+                  f"{SETUP_CORNER} setup time allows.\n")
+            print(stimulus(times), end="")
+        elif sys.argv[1:] == ["controller"]:
+            times = controller_change_times(read_timing_table())
+            print("* Generated by moiret/pattern.py (python3 -m moiret.pattern controller) from "
+                  "doc/timing.csv; do not edit.")
+            print(f"* Every input changes {LAUNCH * 1e9:.1f} ns after the rising edge.\n")
+            print(stimulus(times), end="")
+        elif sys.argv[1:] == ["ic"]:
+            print("* Generated by moiret/pattern.py (python3 -m moiret.pattern ic); do not edit.")
+            print(initial_conditions(), end="")
+        else:
+            sys.exit("usage: python3 -m moiret.pattern stimulus|controller|ic")
+    except MeasureError as error:
+        sys.exit(f"pattern: {error}")

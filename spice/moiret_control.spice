@@ -2,7 +2,7 @@
 * moiret_control.spice : clock buffer and access phase logic
 * ------------------------------------------------------------------
 
-.subckt moiret_control CLK WEIN CE WE SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS
+.subckt moiret_control CLK WEIN CEIN CE WE SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS
 
 * clock buffer
 * 1.0/2.0 then 2.0/4.0: 7 register clock pins, the clock gate and 60 um of wire, about 35 fF
@@ -11,21 +11,25 @@ XCK1 CKN CLKI VDD VSS moiret_inv wn=2.00 wp=4.00
 
 * data register clock gate
 * The data registers are clocked only on a write, because their clock
-* pins are about 1.1 pJ of every read. WEIN, the WE pin, is latched
-* while the clock is low. The latch takes both phases from CLKI, so it
-* opens only after CLKI has fallen.
-* Outside writes CLKW is held high, so the masters stay closed and D pins
-* that move during reads draw nothing. As the latch opens after a write,
-* CLKW can dip low once and the registers take D again, which no read uses.
+* pins are about 1.1 pJ of every read. The WE and CE pins are latched
+* while the clock is low, and outside writes CLKW is held high, so the
+* masters stay closed and D pins that move during reads and idle cycles
+* draw nothing. WE and CE must reach the gate early enough for the masters
+* to open and take D before the edge, so both have a positive write setup.
+* CLKW is also held high while a write is in progress (WENB low). The latch
+* may then take the next cycle's pins as soon as the clock falls, and the
+* gate's output cannot move before the write has ended.
+XGLA  WEIN CEIN WCB VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XGLC  CLKI CLKIB VDD VSS moiret_inv wn=0.42 wp=0.84
-XGLN0 WEIN CLKIB WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGLP0 WEIN CLKI  WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGLI  WEL  WELB VDD VSS moiret_inv wn=0.42 wp=0.84
-* keeper 0.42/0.30: weak, so the pin overrides it
-XGLK  WELB WELK VDD VSS moiret_inv wn=0.42 wp=0.42 l=0.30
-XGLN1 WELK CLKI  WEL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGLP1 WELK CLKIB WEL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XGCK  CLKI WELB CLKWB VDD VSS moiret_nor2 wn=0.84 wp=1.68
+XGLN0 WCB  CLKIB WLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLP0 WCB  CLKI  WLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLI  WLB  WL   VDD VSS moiret_inv wn=0.42 wp=0.84
+* keeper 0.42/0.30: weak, so the pins override it
+XGLK  WL   WLK  VDD VSS moiret_inv wn=0.42 wp=0.42 l=0.30
+XGLN1 WLK  CLKI  WLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLP1 WLK  CLKIB WLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XGLW  WL   WENB GEB VDD VSS moiret_nand2 wn=0.84 wp=0.84
+XGCK  CLKI GEB  CLKWB VDD VSS moiret_nor2 wn=0.84 wp=1.68
 * 1.5/3.0: 16 register clock pins and 45 um of wire, about 40 fF
 XGCB  CLKWB CLKW VDD VSS moiret_inv wn=1.50 wp=3.00
 

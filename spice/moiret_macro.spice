@@ -9,7 +9,7 @@
 + VDD VSS
 
 * control
-XCTRL CLK WE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS moiret_control
+XCTRL CLK WE CE CEQ WEQ SET DLY CLKI CKN CLKW PRE_B WLEN SAE ISO WEN SRB VDD VSS moiret_control
 XDELAY START T0 T1 T2 T3 SET DLY VDD VSS moiret_delayline
 
 * control wires

@@ -383,6 +383,8 @@ def test_snapshot_and_digest_follow_the_sources(tmp_path):
     for folder in crossings.SOURCE_FOLDERS:
         (tmp_path / folder).mkdir()
     (tmp_path / "spice" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "benches" / "pattern_stimulus.sp").write_text("* at the setup times\n")
+    (tmp_path / "benches" / "read_stimulus.sp").write_text("* after the edge\n")
     (tmp_path / "Makefile").write_text("all:\n")
     (tmp_path / "build" / "layout").mkdir(parents=True)
     (tmp_path / "build" / "layout" / "moiret_column.gds").write_bytes(b"gds")
@@ -390,14 +392,25 @@ def test_snapshot_and_digest_follow_the_sources(tmp_path):
     copy = crossings.snapshot(tmp_path, "build/source")
     assert (copy / "spice" / "cell.spice").read_text() == ".subckt cell a\n.ends\n"
     assert (copy / "build" / "layout" / "moiret_column.gds").read_bytes() == b"gds"
-    assert crossings.digest(copy) == before
+    assert (copy / "benches" / "pattern_stimulus.sp").read_text() == "* after the edge\n"
+    assert (tmp_path / "benches" / "pattern_stimulus.sp").read_text() == "* at the setup times\n"
+    assert crossings.digest(tmp_path) == before
     (tmp_path / "spice" / "cell.spice").write_text(".subckt cell b\n.ends\n")
     assert crossings.digest(tmp_path) != before
+
+
+def test_snapshot_without_the_read_stimulus_fails(tmp_path):
+    for folder in crossings.SOURCE_FOLDERS:
+        (tmp_path / folder).mkdir()
+    (tmp_path / "Makefile").write_text("all:\n")
+    with pytest.raises(MeasureError, match="read_stimulus.sp is missing"):
+        crossings.snapshot(tmp_path, "build/source")
 
 
 def test_snapshot_without_the_drawn_column_fails(tmp_path):
     for folder in crossings.SOURCE_FOLDERS:
         (tmp_path / folder).mkdir()
+    (tmp_path / "benches" / "read_stimulus.sp").write_text("* after the edge\n")
     (tmp_path / "Makefile").write_text("all:\n")
     with pytest.raises(MeasureError, match="moiret_column.gds is missing"):
         crossings.snapshot(tmp_path, "build/source")

@@ -187,3 +187,65 @@ def test_csv_first_line_and_rows(tmp_path):
     assert "ss_cold,phases,low_phase_ps,2250.5,ps" in lines
     assert "ss_cold,phases,cpu_s,123.4,s" in lines
     assert "tt,timing,status,failed,ngspice exited 1" in lines
+
+
+# ----------------------------------------------------------------------------
+# Pin figures
+# ----------------------------------------------------------------------------
+
+def test_timing_tests_cover_every_pin_in_both_data_directions():
+    assert len(timing.TEST_FIGURES) == 30
+    assert "write_we_setup_after_idle_d1_ps" in timing.TEST_FIGURES
+    assert "read_ce_hold_d0_ps" in timing.TEST_FIGURES
+    assert not any(name.startswith("read_d_") for name in timing.TEST_FIGURES)
+
+
+@pytest.mark.parametrize("after_read, after_idle", [(210.0, 180.0), (180.0, 210.0)])
+def test_pin_figure_is_the_worst_test(after_read, after_idle):
+    figures = {name: -50.0 for name in timing.TEST_FIGURES}
+    figures["write_we_setup_after_read_d0_ps"] = after_read
+    figures["write_we_setup_after_idle_d1_ps"] = after_idle
+    figures["read_we_setup_d0_ps"] = -120.0
+    result = timing.pin_figures(figures)
+    assert result["we_setup_ps"][0] == 210.0
+    expected = "write_we_setup_after_read_d0_ps" if after_read > after_idle else "write_we_setup_after_idle_d1_ps"
+    assert result["we_setup_ps"][1] == expected
+    assert result["a_hold_ps"][0] == -50.0
+
+
+def test_pin_figure_takes_the_read_case_when_it_is_worse():
+    figures = {name: 10.0 for name in timing.TEST_FIGURES}
+    figures["read_ce_hold_d1_ps"] = 140.0
+    assert timing.pin_figures(figures)["ce_hold_ps"] == (140.0, "read_ce_hold_d1_ps")
+
+
+def test_pin_figure_with_a_test_missing_fails():
+    figures = {name: 10.0 for name in timing.TEST_FIGURES}
+    del figures["write_d_hold_d0_ps"]
+    with pytest.raises(MeasureError, match="d_hold_ps: no write_d_hold_d0_ps"):
+        timing.pin_figures(figures)
+
+
+def test_corner_run_replaces_only_its_rows(tmp_path):
+    path = tmp_path / "timing.csv"
+    first = [timing.Run("tt", "timing", "done", {"we_setup_ps": 190.0}),
+             timing.Run("tt", "phases", "done", {"low_phase_ps": 2200.0}),
+             timing.Run("ss_cold", "timing", "done", {"we_setup_ps": 260.0})]
+    timing.write_csv(path, first)
+    timing.write_csv(path, [timing.Run("tt", "timing", "done", {"we_setup_ps": 201.0})], keep_others=True)
+    lines = path.read_text().splitlines()
+    assert "ss_cold,timing,we_setup_ps,260,ps" in lines
+    assert "tt,phases,low_phase_ps,2200,ps" in lines
+    assert "tt,timing,we_setup_ps,201,ps" in lines
+    assert "tt,timing,we_setup_ps,190,ps" not in lines
+    assert sum(line.startswith("corner,") for line in lines) == 1
+
+
+def test_corner_run_into_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "timing.csv"
+    path.write_text("corner,deck,figure\ntt,timing,a\n")
+    with pytest.raises(MeasureError, match="header"):
+        timing.write_csv(path, [timing.Run("tt", "timing", "done", {})], keep_others=True)
+    path.write_text("corner,deck,figure,value,unit\ntt,timing\n")
+    with pytest.raises(MeasureError, match="fields"):
+        timing.write_csv(path, [timing.Run("ss_cold", "timing", "done", {})], keep_others=True)
