@@ -17,8 +17,10 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
-5894dc7 on 2026-12-24, which ended SIGNOFF PASS with nothing on the pending
-list. The plots of Sections 3 to 6 are drawn from that run.
+0314786 on 2026-12-25, which ended SIGNOFF PASS with nothing on the pending
+list. The plots of Sections 3 to 6 are drawn from the CI run of 5894dc7,
+whose circuits differ only in the data registers' clock gate and whose trim
+dies are other mismatch draws, and have not been redrawn.
 
 1. Ports
 ========
@@ -72,8 +74,11 @@ falls and isolation opens, and the sense nodes return to the rail through
 the bitlines. In writes and idle cycles
 isolation stays closed and the sense reset holds the sense nodes high, so the
 output latch keeps Q. A write holds its word line until CLK falls. The data
-registers are clocked only in a write. Outside writes their clock is held
-high, so D may change in any other cycle without switching them.
+registers are clocked only in a write. Their clock gate takes WE and CE
+while CLK is low and holds the registers' clock high outside writes and
+until a write's enable has fallen, so D may change in any other cycle
+without switching them and the clock cannot move while a write is in
+progress.
 
 3. Timing
 =========
@@ -81,26 +86,36 @@ high, so D may change in any other cycle without switching them.
 3.1 Setup and hold
 ------------------
 
-The setup and hold times below are at the pins, at half supply, the worse of
-both data directions (for A, word 7 to 8 and back). A negative setup time means
-that the input may change after the clock edge. They come from ``make timing``
-(schematic decks of the control, registers, decoder, delay line and row drivers
-with the columns as lumped loads), run on commit 5894dc7, and are kept in
-doc/timing.csv.
+The setup and hold times below are at the pins, at half supply, the worst
+of both data directions and of every test of the pin. Each test is judged on
+the word: a write by the word read back in a later cycle, after a read and
+after an idle cycle, and a read by Q. A negative setup time means that the
+input may change after the clock edge. They come from ``make timing`` (a
+deck of the control, registers, decoder, delay line and row drivers with
+one extracted column and the other 15 lumped), run on the circuits and
+decks of commit 0314786, and are kept in doc/timing.csv.
 
 =====  ===============  ===============  ===============  ===============  ===============
 Input  tt               ss_hot           ss_cold          ff_cold          sf_cold
 =====  ===============  ===============  ===============  ===============  ===============
-A      -83 / 120 ps     -118 / 176 ps    -114 / 172 ps    -58 / 86 ps      -96 / 146 ps
-D      -213 / 249 ps    -307 / 361 ps    -311 / 374 ps    -153 / 180 ps    -281 / 327 ps
-WE     -82 / 114 ps     -119 / 170 ps    -110 / 169 ps    -60 / 80 ps      -97 / 148 ps
-CE     -79 / 120 ps     -114 / 167 ps    -109 / 168 ps    -58 / 86 ps      -96 / 146 ps
+A      -80 / 116 ps     -111 / 169 ps    -111 / 169 ps    -56 / 88 ps      -96 / 151 ps
+D      -205 / 250 ps    -307 / 358 ps    -307 / 376 ps    -151 / 187 ps    -276 / 331 ps
+WE     261 / 100 ps     449 / 135 ps     426 / 144 ps     191 / 73 ps      386 / 118 ps
+CE     269 / 90 ps      457 / 126 ps     426 / 117 ps     191 / 64 ps      464 / 108 ps
 =====  ===============  ===============  ===============  ===============  ===============
 
-Each entry is setup / hold. D is held 100 to 200 ps longer than the other
-inputs because the data registers take the gated clock. The data-register
-clock is held high outside writes, so the read case of WE is judged on WEN
-and SAE alone, and WE needs no more setup than the other inputs.
+Each entry is setup / hold. WE and CE need a positive setup, because the
+data registers' clock gate takes them while CLK is low and the registers'
+masters must open before the edge. Their setup is measured with D arriving
+at its own setup time, the latest case. Their setup in a read is negative
+(-82 and -90 ps at tt), but the write figure above holds for both. D is
+held longer than the other inputs because the data registers take the gated
+clock. A controller clocked on the same edge as the macro, such as the trim
+search in test mode, meets every figure when its inputs change later than the largest
+hold time (376 ps, D at ss_cold) after the rising edge and more than the
+largest setup time (464 ps, CE at sf_cold) before the next one. The read
+bench drives every input 0.5 ns after the edge, and the pattern bench
+drives each input 15 ps earlier than its tt setup.
 
 3.2 Clock phases
 ----------------
@@ -116,13 +131,13 @@ columns lumped.
 ========================================  =======  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold  sf_cold
 ========================================  =======  =======  =======  =======  =======
-Shortest high phase at code 15 (ns)       2.59     3.73     3.71     1.69     2.98
-Shortest low phase (ns)                   2.22     3.08     3.38     1.65     3.26
+Shortest high phase at code 15 (ns)       2.59     3.73     3.71     1.70     2.98
+Shortest low phase (ns)                   2.22     3.08     3.39     1.65     3.26
 CLK fall to precharge on (ns)             0.34     0.49     0.45     0.26     0.40
 ========================================  =======  =======  =======  =======  =======
 
 The clock of every bench is 8 ns with a 50% duty cycle, so the 4 ns phases
-keep 0.27 ns of margin at the slowest corner in the high phase and 0.62 ns in
+keep 0.27 ns of margin at the slowest corner in the high phase and 0.61 ns in
 the low phase. Precharge starts as the clock falls, while the sense latch
 still holds, and the low phase is set by the pair coming within 5 mV after
 each sense node has returned to the rail through isolation. At code 15 and
@@ -149,17 +164,17 @@ Figure                                       tt       ss_hot   ss_cold  ff_cold 
 ===========================================  =======  =======  =======  =======  =======
 Code (model search, 100 mV die)              3        3        3        3        3
 Code (rule on trim die 1)                    3        3        3        3        3
-CLK to START                                 0.71     1.06     1.13     0.49     0.91
-START to WLEN                                0.39     0.55     0.57     0.25     0.48
-WLEN to word line at 50%                     0.13     0.18     0.20     0.09     0.18
-Word-line pulse                              0.59     0.83     0.82     0.43     0.68
-DLY to SAE                                   0.12     0.17     0.17     0.08     0.15
+CLK to START                                 0.70     1.07     1.12     0.48     0.91
+START to WLEN                                0.39     0.55     0.57     0.24     0.49
+WLEN to word line at 50%                     0.14     0.18     0.20     0.09     0.17
+Word-line pulse                              0.57     0.83     0.82     0.45     0.68
+DLY to SAE                                   0.12     0.16     0.17     0.09     0.15
 SAE to the last Q bit                        0.60     0.89     0.94     0.42     0.85
-Access, CLK to every Q bit within 10%        2.05     3.01     3.17     1.42     2.66
+Access, CLK to every Q bit within 10%        2.05     3.02     3.15     1.41     2.66
 ===========================================  =======  =======  =======  =======  =======
 
 Every bit of the pattern read right at every corner (pattern_errors, 0 bits).
-The worst access, 3.17 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
+The worst access, 3.15 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
 stretch goal. SAE to the last Q bit is about 0.1 to 0.2 ns longer than with
 the former 1.0/2.0 Q buffer and 0.84 um latch stacks, which were made smaller
 for read energy.
@@ -172,7 +187,7 @@ for read energy.
 Energy is taken from the supply over a whole clock cycle, averaged over the
 reads and over the writes of the pattern, at the read bench's code (CI, read
 bench, whole macro with the extracted column). The specification's limit on
-read energy at typical is 6 pJ, and it is met with 5.95 pJ. The selected
+read energy at typical is 6 pJ, and it is met with 5.94 pJ. The selected
 bitlines and the sense nodes still swing fully at the searched code, because
 the word line stays up for about 0.3 ns after isolation closes so that code 0
 still gives a whole pulse (failure note 'Output latch without a fight, and
@@ -186,25 +201,25 @@ The table below gives the supply energy per access.
 ===========================  =======  =======  =======  =======  =======
 Figure                       tt       ss_hot   ss_cold  ff_cold  sf_cold
 ===========================  =======  =======  =======  =======  =======
-Read energy (pJ)             5.95     4.88     4.65     7.10     4.56
-Write energy (pJ)            5.58     4.68     4.28     6.74     4.17
+Read energy (pJ)             5.94     4.87     4.64     7.09     4.56
+Write energy (pJ)            5.57     4.63     4.26     6.73     4.12
 ===========================  =======  =======  =======  =======  =======
 
 Write energy has no limit in the specification.
 
 The table below gives the read energy of each block at tt and code 3,
 against the plan's budget (``make energy`` on the read run of the CI run of
-9a7e436, doc/energy.rst).
+0314786, doc/energy.rst).
 
 =========================================  ========  ========
 Block                                      pJ        Budget
 =========================================  ========  ========
 Columns                                    3.09      2.6
-Control and control wires                  1.55      1.65
-Address, CE, WE and replica registers      0.50      0.5
+Control and control wires                  1.54      1.65
+Address, CE, WE and replica registers      0.51      0.5
 Delay line, decoder, word-line drivers     0.78      0.7
-Data registers                             0.03      0.13
-Total                                      5.95      5.6
+Data registers                             0.01      0.13
+Total                                      5.94      5.6
 =========================================  ========  ========
 
 The columns are 0.49 pJ over their budget, because the bitline still swings
@@ -224,8 +239,8 @@ read at tt.
 =====================================  =======  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold  sf_cold
 =====================================  =======  =======  =======  =======  =======
-Bitline droop (mV)                     1860     1617     1667     2062     1680
-Sense pair at isolation close (mV)     463      339      308      528      300
+Bitline droop (mV)                     1861     1620     1667     2061     1678
+Sense pair at isolation close (mV)     512      382      347      615      334
 =====================================  =======  =======  =======  =======  =======
 
 .. image:: read_bitlines.png
@@ -246,17 +261,16 @@ at every corner. The figures over the 8 dies of each corner are given below
 ======================================  ============  ============  ============  ============  ============
 Figure                                  tt            ss_hot        ss_cold       ff_cold       sf_cold
 ======================================  ============  ============  ============  ============  ============
-t_min (ps)                              299 to 399    449 to 566    502 to 600    222 to 286    421 to 502
-Code-0 pulse (ps)                       128 to 191    192 to 296    212 to 303    98 to 141     119 to 229
-Code-15 pulse (ps)                      2094 to 2232  3038 to 3256  2766 to 3025  1384 to 1463  2250 to 2470
-Smallest step over t_min                0.32          0.31          0.27          0.28          0.26
-Largest step over t_min                 0.63          0.55          0.44          0.61          0.53
-Code chosen on the die's model          2 (3), 3 (5)  2 (2), 3 (6)  3 (8)         2 (2), 3 (6)  3 (8)
-Pulse over t_min at that code           1.27 to 1.65  1.37 to 1.62  1.40 to 1.57  1.28 to 1.60  1.36 to 1.57
+t_min (ps)                              342 to 400    493 to 574    521 to 581    256 to 290    458 to 505
+Code-0 pulse (ps)                       151 to 192    230 to 291    244 to 302    111 to 141    152 to 229
+Code-15 pulse (ps)                      2127 to 2219  3098 to 3233  2834 to 3020  1400 to 1470  2313 to 2461
+Smallest step over t_min                0.32          0.31          0.28          0.28          0.26
+Largest step over t_min                 0.49          0.47          0.40          0.47          0.49
+Code chosen on the die's model          2 (1), 3 (7)  2 (1), 3 (7)  2 (1), 3 (7)  2 (1), 3 (7)  3 (8)
+Pulse over t_min at that code           1.38 to 1.65  1.35 to 1.63  1.25 to 1.52  1.33 to 1.62  1.36 to 1.53
 ======================================  ============  ============  ============  ============  ============
 
-Every die fails at code 0 and none fails above code 1, so no die raises the
-search's fail flag. The specification's window of 1.2 to 2.5 times t_min holds
+Every die fails at code 0, and no die raises the search's fail flag. The specification's window of 1.2 to 2.5 times t_min holds
 on every die.
 
 .. image:: trim_pulse.png
@@ -302,11 +316,11 @@ ports. It reads a parameter file written for each corner by the read bench's
 block simulations of that corner: the path deck (clock to START, and clock
 fall to output-latch close) and trim die 1. The files of the five corners are
 committed as model/moiret_<corner>.params, copied by ``make model-params``
-from the read runs of CI 5894dc7, so that the model runs without a sign-off
+from the read runs of CI 0314786, so that the model runs without a sign-off
 run. The read bench prints the largest difference of one parameter between
 its fresh file and the committed one (model_params_diff_pct). In the CI run
-of 5894dc7 it was 182 to 199%, because the files then committed were of the
-former circuits. A read of row R at code K, bit B
+of 0314786 it was 21 to 100%, because the files then committed were of the
+former trim die 1. A read of row R at code K, bit B
 storing V, follows the equations below.
 
 =============  ===============================================================
@@ -336,15 +350,14 @@ asks the access time within 10% at every corner.
 ==========================================  =======  =======  =======  =======  =======
 Figure                                      tt       ss_hot   ss_cold  ff_cold  sf_cold
 ==========================================  =======  =======  =======  =======  =======
-Access, transistors (ns)                    2.05     3.01     3.17     1.42     2.66
-Access, model (ns)                          1.96     2.88     3.02     1.36     2.54
-Model error (%)                             4.5      4.2      4.6      3.7      4.5
-Largest boundary error over t_min, 8 dies   0.082    0.080    0.099    0.069    0.090
+Access, transistors (ns)                    2.05     3.02     3.15     1.41     2.66
+Access, model (ns)                          2.00     2.95     3.10     1.39     2.61
+Model error (%)                             2.3      2.3      1.6      1.5      1.8
+Largest boundary error over t_min, 8 dies   0.072    0.068    0.060    0.040    0.078
 ==========================================  =======  =======  =======  =======  =======
 
 The model's shortest passing pulse lies within 0.1 t_min of the transistors'
-on all 40 dies. The largest error, 0.099 on die 3 at ss_cold, is close to
-the limit. Where a die's boundary falls while the word line is still rising
+on all 40 dies. The largest error is 0.078, on die 2 at sf_cold. Where a die's boundary falls while the word line is still rising
 as isolation closes, the cell's bitline slew grows through the window, which
 the model's one slew for each cell does not follow (failure note 'Model
 boundary beyond 0.1 t_min on one sf_cold die').
@@ -353,22 +366,13 @@ boundary beyond 0.1 t_min on one sf_cold die').
 =============
 
 No row of the specification or of the project is open. CI ends within its
-100-minute budget on two cores (4919 s, CI run of 9a7e436). The stretch
+100-minute budget on two cores (3911 s, CI run of 0314786). The stretch
 row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
-(3.17 ns at ss_cold), and gates nothing.
+(3.15 ns at ss_cold), and gates nothing.
 
 The following are known and not yet fixed:
 
-- A write can be lost at the input timings of Section 3.1. The WE setup
-  there was judged on CLKW and not on a written word, and a write that
-  follows a read or an idle cycle needs WE before the edge, early enough for
-  the data registers' masters to open. Until Section 3.1 is measured on the
-  written word, a controller should change its inputs 0.3 to 0.5 ns after
-  the rising edge. At that timing the review of 070e973 lost no write in a
-  stream of 64 random cycles at tt, ss_hot, ss_cold, ff_cold, sf_cold and
-  fs_cold.
-- CLKW can dip to about 1.3 V after a write that is followed by a read or an
-  idle cycle, while the write's word line is still high.
 - The code-0 word-line tail is set by the input load of the SAE driver and
   by FD0, not by a delay of its own.
-- Read energy meets its limit by 0.8% at tt (5.95 pJ against 6 pJ).
+- Read energy meets its limit by less than 1% at tt, against an aim of
+  5.4 pJ that leaves room for drawing the row periphery and the control.
