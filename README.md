@@ -186,7 +186,9 @@ one rerun folder.
 | fault trim_bits_swapped (delay line) | 1 | 50 | 50 | 0.8 |
 | fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 127 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+The last `.ci/run` of commit 31f96d2, which adds only records and a header change of `make model-params` to 0314786, ran the same way on an otherwise idle machine and ended `SIGNOFF PASS` for both configurations, its test command in 3789 s and the whole `.ci/run` in 1:03:10.
+
+In the run of 0314786 the total is about 127 run-minutes, two at a time, and the longest run, the read at ff_cold, took
 14.5 minutes. The `.ci/run` of 9a7e436, whose benches are the same, came to 4919 s on the same two
 cores while up to five single-threaded simulations (an energy record and interface-timing runs)
 shared cores 2 to 7, with 161 run-minutes in its table, so other work on the machine slows a 2-core
