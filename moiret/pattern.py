@@ -26,6 +26,7 @@ CLOSING_WORD = 6
 # drives every input LAUNCH after the rising edge, as a controller clocked
 # on the same edge would, which must lie beyond every published hold time.
 TIMING_TABLE = Path(__file__).resolve().parent.parent / "doc" / "timing.csv"
+TIMING_COLUMNS = ("corner", "deck", "figure", "value", "unit")
 SETUP_CORNER = "tt"
 MARGIN = 15e-12
 LAUNCH = 0.5e-9
@@ -115,21 +116,29 @@ def _pwl(levels, vdd_text, change_time):
     return f"PWL({body})"
 
 
+def timing_rows(text, path):
+    """Rows of the timing table's text below its header line, each of five fields."""
+    rows = list(csv.reader(line for line in text.splitlines() if line and not line.startswith("#")))
+    if not rows:
+        return []
+    if rows[0] != list(TIMING_COLUMNS):
+        raise MeasureError(f"{path} has no header line {','.join(TIMING_COLUMNS)}")
+    for row in rows[1:]:
+        if len(row) != len(TIMING_COLUMNS):
+            raise MeasureError(f"{path}: the line {','.join(row)!r} has {len(row)} fields")
+    return rows[1:]
+
+
 def read_timing_table(path=TIMING_TABLE):
     """Published setup and hold figures, {corner: {figure: seconds}}, from doc/timing.csv."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the timing table {path}: {error.strerror}") from None
-    rows = [line for line in lines if line and not line.startswith("#")]
-    if not rows or rows[0].split(",") != ["corner", "deck", "figure", "value", "unit"]:
-        raise MeasureError(f"{path} has no header line corner,deck,figure,value,unit")
+    rows = timing_rows(text, path)
     wanted = {f"{pin}_{kind}_ps" for pin in PINS for kind in ("setup", "hold")}
     table = {}
-    for fields in csv.reader(rows[1:]):
-        if len(fields) != 5:
-            raise MeasureError(f"{path}: the line {','.join(fields)!r} has {len(fields)} fields")
-        corner, deck, figure, value, _ = fields
+    for corner, deck, figure, value, _ in rows:
         if deck != "timing" or figure not in wanted:
             continue
         try:
