@@ -56,18 +56,18 @@ BLOCKS = (
 # budget at tt in pJ, from Architecture, Section 5, and this record of the
 # read run of commit BEFORE_COMMIT, split as in the plan review (E2)
 RECORD = (
-    ("Columns",                                   ("columns",),                           2.6,  4.87),
-    ("Control and control wires",                 ("control",),                           1.65, 2.43),
-    ("Address, CE, WE and replica registers",     ("registers",),                         0.5,  0.56),
-    ("Delay line",                                ("delayline",),                         None, 0.33),
-    ("Decoder",                                   ("decoder",),                           None, 0.32),
-    ("Word-line drivers",                         ("wldrivers",),                         None, 0.20),
-    ("Delay line, decoder and word-line drivers", ("delayline", "decoder", "wldrivers"),  0.7,  0.85),
-    ("Data registers",                            ("dataregisters",),                     0.13, 0.13),
+    ("Columns",                                   ("columns",),                           2.6,  3.09),
+    ("Control and control wires",                 ("control",),                           1.65, 1.55),
+    ("Address, CE, WE and replica registers",     ("registers",),                         0.5,  0.504),
+    ("Delay line",                                ("delayline",),                         None, 0.333),
+    ("Decoder",                                   ("decoder",),                           None, 0.242),
+    ("Word-line drivers",                         ("wldrivers",),                         None, 0.200),
+    ("Delay line, decoder and word-line drivers", ("delayline", "decoder", "wldrivers"),  0.7,  0.775),
+    ("Data registers",                            ("dataregisters",),                     0.13, 0.0291),
 )
 TOTAL_BUDGET_PJ = 5.6
-TOTAL_BEFORE_PJ = 8.83
-BEFORE_COMMIT = "24abc5e"
+TOTAL_BEFORE_PJ = 5.95
+BEFORE_COMMIT = "070e973"
 
 
 # ----------------------------------------------------------------------------
@@ -430,8 +430,8 @@ def render(run, energies, commit, changed):
     rows = []
     for title, names, budget, before in RECORD:
         now = sum(pj[name] for name in names)
-        rows.append([title, significant(now), "" if budget is None else f"{budget:g}", f"{before:.2f}"])
-    rows.append(["Total", significant(total), f"{TOTAL_BUDGET_PJ:g}", f"{TOTAL_BEFORE_PJ:.2f}"])
+        rows.append([title, significant(now), "" if budget is None else f"{budget:g}", f"{before:g}"])
+    rows.append(["Total", significant(total), f"{TOTAL_BUDGET_PJ:g}", f"{TOTAL_BEFORE_PJ:g}"])
 
     source = f"commit {commit}"
     if changed:
@@ -463,8 +463,8 @@ def render(run, energies, commit, changed):
         paragraph(
             "The table below gives the energy that each block draws from the supply in a read. It is "
             "compared with the budget by block of the plan (Architecture, Section 5) and with this "
-            f"record before the energy work, made on the read run of commit {BEFORE_COMMIT} at tt and "
-            "code 3. The delay line, decoder and word-line drivers are split as in the plan review "
+            f"record of the read run of commit {BEFORE_COMMIT} at tt and code 3, made by the same "
+            "command before the write interface and the margin on read energy were built. The delay line, decoder and word-line drivers are split as in the plan review "
             "(finding E2), and those three blocks share one budget. The control row holds "
             "moiret_control, which also charges the macro's control wires. The deck runs without "
             "KLU, under which its operating point fails."),

@@ -348,7 +348,7 @@ def test_record_names_the_run_and_gives_every_block(tmp_path):
     assert f"Before, {energy.BEFORE_COMMIT} (pJ)" in text
     assert "\n1. Read energy\n" in text
     columns = [line for line in text.split("\n") if line.startswith("Columns")][0].split()
-    assert columns[1:] == [energy.significant(result["columns"] * 1e12), "2.6", "4.87"]
+    assert columns[1:] == [energy.significant(result["columns"] * 1e12), "2.6", "3.09"]
     assert energy.significant(0.33) == "0.330"
     assert energy.significant(4.8712) == "4.87"
     assert "7.28 pJ is above the specification's limit of 6 pJ" in " ".join(text.split())
