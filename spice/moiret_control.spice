@@ -41,28 +41,39 @@ XWRB CE  WE  WRB VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XWR  WRB WR  VDD VSS moiret_inv   wn=0.42 wp=0.84
 
 * trailing edge
-* NAND2 4.0/2.0: the sense enable driver, the isolation gate, the word-line
-* enable gate and the hold chain, about 30 fF
-XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=4.00 wp=2.00
+* NAND2 1.8/0.9 at 0.25 um: the sense enable driver, the isolation gate and
+* the hold chain, about 25 fF. The long channel sets when isolation closes,
+* and every code's read window with it. Closing later shortens the word
+* line's tail after isolation, and so the shortest passing pulse, which the
+* step and pulse ratios divide by.
+XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=1.80 wp=0.90 l=0.25
+* The word-line end has a NAND2 of its own, so its timing does not follow
+* the load on FIREB. With XFIRE it loads DLY about as the single 4.0/2.0 gate
+* did, because DLY's load sets how soon DLY follows SET at code 0.
+XFIRW DLY RD FIREW VDD VSS moiret_nand2 wn=0.84 wp=0.84
 
-* word-line enable
-* The word lines fall two gates after isolation closes, so that code 0
-* gives a whole word-line pulse that still reads no die.
-* FD0 0.60/1.20: its delay is the code-0 pulse's margin under mismatch. At
-* 0.84/1.68 one sf_cold trim die of 8 lost its code-0 pulse.
-XFD0 FIREB FIREBN  VDD VSS moiret_inv wn=0.60 wp=1.20
-XFD1 FIREBN FIREBD VDD VSS moiret_inv wn=1.50 wp=3.00
+* word-line end
+* The word lines fall a designed delay after DLY, well after isolation has
+* closed, so that code 0 still gives a whole word-line pulse while it reads
+* no die. Most of the delay is the rise of FIREWN, FD0's PMOS charging the
+* MOS capacitor XFDC and FD1's gate. It is sized at sf_cold, where the
+* code-0 word line peaks lowest. Any delay beyond that adds to the word
+* line's tail after isolation, and so to the shortest passing pulse.
+XFD0 FIREW FIREWN  VDD VSS moiret_inv wn=0.42 wp=0.84
+* PMOS capacitor 0.42/0.30, gate on FIREWN: the tail's designed load
+XFDC VDD FIREWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XFD1 FIREWN FIREWD VDD VSS moiret_inv wn=1.50 wp=3.00
 * NAND4 4.0/2.52 with one input tied high, SET next to the output: both
 * edges of the enable are short, so a short code still gives a whole pulse
-XWLG SET FIREBD CE VDD WLENB VDD VSS moiret_nand4 wn=4.00 wp=2.52
+XWLG SET FIREWD CE VDD WLENB VDD VSS moiret_nand4 wn=4.00 wp=2.52
 * 3.0/6.0: 16 word-line gates and 45 um of wire, about 70 fF
 XWLB WLENB WLEN VDD VSS moiret_inv wn=3.00 wp=6.00
 
 * sense enable
-* 5.0/10.0 for 16 latch tails and wire, about 70 fF, because its input is
-* most of the load on FIREB, which sets the word-line pulse at code 0. At
-* 2.0/4.0 the code-0 pulse of a tt die no longer reached half supply.
-XSAE FIREB SAE VDD VSS moiret_inv wn=5.00 wp=10.00
+* 1.0/7.0 for 16 latch tails and their wire, about 65 fF. The PMOS is sized
+* so that SAE passes half supply ahead of ISO at every corner, and the latch
+* fires as isolation closes. The falling edge is not timed.
+XSAE FIREB SAE VDD VSS moiret_inv wn=1.00 wp=7.00
 
 * isolation
 * In a read, ISO rises with SAE and falls four gates after it, so the sense
