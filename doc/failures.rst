@@ -694,3 +694,118 @@ inputs 0.5 ns after the rising edge and prints write_clock_dip_mv.
 The gate's eight new devices move the mismatch draws of every deck that
 places the control before the column, so the trim dies are new samples
 again, as in notes 23 and 24.
+
+28. The code-0 word-line tail by a designed delay, and the SAE driver at its load
+=================================================================================
+
+The word lines used to end through FIREB, which also drives the SAE
+driver, the isolation gate and the hold chain. The code-0 pulse then
+rested on the fall of FIREB, which the input of the 5.0/10.0 SAE driver
+set (notes 23 and 24), so that driver could not be sized for its own load.
+The word-line end now has a NAND2 of its own on DLY and RD (XFIRW,
+0.84/0.84). FD0 (0.42/0.84) charges a 0.42/0.30 PMOS capacitor and the
+gate of FD1, which with the word-line enable gate ends the word lines as
+before. No gate on FIREB is in that path. The SAE driver is 1.0/7.0 for 16
+latch tails and their wire, about 65 fF, sized so that SAE passes half
+supply ahead of ISO. FIREB's NAND2 is 1.8/0.9 at 0.25 um. It loads DLY and
+RD about as the former 4.0/2.0 gate did, and it closes isolation later, for
+the reason given below.
+
+The forms below were tried on the way. Except where the trim bench is
+named, each was run as single reads of the trim deck at codes 0 and 1 on
+trim dies 1 to 4 (dies 1 and 2 where marked), by hand outside signoff on
+commit 8d727be with the control changed as listed. The tail is the time
+from ISO rising to the word line falling through half supply, at code 1.
+On the same dies the former control gave a tail of 402 to 410 ps at
+sf_cold and a code-0 pulse of 157 to 187 ps at tt, and at code 0 its word
+line fell 523 to 535 ps after DLY at sf_cold (dies 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Form
+     - Result
+   * - SAE driver 2.0/4.0, nothing else changed
+     - SAE passed half supply 27 ps after ISO at tt, with a 201 ps rise,
+       and the code-0 pulse at tt fell to 112 to 163 ps
+   * - FD0 0.42/0.84 at 0.30 um on FIREB, SAE driver 1.0/6.0
+     - tail 580 to 595 ps at sf_cold
+   * - FD0 0.42/0.84 on FIREB, SAE driver 1.0/7.0
+     - tail 429 to 438 ps at sf_cold, and the word line still followed
+       FIREB
+   * - Own NAND2, FD0 0.42/0.84 at 0.20 um, no capacitor (dies 1 and 2)
+     - word line fell 597 to 607 ps after DLY at code 0, sf_cold
+   * - The same at 0.15 um (dies 1 and 2)
+     - word line fell 503 to 522 ps after DLY at code 0, sf_cold, about
+       20 ps early at sf_cold and tt
+   * - 0.15 um with a 1.0/0.50 capacitor (dies 1 and 2)
+     - tail 438 to 447 ps at sf_cold
+   * - 0.15 um with a 0.42/0.50 capacitor (dies 1 and 2)
+     - tail 414 to 425 ps at sf_cold and 468 to 481 ps at ss_cold,
+       against 452 to 460 ps before
+   * - 0.42/0.30 capacitor, FIREB's NAND2 2.8/1.4 (trim bench at sf_cold,
+       8 dies)
+     - trim_step_min 0.233 on die 5 and 0.239 on die 3
+   * - FIREB's NAND2 1.0/0.5 (dies 1 and 2)
+     - code-0 word line peaked at 1.12 to 1.20 V at sf_cold, against
+       1.29 to 1.35 V with the final gate
+
+The tail that gives code 0 its pulse is also part of every die's shortest
+passing pulse t_min, which is the read time before isolation closes plus
+the tail, while the steps between codes are the delay line's alone. The
+new devices in the control move the mismatch draws of the column, so the
+8 trim dies are new samples. On the trim bench run at sf_cold with the
+2.8/1.4 gate their sense offsets spread from -39.4 to 28.7 mV, and t_min
+reached 557 ps. Shortening the word line's end would have lowered the
+code-0 pulse at the corner where it peaks lowest. Isolation now closes
+later instead. The long-channel 1.8/0.9 gate delays FIREB, and with it ISO
+and SAE, by about 55 ps at sf_cold and tt, so the tail is about 60 ps
+shorter while the word line still falls at the same time after DLY. The
+smaller FIREB gate at 0.15 um took load off DLY, and then DLY followed SET
+sooner at code 0, which is the failure in the last row. The 0.25 um
+channel keeps DLY's load.
+
+The code-0 pulse no longer follows the SAE driver. With the driver put
+back at 5.0/10.0 in commit 9a50611 (single reads of the trim deck by hand,
+dies 1 and 2), the code-0 pulse moved by at most 1 ps at sf_cold, tt and
+ff_cold (183 to 202, 162 to 165 and 119 to 122 ps), while ISO closed 24
+to 36 ps later. At the end of a read the 1.0 um NMOS lowers SAE 294 ps
+after FIREB rises at tt, against 79 ps before (die 1, the same way). SAE
+was then at 0.16 V as ISO began to fall, so the latch tail is off before
+isolation opens.
+
+On commit 9a50611 the trim bench met every trim row at the five corners
+(``signoff sim`` outside CI, 8 dies a corner), with code 0 failing a case
+on every die. Its figures over the 8 dies of each corner are given below,
+with the smallest step, the largest step and the largest model error.
+
+=========  ============  ========  ========  ============  ========  ==========
+Corner     Code-0 pulse  Step min  Step max  Pulse over    Model     t_min (ps)
+           (ps)                              t_min         boundary
+=========  ============  ========  ========  ============  ========  ==========
+tt         149 to 188    0.345     0.567     1.46 to 1.76  0.055     302 to 368
+ss_hot     235 to 297    0.338     0.520     1.35 to 1.72  0.080     435 to 527
+ss_cold    262 to 312    0.277     0.449     1.36 to 1.61  0.068     484 to 585
+ff_cold    117 to 134    0.300     0.567     1.34 to 1.68  0.073     225 to 266
+sf_cold    185 to 222    0.264     0.484     1.35 to 1.61  0.037     412 to 498
+=========  ============  ========  ========  ============  ========  ==========
+
+The dies' sense offsets spread from -40.0 to 28.8 mV over the corners,
+against -14.7 to 18.1 mV at ss_cold on the former dies.
+
+Isolation and SAE now come later after DLY, so the read is slower. The
+read bench at tt on commit 9a50611 gave 2.106 ns of access, with DLY to
+SAE 0.18 ns, against 2.05 and 0.12 ns in the CI run of 0314786, and the
+model's access was 4.5% short of the transistors', against 1.5 to 2.3%
+over the corners in that run. It
+drew 5.86 pJ a read, against 5.94 pJ, with the bitline droop at 1864 mV
+and no bit error. The smaller SAE driver and FIREB gate save about 0.08
+pJ, so the 5.4 pJ aim of the design review (finding H4) is not reached
+by this change.
+
+ISO also falls later at the end of a read (592 ps after FIREB rises at
+tt, against 533 ps, die 1 as above), because FIREB now rises through the
+0.9/0.25 PMOS. ``make timing``, the pattern bench and the read bench at
+the other corners were not run on this change, so the low phase that the
+restore needs at ss_cold has not been measured again.

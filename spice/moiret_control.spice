@@ -72,7 +72,8 @@ XWLB WLENB WLEN VDD VSS moiret_inv wn=3.00 wp=6.00
 * sense enable
 * 1.0/7.0 for 16 latch tails and their wire, about 65 fF. The PMOS is sized
 * so that SAE passes half supply ahead of ISO at every corner, and the latch
-* fires as isolation closes. The falling edge is not timed.
+* fires as isolation closes. The fall must only end before isolation
+* opens, four gates after FIREB rises.
 XSAE FIREB SAE VDD VSS moiret_inv wn=1.00 wp=7.00
 
 * isolation
