@@ -806,6 +806,12 @@ by this change.
 
 ISO also falls later at the end of a read (592 ps after FIREB rises at
 tt, against 533 ps, die 1 as above), because FIREB now rises through the
-0.9/0.25 PMOS. ``make timing``, the pattern bench and the read bench at
-the other corners were not run on this change, so the low phase that the
-restore needs at ss_cold has not been measured again.
+0.9/0.25 PMOS. The phases deck of ``make timing``, run alone at ss_cold
+and ss_hot on commit f8a9f6f, needed a low phase of 3.80 and 3.40 ns,
+against 3.39 and 3.08 ns on the circuits of 0314786, and a high phase of
+3.29 and 3.54 ns, against 3.71 and 3.73 ns. Both still fit the 4 ns
+phases of the bench clock, but the low phase at ss_cold has 0.2 ns left.
+The cause was not isolated. With the SAE driver's NMOS at 3.0 um the low
+phase at ss_cold was 3.85 ns, so the slower fall of SAE is not it. The
+setup and hold deck, the pattern bench and the read bench at the other
+corners were not run on this change.
