@@ -811,7 +811,11 @@ and ss_hot on commit f8a9f6f, needed a low phase of 3.80 and 3.40 ns,
 against 3.39 and 3.08 ns on the circuits of 0314786, and a high phase of
 3.29 and 3.54 ns, against 3.71 and 3.73 ns. Both still fit the 4 ns
 phases of the bench clock, but the low phase at ss_cold has 0.2 ns left.
-The cause was not isolated. With the SAE driver's NMOS at 3.0 um the low
-phase at ss_cold was 3.85 ns, so the slower fall of SAE is not it. The
+The slow rise of FIREB is the cause. With the NAND2's PMOS at 2.0/0.25
+the low phase at ss_cold was 3.45 ns, and with the SAE driver's NMOS at
+3.0 um instead it was 3.85 ns (phases deck, ss_cold, on f8a9f6f with that
+device changed). The wider PMOS adds about a third to the gate load on
+DLY, which moves the code-0 pulse and every trim row, and the trim bench
+could not be run again at the five corners, so the fix is not made. The
 setup and hold deck, the pattern bench and the read bench at the other
 corners were not run on this change.
