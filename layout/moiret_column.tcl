@@ -2,8 +2,9 @@
 # moiret_column.tcl : Magic layout of one Moiret bit column
 # ----------------------------------------------------------------------------
 
-# Devices are kit generator cells without guard rings. Each periphery row shares
-# one tap strip under its devices, and the bit cell carries its own three taps.
+# Devices are kit generator cells without guard rings. Each periphery row but
+# the output latch NMOS shares one tap strip under its devices, and the bit
+# cell carries its own three taps.
 # Gates leave upward on metal1, sources and drains downward, onto metal2 tracks
 # beside each row, and metal3 verticals join the rows and the array.
 
@@ -33,8 +34,11 @@ proc square {layer x y size} {
 }
 
 # track and via sizes
+# Tracks are drawn at the minimum metal2 width and widened only at their vias,
+# because the track's own area and sidewall are most of a short net's load.
 set track_pitch    0.50
-set track_width    0.32
+set track_width    0.14
+set pad_height     0.32
 set stub_width     0.23
 set via1_size      0.26
 set vertical_width 0.34
@@ -101,14 +105,16 @@ proc outline {type w l} {
 # Device cells
 # ----------------------------------------------------------------------------
 
-# Periphery devices keep the top gate contact and metal1 on every contact.
+# Periphery devices keep the top gate contact. A source or drain gets metal1
+# only over its lowest contact (viasrc and viadrn +1 anchor one contact at the
+# south end), where the stub lands, so no metal1 strap runs beside the gate.
 proc device_cell {type w l} {
     set name [format "moiret_%s_w%03d_l%03d" $type [expr {round($w * 100)}] [expr {round($l * 100)}]]
     if {![info exists ::device_drawn($name)]} {
         set ::device_drawn($name) 1
         load $name -silent
         set p [sky130::sky130_fd_pr__${type}_01v8_defaults]
-        foreach {key value} [list w $w l $l guard 0 botc 0] {
+        foreach {key value} [list w $w l $l guard 0 botc 0 viasrc +1 viadrn +1] {
             dict set p $key $value
         }
         sky130::sky130_fd_pr__${type}_01v8_draw $p
@@ -143,7 +149,7 @@ proc bare_cell {type w l} {
 # A tap strip is {type x1 x2}, p under nfets and n in a well under pfets.
 # Returns the top of the row.
 proc row {cell ybase devices lower upper taps {gap 0}} {
-    global track_pitch track_width stub_width via1_size tap_height
+    global track_pitch track_width pad_height stub_width via1_size tap_height
 
     foreach device $devices {
         lassign $device name type w l
@@ -234,9 +240,11 @@ proc row {cell ybase devices lower upper taps {gap 0}} {
             if {[info exists ${channel}_stubs($net)]} { set stubs [set ${channel}_stubs($net)] }
             set lo 1e9
             set hi -1e9
+            set pads {}
             foreach sx $stubs {
                 rect metal1 [expr {$sx - $via1_size / 2.0}] [expr {$ty - 0.16}] [expr {$sx + $via1_size / 2.0}] [expr {$ty + 0.16}]
                 square via1 $sx $ty $via1_size
+                lappend pads [list [expr {$sx - $via1_size / 2.0}] [expr {$sx + $via1_size / 2.0}]]
                 set lo [expr {min($lo, $sx - $via1_size / 2.0)}]
                 set hi [expr {max($hi, $sx + $via1_size / 2.0)}]
             }
@@ -246,8 +254,20 @@ proc row {cell ybase devices lower upper taps {gap 0}} {
                 }
                 via2_at $vx $ty
                 lappend ::vertical_y($cell,$net,$vx) $ty
+                lappend pads [list [expr {$vx - 0.185}] [expr {$vx + 0.185}]]
                 set lo [expr {min($lo, $vx - 0.2)}]
                 set hi [expr {max($hi, $vx + 0.2)}]
+            }
+
+            # via pads, filled between where the narrow track would leave a notch
+            set last {}
+            foreach pad [lsort -real -index 0 $pads] {
+                lassign $pad px1 px2
+                rect metal2 $px1 [expr {$ty - $pad_height / 2.0}] $px2 [expr {$ty + $pad_height / 2.0}]
+                if {$last ne {} && $px1 - $last < 0.3} {
+                    rect metal2 $last [expr {$ty - $pad_height / 2.0}] $px1 [expr {$ty + $pad_height / 2.0}]
+                }
+                set last [expr {$last eq {} ? $px2 : max($last, $px2)}]
             }
             foreach rx $reach {
                 set lo [expr {min($lo, $rx)}]
@@ -406,8 +426,10 @@ pin VSS metal3 -1.4 [expr {$cell_height / 2.0}] 5
 # ----------------------------------------------------------------------------
 
 # Metal3 columns: VDD at 0 and VSS at 1.4 either side run the whole column.
-# SAE, PRE_B, DB and the output latch nodes use 0.7, SO and SOB 2.1, the
-# bitlines 2.84, and Q 3.4, each on its own rows.
+# PRE_B, DB and the output latch nodes use 0.7, SO and SOB 2.1, the bitlines
+# 2.84, NB and NA 3.3, and Q 3.4, each on its own rows. SO and SOB run from
+# the output latch PMOS to the isolation row and cross only the two sense
+# rows between them.
 set top moiret_column
 load $top -silent
 set y 0
@@ -427,31 +449,27 @@ set y [row $top $y {
     {n 0.6 2.4}
 }]
 
-# output latch: NMOS, sense-node devices next to VSS
+# output latch: NMOS cross pair
+# The sense-node NMOS sit in the sense row, so NA and NB come down on
+# verticals at the column edge. There is no VSS terminal in this row, and
+# the substrate is tapped in the rows either side.
 set y [row $top $y {
-    {XOUT_XMNB0 nfet 0.42 0.15 -1.6  SO  VSS NB}
     {XOUT_XMNB1 nfet 0.42 0.15 -0.55 X   NB  XB}
     {XOUT_XMNA1 nfet 0.42 0.15  0.55 XB  X   NA}
-    {XOUT_XMNA0 nfet 0.42 0.15  1.6  SOB NA  VSS}
 } {
-    {NB  0 {}}
-    {NA  0 {}}
+    {NB  0 {-3.3}}
+    {NA  0 {3.3}}
     {XB  1 {-0.7}}
     {X   1 {0.7}}
-    {VSS 2 {-1.4 1.4}}
 } {
-    {SO  0 {-2.1}}
     {X   0 {0.7}}
-    {SOB 0 {2.1}}
     {XB  1 {-0.7}}
-} {
-    {p -2.2 2.2}
-}]
+} {}]
 
 # output latch: PMOS
 # The cross-coupled pair sits in the middle, with X and XB on verticals
-# beside the VDD rail, so that both latch nodes stay short. The X side is
-# under SOB and the XB side under SO.
+# beside the VDD rail, so that both latch nodes stay short. SO and SOB take
+# the top track, where their verticals start.
 set y [row $top $y {
     {XOUT_XMPB0 pfet 0.42 0.15 -1.6  SO  VDD XB}
     {XOUT_XMPB1 pfet 0.42 0.15 -0.55 X   VDD XB}
@@ -462,37 +480,42 @@ set y [row $top $y {
     {X   0 {0.7}}
     {VDD 1 {0}}
 } {
-    {SO  0 {-2.1}}
     {X   0 {0.7}}
-    {SOB 0 {2.1}}
+    {SO  1 {-2.1}}
     {XB  1 {-0.7}}
+    {SOB 1 {2.1}}
 } {
     {n -2.2 2.2}
 }]
 
-# sense amplifier: input pair and tail
-# SO and SOB cross on neighbouring tracks between two VDD shields, so that
-# SAE, ISO and PRE_B edges couple equally into both sense nodes.
+# sense amplifier: input pair, tail and the output latch's sense-node NMOS
+# SAE runs between SO and SOB, so its edge couples equally into both. SOB
+# climbs past SO here and SO past SOB in the load row, which evens out the
+# stub crossings.
 set y [row $top $y {
+    {XOUT_XMNB0    nfet 0.42 0.15 -2.4 SO  NB   VSS}
     {XSENSE_XMN0   nfet 2.00 0.15 -1.1 SOB SO   TAIL}
     {XSENSE_XMTAIL nfet 2.00 0.15  0.0 SAE TAIL VSS}
     {XSENSE_XMN1   nfet 2.00 0.15  1.1 SO  TAIL SOB}
+    {XOUT_XMNA0    nfet 0.42 0.15  2.4 SOB VSS  NA}
 } {
+    {NB   0 {-3.3}}
     {SO   0 {-2.1}}
     {TAIL 0 {}}
     {SOB  0 {2.1}}
+    {NA   0 {3.3}}
     {VSS  1 {-1.4 1.4}}
 } {
-    {SAE       0 {-0.7 0.7}}
-    {VDD/below 1 {0} {-2.3 2.3}}
-    {SOB       2 {2.1}}
-    {SO        3 {-2.1}}
-    {VDD/above 4 {0} {-2.3 2.3}}
+    {SO  0 {-2.1}}
+    {SAE 1 {}}
+    {SOB 2 {2.1}}
 } {
-    {p -1.6 1.6}
+    {p -2.9 2.9}
 }]
 
 # sense amplifier: restoring loads and reset
+# VDD takes the track next to the devices. Below it, SOB's top track in the
+# row beneath would face a VDD track that SO does not see.
 set y [row $top $y {
     {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 SRB SO  VDD}
     {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB SO  VDD}
@@ -500,15 +523,13 @@ set y [row $top $y {
     {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO  VDD SOB}
     {XSENSE_XMRS1 pfet 0.42 0.15  2.4 SRB VDD SOB}
 } {
-    {SO  0 {-2.1}}
-    {SOB 0 {2.1}}
-    {VDD 1 {0}}
+    {VDD 0 {0}}
+    {SO  1 {-2.1}}
+    {SOB 1 {2.1}}
 } {
-    {SRB       0 {}}
-    {VDD/below 1 {0} {-2.5 2.5}}
-    {SO        2 {-2.1}}
-    {SOB       3 {2.1}}
-    {VDD/above 4 {0} {-2.5 2.5}}
+    {SOB 0 {2.1}}
+    {SRB 1 {}}
+    {SO  2 {-2.1}}
 } {
     {n -2.8 2.8}
 }]
@@ -516,6 +537,8 @@ set y [row $top $y {
 set srb_y $::track_y($top,SRB,upper)
 
 # isolation, precharge and equalize
+# SO and SOB take the lowest track, so their verticals end below the
+# bitline verticals.
 set y [row $top $y {
     {XSENSE_XMISO0 pfet 1.00 0.15 -2.3  ISO   SO  BL}
     {XPRE_XMPRE0   pfet 0.42 0.15 -1.15 PRE_B BL  VDD}
@@ -523,11 +546,11 @@ set y [row $top $y {
     {XPRE_XMPRE1   pfet 0.42 0.15  1.15 PRE_B VDD BLB}
     {XSENSE_XMISO1 pfet 1.00 0.15  2.3  ISO   BLB SOB}
 } {
-    {SO  0 {-2.1}}
-    {SOB 0 {2.1}}
+    {VDD 0 {0}}
     {BL  1 {-2.84}}
     {BLB 1 {2.84}}
-    {VDD 2 {0}}
+    {SO  2 {-2.1}}
+    {SOB 2 {2.1}}
 } {
     {PRE_B 0 {-0.7 0.7}}
     {ISO   1 {}}
@@ -584,14 +607,13 @@ foreach x {-2.84 2.84} {
     via1_at $x $step_y
     via2_at $x $step_y
 }
-# SAE, PRE_B and Q each meet one row, so their short verticals are stretched
-# to the minimum metal3 area.
+# PRE_B and Q each meet one row, so their short verticals are stretched to
+# the minimum metal3 area.
 set sae_y $::track_y($top,SAE,upper)
 set q_y $::track_y($top,Q,lower)
 set pre_y $::track_y($top,PRE_B,upper)
 verticals $top [dict create BL [list $array_y $step_y] BLB [list $array_y $step_y] \
     VDD [list 0 $array_y] VSS [list 0 $array_y] \
-    SAE [list [expr {$sae_y - 0.4}] [expr {$sae_y + 0.4}]] \
     Q [list [expr {$q_y - 0.4}] [expr {$q_y + 0.4}]] \
     PRE_B [list [expr {$pre_y - 0.4}] [expr {$pre_y + 0.4}]]]
 
@@ -608,7 +630,7 @@ for {set i 0} {$i < 16} {incr i} {
 pin PRE_B metal3  0.7 [lindex $::vertical_y($top,PRE_B,0.7) end] 17
 pin WEN   metal2  0.0 $wen_y 18
 pin D     metal2  2.0 $d_y 19
-pin SAE   metal3 -0.7 [lindex $::vertical_y($top,SAE,-0.7) 0] 20
+pin SAE   metal2  0.0 $sae_y 20
 pin ISO   metal2  0.0 $iso_y 21
 pin SRB   metal2  0.0 $srb_y 22
 pin Q     metal3 -3.4 [lindex $::vertical_y($top,Q,-3.4) 0] 23
