@@ -694,3 +694,106 @@ inputs 0.5 ns after the rising edge and prints write_clock_dip_mv.
 The gate's eight new devices move the mismatch draws of every deck that
 places the control before the column, so the trim dies are new samples
 again, as in notes 23 and 24.
+
+29. Long sense nodes in the drawn column
+========================================
+
+The extraction of the column of 8d727be put 9.60 fF of wire on SO and
+9.61 fF on SOB, against about 3 fF in the plan (Architecture, Sections 3
+and 5). Each figure is the sum of every capacitor on the node in the
+netlist of ``signoff run signoff/column.toml``. SO and SOB climbed on
+metal3 through five periphery rows, from the output latch NMOS to
+isolation, and crossed each sense row between two VDD shield tracks. One
+of the pair swings fully in every column on every read.
+
+The periphery is now drawn as follows. The output latch's sense-node NMOS
+sit at the ends of the sense pair's row, and the latch's cross-coupled NMOS
+have a row of their own below the latch PMOS, joined to the sense row by NA
+and NB verticals at the column edge. SO and SOB then start at the top track
+of the latch PMOS row and end at the lowest track of the isolation row, so
+they cross only the two sense rows. The shields are gone. SAE runs between
+SO and SOB in the sense pair's row, and its pin moved to metal2 like ISO
+and SRB. Every metal2 track is drawn at the minimum width and widened only
+at its vias, and a source or drain carries metal1 only over its lowest
+contact, where the stub lands. The devices and the column width are
+unchanged, and the column is 71.94 um tall against 74.44 um (557 to
+538 um2 in the LVS figure). DRC and LVS pass, and bitline_equalize is
+2.67 to 3.13 mV at tt, ss_cold and ff_cold against 1.43 to 1.66 mV
+before, within its 5 mV. The cause of that rise was not examined.
+
+The table below gives the wire on the nets that move in a read, from the
+column netlists of 8d727be and of this change.
+
+==============  =========  ========
+Net             Before fF  After fF
+==============  =========  ========
+SO              9.60       7.39
+SOB             9.61       7.34
+SAE             1.15       0.50
+TAIL            2.45       1.69
+BL              10.50      9.90
+BLB             10.36      9.81
+X               4.14       3.89
+XB              6.09       5.38
+ISO             1.65       1.45
+PRE_B           1.81       1.70
+==============  =========  ========
+
+SAE couples 0.102 fF into SO and 0.100 fF into SOB, ISO 0.021 fF into
+each, and PRE_B 7 and 6 aF. NA and NB rose from 0.69 to 1.68 fF, but they
+sit at ground through a read unless the latch changes state.
+
+Several forms failed on the way. Each was a ``signoff extract`` or
+``signoff run signoff/column.toml`` of the working tree on 8d727be.
+
+- With SOB on the sense pair's top track and the load row's VDD track
+  below it, SOB carried 0.39 fF more to VDD than SO, and the pair
+  extracted at 8.15 and 8.33 fF (2.1% apart). The load row now puts VDD
+  next to its devices, and the pair is within 0.7%.
+- SRB on the load row's lowest gate track, below SOB and SO, gave 8.11
+  and 8.61 fF. The reset devices moved to the middle of the load row gave
+  8.25 and 8.53 fF, because SO's gate track then reached the far load.
+- Metal2 tracks of 0.14 um without pads failed DRC (met2.4 and met2.5 on
+  every via1, met2.2 between close vias). Each via now has a pad of the
+  old track height, and the gap between two pads closer than 0.3 um is
+  filled.
+- Metal1 stubs of 0.14 um left notches at the device contacts (met1.2)
+  and saved 0.14 fF, and metal3 verticals of 0.30 um left notches at the
+  via2 pads (met3.2) and saved 0.08 fF. Neither was kept.
+- With SAE's metal3 pin verticals kept at 0.7 um either side, SOB's gate
+  stub passed the left one, and SAE coupled 0.268 fF into SOB against
+  0.247 fF into SO. The pin moved to metal2 at the tail's gate.
+
+The plan's 3 fF is not reached. About 12 um of metal2 track and 10 um of
+metal3 remain on each sense node, because the pair is cross-coupled in
+two rows and every row routes its gates upward and its sources and drains
+downward. The rest is the devices' own poly, li1 and contact metal. A
+sense latch drawn outside the row scheme would be needed for a smaller
+figure.
+
+The read bench at tt on the redrawn column (``signoff sim``, commit
+245e6c8) drew 5.74 pJ a read against 5.94 pJ in the CI run of 0314786,
+with read_access 2.02 ns, bitline_droop 1863 mV and sense_differential
+575 mV. The 5.4 pJ of the design review is not met.
+
+The lighter sense nodes move the trim curve, so the trim bench was run at
+ss_cold and tt on the same commit (``signoff sim``, 8 dies a corner). It
+met every trim row at both, as the table below shows.
+
+==============================  ================  ================
+Row                             ss_cold           tt
+==============================  ================  ================
+trim_ratio                      1.35 to 1.52      1.35 to 1.61
+trim_offset (ps)                244 to 302        151 to 192
+trim_code0_fails                1 on every die    1 on every die
+trim_step_min, smallest         0.257             0.313
+trim_step_max, largest          0.386             0.466
+model_boundary, largest         0.054             0.047
+==============================  ================  ================
+
+The smallest step at ss_cold, 0.257 t_min on die 2, is close to its limit
+of 0.25. The extraction orders the column's devices differently, so the 8
+dies are new mismatch samples again (offsets -26.4 to 23.7 mV at ss_cold
+and -28.4 to 22.5 mV at tt), and their figures do not compare die by die
+with note 24's. The trim bench was not run at ss_hot, ff_cold or sf_cold,
+and the read bench only at tt.
