@@ -506,30 +506,32 @@ set y [row $top $y {
     {NA   0 {3.3}}
     {VSS  1 {-1.4 1.4}}
 } {
-    {SO  0 {-2.1}}
+    {SOB 0 {2.1}}
     {SAE 1 {}}
-    {SOB 2 {2.1}}
+    {SO  2 {-2.1}}
 } {
     {p -2.9 2.9}
 }]
 
 # sense amplifier: restoring loads and reset
-# VDD takes the track next to the devices. Below it, SOB's top track in the
-# row beneath would face a VDD track that SO does not see.
+# Each load sits on the side of its gate's vertical, so the gate tracks stay
+# short and the drains cross below. SRB takes the top track across the whole
+# row, so the bitline tracks of the isolation row face the same net on both
+# sides. VDD takes the track next to the devices.
 set y [row $top $y {
     {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 SRB SO  VDD}
-    {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB SO  VDD}
+    {XSENSE_XMP1  pfet 0.84 0.30 -1.2 SO  SOB VDD}
     {XSENSE_XMREQ pfet 0.42 0.15  0.0 SRB SO  SOB}
-    {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO  VDD SOB}
+    {XSENSE_XMP0  pfet 0.84 0.30  1.2 SOB VDD SO}
     {XSENSE_XMRS1 pfet 0.42 0.15  2.4 SRB VDD SOB}
 } {
-    {VDD 0 {0}}
-    {SO  1 {-2.1}}
-    {SOB 1 {2.1}}
+    {SO  0 {-2.1}}
+    {VDD 1 {0}}
+    {SOB 2 {2.1}}
 } {
+    {SO  0 {-2.1}}
     {SOB 0 {2.1}}
     {SRB 1 {}}
-    {SO  2 {-2.1}}
 } {
     {n -2.8 2.8}
 }]
