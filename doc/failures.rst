@@ -719,7 +719,7 @@ contact, where the stub lands. The devices and the column width are
 unchanged, and the column is 71.94 um tall against 74.44 um (557 to
 538 um2 in the LVS figure). DRC and LVS pass, and bitline_equalize is
 2.67 to 3.13 mV at tt, ss_cold and ff_cold against 1.43 to 1.66 mV
-before, within its 5 mV. The cause of that rise was not examined.
+before, within its 5 mV. The cause of that rise is given further below.
 
 The table below gives the wire on the nets that move in a read, from the
 column netlists of 8d727be and of this change.
@@ -797,3 +797,111 @@ dies are new mismatch samples again (offsets -26.4 to 23.7 mV at ss_cold
 and -28.4 to 22.5 mV at tt), and their figures do not compare die by die
 with note 24's. The trim bench was not run at ss_hot, ff_cold or sf_cold,
 and the read bench only at tt.
+
+The rise of bitline_equalize comes from the load row's top track. Without
+the shields, SO holds that track from its vertical at -2.1 um to the right
+load's gate at 1.2 um, and SRB lies open below the rest of BLB's track in
+the isolation row above. In the column netlist of 245e6c8, SO couples
+0.462 fF into BL and 0.062 fF into BLB, SOB 0.378 fF into BLB, and SRB
+0.020 fF into BLB against 3 aF into BL. The column bench opens isolation
+and releases the sense reset within the same 0.1 ns, 0.2 ns before the
+word line rises, so SRB's rise and the charge shared with SO and SOB reach
+the two bitlines unequally. A copy of the bench's tt deck that saved BL,
+BLB, SO and SOB, run outside the repository, showed the pair move 2.8 mV
+apart in that 0.1 ns on 245e6c8, against 1.1 mV on 8d727be.
+
+Two redraws mended this, and the second also shortened the sense nodes a
+little. Neither was kept, because the trim bench failed on each of them,
+as described below. The column is back to the drawing of 245e6c8, with
+bitline_equalize at 2.67 to 3.13 mV.
+
+- In 5359a81 each restoring load sits on the side of its own gate's
+  vertical, XMP1 on the left and XMP0 on the right, so SO and SOB have
+  short gate tracks on one level and SRB holds the top track across the
+  whole load row. BL and BLB then couple 0.383 and 0.380 fF into SO and
+  SOB, 0.084 fF each into SRB, and 3 aF into the other sense node.
+- In 928b6f2 the load row has no sense-node tracks of its own. Its drains
+  come down onto the SO and SOB gate tracks of the sense row, which lie
+  above SAE, and the load row's VDD track stands 0.25 um further off the
+  upper one. The column is 71.19 um tall (532.82 um2 in the LVS figure).
+  DRC and LVS pass, the sense gate swap fault, regenerated for the moved
+  lines, is still caught by LVS, and bitline_equalize is 1.76, 1.56 and
+  1.67 mV at tt, ss_cold and ff_cold, within 0.13 mV of its figures on
+  8d727be.
+
+The forms on the way are listed below. Each was a ``signoff run
+signoff/column.toml`` of the working tree, on d63d906 for forms 1 to 6
+and on 5359a81 for forms 7 to 10. Drain tracks are named from the
+devices down and gate tracks from the devices up. The SRB column gives
+its coupling into SO and into SOB, and the last column the lowest and
+highest bitline_equalize of the three corners.
+
+==  ==================================================  =====  ======  ==========  ============
+#   Form                                                SO fF  SOB fF  SRB fF      Bitlines mV
+==  ==================================================  =====  ======  ==========  ============
+1   245e6c8 as committed                                7.39   7.34    0.54, 0.54  2.67 to 3.13
+2   245e6c8 with SRB on the load row's top gate track   7.47   7.35    0.61, 0.34  11.3 to 12.6
+3   Loads beside their gates, drains on VDD, SOB, SO    7.43   7.68    0.35, 0.35  1.60 to 1.87
+4   As 3, drains on SO, VDD, SOB                        7.09   7.34    0.40, 0.35  1.67 to 1.83
+5   As 3, drains on SOB, VDD, SO                        7.49   7.39    0.35, 0.40  3.83 to 4.26
+6   As 4, sense gates on SOB, SAE, SO (5359a81)         7.39   7.49    0.40, 0.35  1.78 to 1.91
+7   Shared channel, tracks on SAE, SO, SOB              6.89   7.06    0.35, 0.36  1.69 to 1.96
+8   Shared channel, tracks on SAE, SOB, SO              7.06   6.89    0.36, 0.35  1.57 to 1.76
+9   As 8, with 0.5 um above the sense row               7.20   7.16    0.35, 0.35  1.55 to 1.76
+10  As 8, with 0.25 um above the sense row (928b6f2)    7.11   7.02    0.35, 0.35  1.56 to 1.76
+==  ==================================================  =====  ======  ==========  ============
+
+Form 2 failed the row's limit of 5 mV, and form 5 came close to it. The
+bench follows how SRB divides between SO and SOB, by roughly 40 mV for
+each fF of difference, because SRB rises while isolation is already open.
+Where the pair crosses, SO and SOB need tracks on two levels, and those
+levels never have the same neighbours. Forms 3, 4, 7 and 8 were 2.4 to
+3.5% apart. In form 10 the extra 0.25 um keeps the VDD track off the upper
+sense track, and the pair is 1.2% apart.
+
+Even form 10 is far from the aim of 5 fF. The node areas of its flat
+extraction put the following on SO: 3.16 um2 of metal3 (the 9.3 um
+vertical), 1.98 um2 of metal2 (about 10 um of track with its via pads),
+3.76 um2 of metal1 with 34 um of edge in the stubs and pads of nine
+device terminals, 1.05 um2 of li1 and 1.31 um2 of field poly. SOB carries
+the same but for 0.09 um2 more metal1. The stubs are as long as the
+channels above and below each row are deep, so a figure below 5 fF needs
+a sense latch drawn as one block, with its cross-coupling in poly and li1
+and no tracks between its devices, which the row scheme can't give. The
+read bench at tt on 928b6f2 (``signoff sim``) drew 5.71 pJ a read, with
+read_access 2.02 ns and sense_differential 559 mV, against 5.74 pJ on
+245e6c8.
+
+Both redraws reorder the extracted devices, so the trim bench draws new
+mismatch samples for them, and on those samples it failed (``signoff
+sim``, 8 dies a corner). The table below gives the rows, with the range
+of die offsets.
+
+==============================  =============  ==============  =============
+Row                             928b6f2        928b6f2         5359a81
+                                ss_cold        tt              ss_cold
+==============================  =============  ==============  =============
+trim_ratio                      1.32 to 1.53   1.37 to 2.07    1.25 to 1.55
+trim_offset (ps)                244 to 302     151 to 192      244 to 302
+trim_code0_fails                1 on each die  1 on each die   1 on each die
+trim_step_min, smallest         0.263          0.320           0.248, fails
+trim_step_max, largest          0.429          1.108, fails    0.403
+model_boundary, largest         0.132, fails   0.560, fails    0.109, fails
+Die offsets (mV)                -15.5 to 39.8  -15.6 to 40.4   -33.4 to 20.5
+==============================  =============  ==============  =============
+
+Each model_boundary failure is on a die whose offset is close to zero,
+0.90 mV on 928b6f2 at ss_cold and -0.49 mV on 5359a81 at ss_cold, where
+the model's shortest passing pulse falls short of the transistors' (439
+against 506 ps, and 484 against 542 ps). At tt on 928b6f2 the die of
+-2.03 mV read every case from code 1 up, with a shortest passing pulse of
+158 ps against the model's 69 ps, which also broke trim_step_max. The
+smallest step, 0.248 t_min on 5359a81, is on its die of -33.4 mV. The
+samples of 245e6c8 lie between 4.4 and 28.4 mV from zero at both corners,
+and there its smallest step at ss_cold was 0.257. The failures sit at
+both ends of the offset range of the new samples, which points to the
+samples rather than the wire on the sense nodes, but no run separates the
+two. The fix, a model that holds near zero offset and more margin on the
+smallest step, is not done. The trim bench was not run on 5359a81 at tt,
+nor at ss_hot, ff_cold or sf_cold on either redraw, and the read bench was
+not run on 5359a81.

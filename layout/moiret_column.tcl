@@ -147,10 +147,8 @@ proc bare_cell {type w l} {
 # Each channel entry is {net level {vertical x ...} {reach x ...}}; level 0 lies
 # next to the devices, and a second track of one net takes a suffix (VDD/above).
 # A tap strip is {type x1 x2}, p under nfets and n in a well under pfets.
-# A shared net has no track of its own below the row, and its stubs land on
-# the upper track of that net in the row beneath.
 # Returns the top of the row.
-proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
+proc row {cell ybase devices lower upper taps {gap 0}} {
     global track_pitch track_width pad_height stub_width via1_size tap_height
 
     foreach device $devices {
@@ -180,9 +178,6 @@ proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
     foreach entry $lower {
         lassign $entry net level
         set lower_y($net) [expr {$track0 - $level * $track_pitch}]
-    }
-    foreach net $shared {
-        set lower_y($net) $::track_y($cell,$net,upper)
     }
     foreach entry $upper {
         lassign $entry net level
@@ -237,11 +232,7 @@ proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
     # tracks
     foreach channel {lower upper} {
         set spans {}
-        set entries [set $channel]
-        if {$channel eq "lower"} {
-            foreach net $shared { lappend entries [list $net shared {} {}] }
-        }
-        foreach entry $entries {
+        foreach entry [set $channel] {
             lassign $entry net level verticals reach
             set ty [set ${channel}_y($net)]
             set net [lindex [split $net /] 0]
@@ -250,12 +241,10 @@ proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
             set lo 1e9
             set hi -1e9
             set pads {}
-            set metal1_pads {}
             foreach sx $stubs {
                 rect metal1 [expr {$sx - $via1_size / 2.0}] [expr {$ty - 0.16}] [expr {$sx + $via1_size / 2.0}] [expr {$ty + 0.16}]
                 square via1 $sx $ty $via1_size
                 lappend pads [list [expr {$sx - $via1_size / 2.0}] [expr {$sx + $via1_size / 2.0}]]
-                lappend metal1_pads [list [expr {$sx - $via1_size / 2.0}] [expr {$sx + $via1_size / 2.0}]]
                 set lo [expr {min($lo, $sx - $via1_size / 2.0)}]
                 set hi [expr {max($hi, $sx + $via1_size / 2.0)}]
             }
@@ -268,24 +257,6 @@ proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
                 lappend pads [list [expr {$vx - 0.185}] [expr {$vx + 0.185}]]
                 set lo [expr {min($lo, $vx - 0.2)}]
                 set hi [expr {max($hi, $vx + 0.2)}]
-            }
-
-            # pads of a shared track include those of the row beneath
-            if {$level eq "shared"} {
-                set key $cell,$net,upper
-                set pads [concat $pads $::track_pads($key)]
-                set metal1_pads [concat $metal1_pads $::track_metal1_pads($key)]
-                lassign $::track_span($key) old_lo old_hi
-                set lo [expr {min($lo, $old_lo)}]
-                set hi [expr {max($hi, $old_hi)}]
-            }
-            set last {}
-            foreach pad [lsort -real -index 0 $metal1_pads] {
-                lassign $pad px1 px2
-                if {$last ne {} && $px1 > $last && $px1 - $last < 0.14} {
-                    rect metal1 $last [expr {$ty - 0.16}] $px1 [expr {$ty + 0.16}]
-                }
-                set last [expr {$last eq {} ? $px2 : max($last, $px2)}]
             }
 
             # via pads, filled between where the narrow track would leave a notch
@@ -302,20 +273,15 @@ proc row {cell ybase devices lower upper taps {gap 0} {shared {}}} {
                 set lo [expr {min($lo, $rx)}]
                 set hi [expr {max($hi, $rx)}]
             }
-            if {$level ne "shared"} {
-                foreach other $spans {
-                    lassign $other other_net other_level other_lo other_hi
-                    if {$other_level == $level && $lo < $other_hi + 0.14 && $hi > $other_lo - 0.14} {
-                        error "$cell: $net and $other_net meet on $channel level $level"
-                    }
+            foreach other $spans {
+                lassign $other other_net other_level other_lo other_hi
+                if {$other_level == $level && $lo < $other_hi + 0.14 && $hi > $other_lo - 0.14} {
+                    error "$cell: $net and $other_net meet on $channel level $level"
                 }
-                lappend spans [list $net $level $lo $hi]
-                set ::track_y($cell,$net,$channel) $ty
             }
+            lappend spans [list $net $level $lo $hi]
             rect metal2 $lo [expr {$ty - $track_width / 2.0}] $hi [expr {$ty + $track_width / 2.0}]
-            set ::track_pads($cell,$net,$channel) $pads
-            set ::track_metal1_pads($cell,$net,$channel) $metal1_pads
-            set ::track_span($cell,$net,$channel) [list $lo $hi]
+            set ::track_y($cell,$net,$channel) $ty
         }
     }
 
@@ -463,7 +429,7 @@ pin VSS metal3 -1.4 [expr {$cell_height / 2.0}] 5
 # PRE_B, DB and the output latch nodes use 0.7, SO and SOB 2.1, the bitlines
 # 2.84, NB and NA 3.3, and Q 3.4, each on its own rows. SO and SOB run from
 # the output latch PMOS to the isolation row and cross only the two sense
-# rows between them, which share one channel.
+# rows between them.
 set top moiret_column
 load $top -silent
 set y 0
@@ -523,11 +489,9 @@ set y [row $top $y {
 }]
 
 # sense amplifier: input pair, tail and the output latch's sense-node NMOS
-# The SO and SOB gate tracks above this row also take the load row's drains,
-# so the load row has no sense-node tracks of its own. SAE keeps the lowest
-# track because the reset device's drain stubs come down on either side of
-# its gate stub. The extra 0.25 um above the row keeps the load row's VDD
-# track off SO, which would otherwise carry 2.4% more than SOB.
+# SAE runs between SO and SOB, so its edge couples equally into both. SOB
+# climbs past SO here and SO past SOB in the load row, which evens out the
+# stub crossings.
 set y [row $top $y {
     {XOUT_XMNB0    nfet 0.42 0.15 -2.4 SO  NB   VSS}
     {XSENSE_XMN0   nfet 2.00 0.15 -1.1 SOB SO   TAIL}
@@ -542,34 +506,33 @@ set y [row $top $y {
     {NA   0 {3.3}}
     {VSS  1 {-1.4 1.4}}
 } {
-    {SAE 0 {}}
-    {SOB 1 {2.1}}
-    {SO  2 {-2.1}}
+    {SO  0 {-2.1}}
+    {SAE 1 {}}
+    {SOB 2 {2.1}}
 } {
     {p -2.9 2.9}
-} 0.25]
+}]
 
 # sense amplifier: restoring loads and reset
-# Each load sits on the side of its gate's vertical, so the gate tracks stay
-# short, and the drains land on the sense row's tracks below. SRB must hold
-# the top track across the whole row. The bitline tracks of the isolation
-# row then face one net on both sides, and SRB's rise as the reset lets go
-# lifts BL and BLB alike.
+# VDD takes the track next to the devices. Below it, SOB's top track in the
+# row beneath would face a VDD track that SO does not see.
 set y [row $top $y {
     {XSENSE_XMRS0 pfet 0.42 0.15 -2.4 SRB SO  VDD}
-    {XSENSE_XMP1  pfet 0.84 0.30 -1.2 SO  SOB VDD}
+    {XSENSE_XMP0  pfet 0.84 0.30 -1.2 SOB SO  VDD}
     {XSENSE_XMREQ pfet 0.42 0.15  0.0 SRB SO  SOB}
-    {XSENSE_XMP0  pfet 0.84 0.30  1.2 SOB VDD SO}
+    {XSENSE_XMP1  pfet 0.84 0.30  1.2 SO  VDD SOB}
     {XSENSE_XMRS1 pfet 0.42 0.15  2.4 SRB VDD SOB}
 } {
     {VDD 0 {0}}
+    {SO  1 {-2.1}}
+    {SOB 1 {2.1}}
 } {
-    {SO  0 {-2.1}}
     {SOB 0 {2.1}}
     {SRB 1 {}}
+    {SO  2 {-2.1}}
 } {
     {n -2.8 2.8}
-} 0 {SO SOB}]
+}]
 
 set srb_y $::track_y($top,SRB,upper)
 
