@@ -857,7 +857,10 @@ each fF of difference, because SRB rises while isolation is already open.
 Where the pair crosses, SO and SOB need tracks on two levels, and those
 levels never have the same neighbours. Forms 3, 4, 7 and 8 were 2.4 to
 3.5% apart. In form 10 the extra 0.25 um keeps the VDD track off the upper
-sense track, and the pair is 1.2% apart.
+sense track, and the pair is 1.2% apart. A VDD track above the load row's
+top track of 245e6c8 (run on bbbcdf6) gave 1.03 to 1.19 mV, but SO and
+SOB rose to 7.64 and 7.46 fF, 2.4% apart, the column grew by 0.5 um, and
+the extraction reordered the devices as well, so it was not taken further.
 
 Even form 10 is far from the aim of 5 fF. The node areas of its flat
 extraction put the following on SO: 3.16 um2 of metal3 (the 9.3 um
