@@ -446,14 +446,13 @@ a reviewer outside the work.
        isolation.
      - ``trim_offset`` and ``trim_code0_fails`` at every corner.
 
-6. Review of the read-energy stage
+7. Review of the read-energy stage
 ==================================
 
 The landed commit 070e973 was reviewed by runs of the whole macro with its
 inputs at chosen times against the rising edge. The review reported H1 to
-H5. H3 and H4, on the code-0 tail and the read-energy margin, are open, and
-the datasheet's open items name them. The table below gives the others
-with their tests.
+H5, given below with their fixes and tests. N1 was found by the trim runs
+of the H3 and H4 work and is open.
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +480,49 @@ with their tests.
      - medium
      - As G7.
      - ``write_clock_dip_mv`` of the read bench at every corner.
+   * - H3
+     - The code-0 word-line pulse rested on the input load of the 5.0/10.0
+       SAE driver on FIREB, so the driver could not be sized for SAE.
+     - medium
+     - The word-line end has its own NAND2 on DLY and a designed delay,
+       FD0 into a 0.42/0.30 PMOS capacitor, sized at sf_cold. The SAE
+       driver is 1.0/7.0 for its 65 fF. FIREB's 1.8/2.0 gate at 0.25 um
+       closes isolation later, which shortens the tail after isolation
+       (failure note 'The code-0 word-line tail by a designed delay, and
+       the SAE driver at its load').
+     - ``trim_offset``, ``trim_code0_fails``, ``model_boundary``,
+       ``trim_step_min`` and ``trim_ratio`` at every corner; the phases
+       deck of ``make timing``.
+   * - H4
+     - Read energy met its 6 pJ limit by 0.8%.
+     - medium
+     - The sense nodes cross two periphery rows in place of five, without
+       shields, and the SAE driver and FIREB gate are sized to their
+       loads. The aim of 5.4 pJ is not reached (README, Results). The
+       sense nodes keep about 7 fF of wire in the row scheme of the
+       column, and the bitline still swings fully (failure notes 'Long
+       sense nodes in the drawn column' and 'Output latch without a
+       fight, and the bitline floor').
+     - ``read_energy``; ``make energy`` of the final circuits, with the
+       record of 070e973 beside it.
+   * - N1
+     - A die whose sense offset lies within about 2 mV of zero reads at a
+       much shorter pulse than its neighbours. On a tt die of 1.33 mV
+       (trim bench, 24 dies drawn with seed 7, circuits of 8d727be) t_min
+       was 233 ps against 345 to 395 ps on dies of 3.2 to 21.6 mV, and the
+       model put it at 154 ps, 0.34 t_min early. Such a latch regenerates
+       slowly and still takes charge that reaches it after isolation's
+       edge, so the window's end measured with bench ramps moves about
+       200 ps. Where t_min falls close to the code-0 pulse, the largest
+       step also exceeds 0.75 t_min (1.11 on a die of -2.03 mV, failure
+       note 'Long sense nodes in the drawn column').
+     - high
+     - Open. The 8 dies of each corner in CI hold no such die, so CI does
+       not show it. The fix needs a window that ends where isolation is
+       off whatever the offset, in the circuit or in the model, and the
+       plan's trim budget checked for a die of zero offset.
+     - The pending list; ``model_boundary`` and ``trim_step_max`` on
+       further draws of the trim bench (``--samples``, ``--seed``).
    * - H5
      - The 2-core time of CI was estimated from the 8-core CPU table, and
        the same benches gave 143 and 191 run-minutes in two tables.

@@ -41,12 +41,14 @@ XWRB CE  WE  WRB VDD VSS moiret_nand2 wn=0.84 wp=0.84
 XWR  WRB WR  VDD VSS moiret_inv   wn=0.42 wp=0.84
 
 * trailing edge
-* NAND2 1.8/0.9 at 0.25 um: the sense enable driver, the isolation gate and
+* NAND2 1.8/2.0 at 0.25 um: the sense enable driver, the isolation gate and
 * the hold chain, about 25 fF. The long channel sets when isolation closes,
 * and every code's read window with it. Closing later shortens the word
 * line's tail after isolation, and so the shortest passing pulse, which the
-* step and pulse ratios divide by.
-XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=1.80 wp=0.90 l=0.25
+* step and pulse ratios divide by. The PMOS restores FIREB after the read,
+* which starts the hold chain and isolation's opening, so it sets the low
+* phase at ss_cold (3.80 ns at 0.9 um, 3.45 ns at 2.0 um).
+XFIRE DLY RD FIREB VDD VSS moiret_nand2 wn=1.80 wp=2.00 l=0.25
 * The word-line end has a NAND2 of its own, so its timing does not follow
 * the load on FIREB. With XFIRE it loads DLY about as the single 4.0/2.0 gate
 * did, because DLY's load sets how soon DLY follows SET at code 0.
