@@ -814,11 +814,13 @@ phases of the bench clock, but the low phase at ss_cold has 0.2 ns left.
 The slow rise of FIREB is the cause. With the NAND2's PMOS at 2.0/0.25
 the low phase at ss_cold was 3.45 ns, and with the SAE driver's NMOS at
 3.0 um instead it was 3.85 ns (phases deck, ss_cold, on f8a9f6f with that
-device changed). The wider PMOS adds about a third to the gate load on
-DLY, which moves the code-0 pulse and every trim row, and the trim bench
-could not be run again at the five corners, so the fix is not made. The
-setup and hold deck, the pattern bench and the read bench at the other
-corners were not run on this change.
+device changed). The PMOS is now 2.0/0.25. It adds about a third to the
+gate load on DLY, which moves the code-0 pulse and every trim row, so the
+trim bench was run again at the five corners with the column of note 29
+(commit d7cbff1), and the CI run of that commit gives the final figures
+(README, Results). The phases deck at ss_cold and ss_hot on d7cbff1
+needed a low phase of 3.28 ns at ss_cold and a high phase of 3.58 ns at
+ss_hot.
 
 29. Long sense nodes in the drawn column
 ========================================
@@ -935,10 +937,11 @@ the two bitlines unequally. A copy of the bench's tt deck that saved BL,
 BLB, SO and SOB, run outside the repository, showed the pair move 2.8 mV
 apart in that 0.1 ns on 245e6c8, against 1.1 mV on 8d727be.
 
-Two redraws mended this, and the second also shortened the sense nodes a
-little. Neither was kept, because the trim bench failed on each of them,
-as described below. The column is back to the drawing of 245e6c8, with
-bitline_equalize at 2.67 to 3.13 mV.
+Two redraws mended this, and the second, 928b6f2, also shortened the
+sense nodes a little. It is the drawing kept, on its figures. The trim
+bench failed on the mismatch samples of both redraws, as described below,
+for a cause that lies in the sense latch and the model rather than in the
+drawing.
 
 - In 5359a81 each restoring load sits on the side of its own gate's
   vertical, XMP1 on the left and XMP0 on the right, so SO and SOB have
@@ -1028,8 +1031,10 @@ smallest step, 0.248 t_min on 5359a81, is on its die of -33.4 mV. The
 samples of 245e6c8 lie between 4.4 and 28.4 mV from zero at both corners,
 and there its smallest step at ss_cold was 0.257. The failures sit at
 both ends of the offset range of the new samples, which points to the
-samples rather than the wire on the sense nodes, but no run separates the
-two. The fix, a model that holds near zero offset and more margin on the
-smallest step, is not done. The trim bench was not run on 5359a81 at tt,
+samples rather than the wire on the sense nodes. The trim bench on the
+circuits of 8d727be, with 24 dies drawn under another seed, showed the
+same on a die of 1.33 mV (design review, finding N1), so the drawing is
+not the cause. The fix, a window that ends where isolation is off
+whatever the offset, is not done. The trim bench was not run on 5359a81 at tt,
 nor at ss_hot, ff_cold or sf_cold on either redraw, and the read bench was
 not run on 5359a81.
