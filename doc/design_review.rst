@@ -507,10 +507,11 @@ of the H3 and H4 work and is open.
        record of 070e973 beside it.
    * - N1
      - A die whose sense offset lies within about 2 mV of zero reads at a
-       much shorter pulse than its neighbours. On a tt die of 1.33 mV
-       (trim bench, 24 dies drawn with seed 7, circuits of 8d727be) t_min
-       was 233 ps against 345 to 395 ps on dies of 3.2 to 21.6 mV, and the
-       model put it at 154 ps, 0.34 t_min early. Such a latch regenerates
+       much shorter pulse than its neighbours. Of 24 tt dies drawn with
+       seed 7 (trim bench, circuits of 8d727be), the die of 1.33 mV had a
+       t_min of 233 ps against 285 to 423 ps on the others, and the model
+       put it at 154 ps, 0.34 t_min early. Dies of 0.42 to 0.87 mV had
+       t_min of 285 to 304 ps and held within 0.086. Such a latch regenerates
        slowly and still takes charge that reaches it after isolation's
        edge, so the window's end measured with bench ramps moves about
        200 ps. Where t_min falls close to the code-0 pulse, the largest
