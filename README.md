@@ -4,8 +4,10 @@ Moiret is a 16-word by 16-bit SRAM hard macro for SKY130 at 1.8 V, written as ha
 the kit's nfet_01v8 and pfet_01v8. It holds the sequencer table and telemetry buffer of a
 power-management chip. A read holds the word line high for a pulse set by a current-starved delay
 line with a 4-bit trim. The trailing edge of that pulse closes the isolation devices and fires a
-cross-coupled latch sense amplifier, and the word lines fall two gates later, so the latch
-finishes resolving on the charge that the bitlines held when isolation closed. The trim code is
+cross-coupled latch sense amplifier. The word lines end through a gate of their own and a delay
+stage loaded by a MOS capacitor, sized so that code 0 still gives a whole pulse, and fall after
+isolation has closed, so the latch finishes resolving on the charge that the bitlines held when
+isolation closed. The trim code is
 found once for each die at production test.
 
 The delay line starts its ramp on START, the output of the decode replica. SET follows START through
