@@ -93,7 +93,9 @@ after an idle cycle, and a read by Q. A negative setup time means that the
 input may change after the clock edge. They come from ``make timing`` (a
 deck of the control, registers, decoder, delay line and row drivers with
 one extracted column and the other 15 lumped), run on the circuits and
-decks of commit 0314786, and are kept in doc/timing.csv.
+decks of commit 7dcf7ad, and are kept in doc/timing.csv. They are the same
+as on the circuits of 0314786, because the later changes lie after the
+input registers and the clock gate.
 
 =====  ===============  ===============  ===============  ===============  ===============
 Input  tt               ss_hot           ss_cold          ff_cold          sf_cold
@@ -131,13 +133,13 @@ columns lumped.
 ========================================  =======  =======  =======  =======  =======
 Figure                                    tt       ss_hot   ss_cold  ff_cold  sf_cold
 ========================================  =======  =======  =======  =======  =======
-Shortest high phase at code 15 (ns)       2.59     3.73     3.71     1.70     2.98
-Shortest low phase (ns)                   2.22     3.08     3.39     1.65     3.26
+Shortest high phase at code 15 (ns)       2.49     3.58     3.55     1.62     2.83
+Shortest low phase (ns)                   2.15     3.00     3.28     1.59     3.15
 CLK fall to precharge on (ns)             0.34     0.49     0.45     0.26     0.40
 ========================================  =======  =======  =======  =======  =======
 
 The clock of every bench is 8 ns with a 50% duty cycle, so the 4 ns phases
-keep 0.27 ns of margin at the slowest corner in the high phase and 0.61 ns in
+keep 0.42 ns of margin at the slowest corner in the high phase and 0.72 ns in
 the low phase. Precharge starts as the clock falls, while the sense latch
 still holds, and the low phase is set by the pair coming within 5 mV after
 each sense node has returned to the rail through isolation. At code 15 and

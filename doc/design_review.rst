@@ -507,23 +507,27 @@ of the H3 and H4 work and is open.
        record of 070e973 beside it.
    * - N1
      - A die whose sense offset lies within about 2 mV of zero reads at a
-       much shorter pulse than its neighbours. Of 24 tt dies drawn with
-       seed 7 (trim bench, circuits of 8d727be), the die of 1.33 mV had a
-       t_min of 233 ps against 285 to 423 ps on the others, and the model
-       put it at 154 ps, 0.34 t_min early. Dies of 0.42 to 0.87 mV had
-       t_min of 285 to 304 ps and held within 0.086. Such a latch regenerates
-       slowly and still takes charge that reaches it after isolation's
-       edge, so the window's end measured with bench ramps moves about
-       200 ps. Where t_min falls close to the code-0 pulse, the largest
-       step also exceeds 0.75 t_min (1.11 on a die of -2.03 mV, failure
-       note 'Long sense nodes in the drawn column').
+       shorter pulse than its neighbours, and the model puts it shorter
+       still. Of 24 tt dies drawn with seed 7 on the circuits of 8d727be
+       (trim bench), the die of 1.33 mV had a t_min of 233 ps against 285
+       to 423 ps on the others, and the model put it at 154 ps, 0.34 t_min
+       early. A tt die of -2.03 mV on a column drawing not kept read from
+       code 1 up, with the largest step at 1.11 t_min (failure note 'Long
+       sense nodes in the drawn column'). On the circuits of 7dcf7ad, with
+       the word-line tail of H3, the same draw held every trim row at tt,
+       four dies within 0.7 mV of zero included (model_boundary 0.068 and
+       trim_step_max 0.695 at most). At ss_cold its three dies within
+       0.15 mV of zero had the three largest model errors, 0.075 to 0.100,
+       and the die of -0.08 mV missed 0.1 by 0.0005 (t_min 493 ps, model
+       444 ps). The model's window ends where a bench ramp passes the die's
+       own offset, which for such a latch lies close to the ramp's start.
      - high
      - Open. The 8 dies of each corner in CI hold no such die, so CI does
        not show it. The fix needs a window that ends where isolation is
-       off whatever the offset, in the circuit or in the model, and the
-       plan's trim budget checked for a die of zero offset.
+       off whatever the offset, in the circuit or in the model.
      - The pending list; ``model_boundary`` and ``trim_step_max`` on
-       further draws of the trim bench (``--samples``, ``--seed``).
+       further draws of the trim bench (``--samples 24 --seed 7`` at tt
+       and ss_cold on 7dcf7ad).
    * - H5
      - The 2-core time of CI was estimated from the 8-core CPU table, and
        the same benches gave 143 and 191 run-minutes in two tables.
