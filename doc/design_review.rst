@@ -519,12 +519,18 @@ of the H3 and H4 work and is open.
        trim_step_max 0.695 at most). At ss_cold its three dies within
        0.15 mV of zero had the three largest model errors, 0.075 to 0.100,
        and the die of -0.08 mV missed 0.1 by 0.0005 (t_min 493 ps, model
-       444 ps). The model's window ends where a bench ramp passes the die's
-       own offset, which for such a latch lies close to the ramp's start.
+       444 ps). On those 48 dies the model's window at each die's t_min
+       (on_lead + t_min + off_lag) exceeds the window that the die's offset
+       and slowest cell need by -2 to 20 ps at tt and -1 to 50 ps at
+       ss_cold, with little trend in the offset. The model is short by about
+       that much on every die, and a die near zero offset has the shortest
+       t_min, so there the same shortfall is the largest fraction of it.
      - high
      - Open. The 8 dies of each corner in CI hold no such die, so CI does
        not show it. The fix needs a window that ends where isolation is
-       off whatever the offset, in the circuit or in the model.
+       off whatever the offset, in the circuit or in the model, or a model
+       term for the differential that a read needs beyond the latch's
+       static offset, taken from the die's own reads.
      - The pending list; ``model_boundary`` and ``trim_step_max`` on
        further draws of the trim bench (``--samples 24 --seed 7`` at tt
        and ss_cold on 7dcf7ad).

@@ -707,9 +707,10 @@ The word-line end now has a NAND2 of its own on DLY and RD (XFIRW,
 gate of FD1, which with the word-line enable gate ends the word lines as
 before. No gate on FIREB is in that path. The SAE driver is 1.0/7.0 for 16
 latch tails and their wire, about 65 fF, sized so that SAE passes half
-supply ahead of ISO. FIREB's NAND2 is 1.8/0.9 at 0.25 um. It loads DLY and
-RD about as the former 4.0/2.0 gate did, and it closes isolation later, for
-the reason given below.
+supply ahead of ISO. FIREB's NAND2 was made 1.8/0.9 at 0.25 um (its PMOS
+is now 2.0 um, as given at the end of this note). It loads DLY and RD about
+as the former 4.0/2.0 gate did, and it closes isolation later, for the
+reason given below.
 
 The forms below were tried on the way. Except where the trim bench is
 named, each was run as single reads of the trim deck at codes 0 and 1 on
@@ -820,7 +821,10 @@ trim bench was run again at the five corners with the column of note 29
 (commit d7cbff1), and the CI run of that commit gives the final figures
 (README, Results). The phases deck at ss_cold and ss_hot on d7cbff1
 needed a low phase of 3.28 ns at ss_cold and a high phase of 3.58 ns at
-ss_hot.
+ss_hot. The whole ``make timing`` run on the same circuits (commit
+7dcf7ad) gave those figures again, and its low and high phases at tt,
+ff_cold and sf_cold were 2.15 and 2.49, 1.59 and 1.62, and 3.15 and 2.83
+ns, each at or below its figure on 0314786 (datasheet, Section 3.2).
 
 29. Long sense nodes in the drawn column
 ========================================
