@@ -17,10 +17,8 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
-0314786 on 2026-12-25, which ended SIGNOFF PASS with nothing on the pending
-list. The plots of Sections 3 to 6 are drawn from the CI run of 5894dc7,
-whose circuits differ only in the data registers' clock gate and whose trim
-dies are other mismatch draws, and have not been redrawn.
+0ad6a92 on 2026-12-25, which ended SIGNOFF PASS, and the plots of Sections 3
+to 6 are drawn from the same run.
 
 1. Ports
 ========
@@ -66,8 +64,9 @@ and a replica of the slowest decode path raises START once the row decode has
 settled. In a read, isolation opens as the access type is decoded, and the
 sense reset is released. START opens the word-line enable through a plain
 buffer and starts the trimmed delay line. When the delay line's output DLY
-rises, the word-line enable falls, SAE rises, isolation closes and the latch
-resolves. The resolved sense node sets the output latch, so Q changes on a
+rises, isolation closes, SAE rises and the latch resolves. The word-line
+enable falls through a gate and a delay stage of its own, so the word line
+falls after isolation has closed and code 0 still gives a whole pulse. The resolved sense node sets the output latch, so Q changes on a
 read alone. When CLK falls, precharge turns on once the word lines are low,
 while the sense latch still holds. START falls through the replica, SAE
 falls and isolation opens, and the sense nodes return to the rail through
@@ -165,21 +164,23 @@ code of the search's rule on trim die 1 is given for comparison.
 Figure                                       tt       ss_hot   ss_cold  ff_cold  sf_cold
 ===========================================  =======  =======  =======  =======  =======
 Code (model search, 100 mV die)              3        3        3        3        3
-Code (rule on trim die 1)                    3        3        3        3        3
-CLK to START                                 0.70     1.07     1.12     0.48     0.91
-START to WLEN                                0.39     0.55     0.57     0.24     0.49
-WLEN to word line at 50%                     0.14     0.18     0.20     0.09     0.17
-Word-line pulse                              0.57     0.83     0.82     0.45     0.68
-DLY to SAE                                   0.12     0.16     0.17     0.09     0.15
-SAE to the last Q bit                        0.60     0.89     0.94     0.42     0.85
-Access, CLK to every Q bit within 10%        2.05     3.02     3.15     1.41     2.66
+Code (rule on trim die 1)                    2        2        3        2        3
+CLK to START                                 0.70     1.06     1.10     0.49     0.90
+START to WLEN                                0.38     0.55     0.58     0.25     0.50
+WLEN to word line at 50%                     0.12     0.19     0.19     0.09     0.17
+Word-line pulse                              0.61     0.86     0.84     0.43     0.70
+DLY to SAE                                   0.17     0.26     0.24     0.12     0.21
+SAE to the last Q bit                        0.58     0.86     0.92     0.41     0.84
+Access, CLK to every Q bit within 10%        2.09     3.08     3.20     1.44     2.71
 ===========================================  =======  =======  =======  =======  =======
 
 Every bit of the pattern read right at every corner (pattern_errors, 0 bits).
-The worst access, 3.15 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
+The worst access, 3.20 ns at ss_cold, meets 3.5 ns and misses the 2.5 ns
 stretch goal. SAE to the last Q bit is about 0.1 to 0.2 ns longer than with
 the former 1.0/2.0 Q buffer and 0.84 um latch stacks, which were made smaller
-for read energy.
+for read energy. DLY to SAE includes FIREB's long-channel gate and the SAE
+driver sized to its load (failure note 'The code-0 word-line tail by a
+designed delay, and the SAE driver at its load').
 
 .. image:: read_access.png
 
@@ -189,51 +190,54 @@ for read energy.
 Energy is taken from the supply over a whole clock cycle, averaged over the
 reads and over the writes of the pattern, at the read bench's code (CI, read
 bench, whole macro with the extracted column). The specification's limit on
-read energy at typical is 6 pJ, and it is met with 5.94 pJ. The selected
+read energy at typical is 6 pJ, and it is met with 5.64 pJ. The selected
 bitlines and the sense nodes still swing fully at the searched code, because
-the word line stays up for about 0.3 ns after isolation closes so that code 0
+the word line stays up for 0.21 to 0.41 ns after isolation closes (0.27 ns
+at tt, trim die 1 of the CI run) so that code 0
 still gives a whole pulse (failure note 'Output latch without a fight, and
 the bitline floor'). The energy was brought under the limit by the output
 latch set by the sense nodes and by sizing each device that switches on
 every read to its load (failure note 'Read energy still above 6 pJ with the
-new output latch').
+new output latch'), and lowered further by the shorter sense nodes of the
+redrawn column and the SAE driver sized to its load. The design review's aim
+of 5.4 pJ is not reached (Section 9).
 
 The table below gives the supply energy per access.
 
 ===========================  =======  =======  =======  =======  =======
 Figure                       tt       ss_hot   ss_cold  ff_cold  sf_cold
 ===========================  =======  =======  =======  =======  =======
-Read energy (pJ)             5.94     4.87     4.64     7.09     4.56
-Write energy (pJ)            5.57     4.63     4.26     6.73     4.12
+Read energy (pJ)             5.64     4.64     4.41     6.73     4.31
+Write energy (pJ)            5.48     4.56     4.19     6.60     4.07
 ===========================  =======  =======  =======  =======  =======
 
 Write energy has no limit in the specification.
 
 The table below gives the read energy of each block at tt and code 3,
 against the plan's budget (``make energy`` on the read run of the CI run of
-0314786, doc/energy.rst).
+0ad6a92, doc/energy.rst).
 
 =========================================  ========  ========
 Block                                      pJ        Budget
 =========================================  ========  ========
-Columns                                    3.09      2.6
-Control and control wires                  1.54      1.65
-Address, CE, WE and replica registers      0.51      0.5
+Columns                                    2.91      2.6
+Control and control wires                  1.42      1.65
+Address, CE, WE and replica registers      0.52      0.5
 Delay line, decoder, word-line drivers     0.78      0.7
 Data registers                             0.01      0.13
-Total                                      5.94      5.6
+Total                                      5.64      5.6
 =========================================  ========  ========
 
-The columns are 0.49 pJ over their budget, because the bitline still swings
-fully and the sense nodes carry 9.6 fF of wire each. The control and the
-data registers are under theirs.
+The columns are 0.31 pJ over their budget, because the bitline still swings
+fully and the sense nodes carry about 7.1 fF of wire each. The control and
+the data registers are under theirs.
 
 The selected bitline swings fully in every read at the searched code. The
 table below gives the largest fall of a bitline of columns 0, 7 and 15 below
 its level as the word line rises, over the pattern's reads, and the trim
 die's sense-pair differential toward the stored value as isolation closes at
-the same code (CI, read bench). The sense nodes carry 9.60 and 9.61 fF of
-extracted wire, and the bitlines 10.41 and 10.27 fF (extraction of the drawn
+the same code (CI, read bench). The sense nodes carry 7.11 and 7.02 fF of
+extracted wire, and the bitlines 9.90 and 9.81 fF (extraction of the drawn
 column in that run). Figure
 read_bitlines.png shows column 0, SAE and the word line through the first
 read at tt.
@@ -241,8 +245,8 @@ read at tt.
 =====================================  =======  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold  sf_cold
 =====================================  =======  =======  =======  =======  =======
-Bitline droop (mV)                     1861     1620     1667     2061     1678
-Sense pair at isolation close (mV)     512      382      347      615      334
+Bitline droop (mV)                     1865     1628     1668     2060     1678
+Sense pair at isolation close (mV)     672      581      464      745      425
 =====================================  =======  =======  =======  =======  =======
 
 .. image:: read_bitlines.png
@@ -263,13 +267,13 @@ at every corner. The figures over the 8 dies of each corner are given below
 ======================================  ============  ============  ============  ============  ============
 Figure                                  tt            ss_hot        ss_cold       ff_cold       sf_cold
 ======================================  ============  ============  ============  ============  ============
-t_min (ps)                              342 to 400    493 to 574    521 to 581    256 to 290    458 to 505
-Code-0 pulse (ps)                       151 to 192    230 to 291    244 to 302    111 to 141    152 to 229
-Code-15 pulse (ps)                      2127 to 2219  3098 to 3233  2834 to 3020  1400 to 1470  2313 to 2461
-Smallest step over t_min                0.32          0.31          0.28          0.28          0.26
-Largest step over t_min                 0.49          0.47          0.40          0.47          0.49
-Code chosen on the die's model          2 (1), 3 (7)  2 (1), 3 (7)  2 (1), 3 (7)  2 (1), 3 (7)  3 (8)
-Pulse over t_min at that code           1.38 to 1.65  1.35 to 1.63  1.25 to 1.52  1.33 to 1.62  1.36 to 1.53
+t_min (ps)                              290 to 329    406 to 473    479 to 550    214 to 248    400 to 456
+Code-0 pulse (ps)                       171 to 202    256 to 313    282 to 328    126 to 151    207 to 242
+Code-15 pulse (ps)                      2143 to 2289  3095 to 3287  2825 to 3021  1418 to 1519  2327 to 2523
+Smallest step over t_min                0.39          0.39          0.30          0.32          0.29
+Largest step over t_min                 0.56          0.56          0.43          0.54          0.50
+Code chosen on the die's model          2 (8)         2 (8)         2 (5), 3 (3)  2 (8)         2 (5), 3 (3)
+Pulse over t_min at that code           1.45 to 1.66  1.42 to 1.67  1.33 to 1.56  1.37 to 1.63  1.31 to 1.57
 ======================================  ============  ============  ============  ============  ============
 
 Every die fails at code 0, and no die raises the search's fail flag. The specification's window of 1.2 to 2.5 times t_min holds
@@ -303,10 +307,12 @@ Cell read static noise margin, smallest of 30 samples         203.5 mV  90 mV mi
 
 One column, with 16 bit cells, precharge, write driver, sense amplifier and
 output latch, is drawn in Magic and is clean in DRC and LVS. Its bounding box is
-7.48 um by 74.49 um, 557 um2 (CI, column configuration). The output buffer has
-a row of its own below the latch rows, so that the latch and the sense
-amplifier are mirrored about the column's middle. The row periphery, control
-and delay line are not drawn, so no area is given for the whole macro.
+7.485 um by 71.185 um, 532.82 um2 (CI, column configuration). The output
+latch's sense-node NMOS sit at the ends of the sense pair's row and its
+cross-coupled NMOS have a row of their own, so SO and SOB cross only the two
+sense rows (failure note 'Long sense nodes in the drawn column'). The row
+periphery, control and delay line are not drawn, so no area is given for the
+whole macro.
 
 .. image:: moiret_column.png
 
@@ -318,10 +324,10 @@ ports. It reads a parameter file written for each corner by the read bench's
 block simulations of that corner: the path deck (clock to START, and clock
 fall to output-latch close) and trim die 1. The files of the five corners are
 committed as model/moiret_<corner>.params, copied by ``make model-params``
-from the read runs of CI 0314786, so that the model runs without a sign-off
+from the read runs of CI 0ad6a92, so that the model runs without a sign-off
 run. The read bench prints the largest difference of one parameter between
 its fresh file and the committed one (model_params_diff_pct). In the CI run
-of 0314786 it was 21 to 100%, because the files then committed were of the
+of 0ad6a92 it was 100 to 106%, because the files then committed were of the
 former trim die 1. A read of row R at code K, bit B
 storing V, follows the equations below.
 
@@ -352,14 +358,17 @@ asks the access time within 10% at every corner.
 ==========================================  =======  =======  =======  =======  =======
 Figure                                      tt       ss_hot   ss_cold  ff_cold  sf_cold
 ==========================================  =======  =======  =======  =======  =======
-Access, transistors (ns)                    2.05     3.02     3.15     1.41     2.66
-Access, model (ns)                          2.00     2.95     3.10     1.39     2.61
-Model error (%)                             2.3      2.3      1.6      1.5      1.8
-Largest boundary error over t_min, 8 dies   0.072    0.068    0.060    0.040    0.078
+Access, transistors (ns)                    2.09     3.08     3.20     1.44     2.71
+Access, model (ns)                          2.06     3.03     3.18     1.44     2.70
+Model error (%)                             1.6      1.7      0.5      0.4      0.3
+Largest boundary error over t_min, 8 dies   0.052    0.064    0.063    0.050    0.048
 ==========================================  =======  =======  =======  =======  =======
 
 The model's shortest passing pulse lies within 0.1 t_min of the transistors'
-on all 40 dies. The largest error is 0.078, on die 2 at sf_cold. Where a die's boundary falls while the word line is still rising
+on all 40 dies. The largest error is 0.064, on die 5 at ss_hot. On 39 of the
+40 dies the model's pulse is the shorter of the two. Outside CI, among 24
+dies drawn with seed 7 at ss_cold, one whose sense offset is -0.08 mV reached
+0.1005 (design review, finding N1). Where a die's boundary falls while the word line is still rising
 as isolation closes, the cell's bitline slew grows through the window, which
 the model's one slew for each cell does not follow (failure note 'Model
 boundary beyond 0.1 t_min on one sf_cold die').
@@ -367,14 +376,16 @@ boundary beyond 0.1 t_min on one sf_cold die').
 9. Open items
 =============
 
-No row of the specification or of the project is open. CI ends within its
-100-minute budget on two cores (3911 s, CI run of 0314786). The stretch
-row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
-(3.15 ns at ss_cold), and gates nothing.
+Every row of the specification and of the project is met in CI. CI ends
+within its 100-minute budget on two cores (4450 s, CI run of 0ad6a92). The
+stretch row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
+(3.20 ns at ss_cold), and gates nothing.
 
-The following are known and not yet fixed:
+The following are known and not yet fixed. Both stand on the pending list.
 
-- The code-0 word-line tail is set by the input load of the SAE driver and
-  by FD0, not by a delay of its own.
-- Read energy meets its limit by less than 1% at tt, against an aim of
-  5.4 pJ that leaves room for drawing the row periphery and the control.
+- Read energy is 5.64 pJ at tt, against the design review's aim of 5.4 pJ,
+  which leaves room for drawing the row periphery and the control. The
+  columns still draw 2.91 pJ against their budget of 2.6 pJ.
+- The model places each die's shortest passing pulse early, by up to about
+  50 ps at ss_cold, and on a die of near-zero sense offset this reached
+  0.1005 t_min, outside CI (design review, finding N1).

@@ -87,17 +87,17 @@ smallest ratio of each process and the conditions where it fell.
 =========  ====  ===============  ====================================  ===========
 Process    Dies  Smallest ratio   Where                                  Bit errors
 =========  ====  ===============  ====================================  ===========
-tt         8     1.27             1.62 V, -40 C                          0
-ss         2     1.40             1.62 V, -40 C                          0
-ff         2     1.48             1.62 V, -40 C                          0
-sf         2     1.38             1.98 V, -40 C                          0
-fs         2     1.47             1.62 V, -40 C                          0
+tt         8     1.34             1.62 V, -40 C                          0
+ss         2     1.23             1.62 V, -40 C                          0
+ff         2     1.37             1.98 V, -40 C                          0
+sf         2     1.23             1.62 V, -40 C                          0
+fs         2     1.35             1.62 V, -40 C                          0
 =========  ====  ===============  ====================================  ===========
 
-Every die comes from one ``make crossings`` run on commit 5894dc7 (the
+Every die comes from one ``make crossings`` run on commit 7dcf7ad (the
 crossings record, section 'Fused code on each die'), and the slow, fast and
 skewed ones are also in the fused-code record. Every die met the budget with
-at least 0.17 to spare, so no guard code is added: the code that the search
+at least 0.13 to spare, so no guard code is added: the code that the search
 finds at the test condition is fused as it is. The delay line's ramp is charged by a PMOS and an NMOS path, so the pulse
 follows the cell's read current across supply and temperature. The slow, fast
 and skewed processes were read on two dies each, so their smallest ratios rest

@@ -46,54 +46,53 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-25 on commit 0314786, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-25 on commit 0ad6a92, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
-configurations, with nothing on the pending list. The macro benches (pattern, read, trim, stopped)
-simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire
-loads outside the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The
-datasheet (doc/datasheet.rst) gives the same figures by corner with the interface timing and the
-model. Read energy came under the specification's 6 pJ with the output latch set by the sense nodes
-(commit 459ef7e) and the sizing of commit 6a14bb2 (failure notes 'Output latch set by the sense
-nodes, and the energy that remains' and 'Read energy still above 6 pJ with the new output latch').
-The clock gate of the data registers gained eight devices in 0314786 (failure notes 'A write lost
-at the published WE setup' and 'Write clock runt after a write'), which moves the mismatch draws of
-every deck that places the control before the column, so the trim dies and the read bench's trim
-die 1 are new samples against the CI run of 9a7e436.
+configurations. Its pending list holds two rows of the project's own, which gate nothing in CI and
+are described below the tables. The macro benches (pattern, read, trim, stopped) simulate the
+extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
+the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
+(doc/datasheet.rst) gives the same figures by corner with the interface timing and the model.
+Since the CI run of 0314786 the word lines end through a gate and a delay of their own, the SAE
+driver is sized to its load and FIREB's gate was resized (failure note 'The code-0 word-line tail by
+a designed delay, and the SAE driver at its load'), and the column was redrawn so that its sense
+nodes carry 7.1 fF against 9.6 fF (failure note 'Long sense nodes in the drawn column'). Both move
+the mismatch draws, so the trim dies and the read bench's trim die 1 are new samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_tt, pattern bit errors at code 15 | 0 | 0 bits | tt | met |
 | pattern_errors at the searched code | 0 | 0 bits | every corner | met |
-| read_access at the searched code | at most 3.5 ns | 1.41 to 3.15 ns | ff_cold to ss_cold | met |
+| read_access at the searched code | at most 3.5 ns | 1.44 to 3.20 ns | ff_cold to ss_cold | met |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
 | sense_offset, largest of 30 samples | at most 100 mV | 29.3 mV | ss_cold | met |
-| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.25 to 1.65 | every corner | met |
-| read_energy at the searched code | at most 6 pJ | 5.94 pJ | tt | met |
-| model_agreement, model access against transistors | at most 10% | 1.5 to 2.3% | every corner | met |
+| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.31 to 1.67 | every corner | met |
+| read_energy at the searched code | at most 6 pJ | 5.64 pJ | tt | met |
+| model_agreement, model access against transistors | at most 10% | 0.28 to 1.68% | every corner | met |
 | trim_bench, failed checks of the search's bench | 0 | 0 | Icarus | met |
 | trim_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
 | trim_setup_slack, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns | routed trim logic | met |
 | trim_hold_slack, slow and fast Liberty, 5% derate | at least 0 | 0.158 ns | routed trim logic | met |
 | trim_route, detailed-route violations | 0 | 0 | routed trim logic | met |
-| read_access_stretch | at most 2.5 ns | 3.02, 3.15 and 2.66 ns | ss_hot, ss_cold, sf_cold | missed (stretch) |
+| read_access_stretch | at most 2.5 ns | 3.08, 3.20 and 2.71 ns | ss_hot, ss_cold, sf_cold | missed (stretch) |
 | array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
-| column_area | none | 557 um2 | drawn column | measured (stretch) |
-| bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1620 to 2061 mV | ss_hot to ff_cold | measured |
-| sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 334 to 615 mV | sf_cold to ff_cold | measured |
+| column_area | none | 532.82 um2 | drawn column | measured (stretch) |
+| bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1628 to 2060 mV | ss_hot to ff_cold | measured |
+| sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 425 to 745 mV | sf_cold to ff_cold | measured |
 | write_clock_dip (project), fall of CLKW below the supply in a cycle that does not write | none | 0.55 to 0.65 mV | sf_cold to tt | measured |
-| model_parameter_drift (project), fresh model parameters against the committed file | none | 21 to 100% | every corner, against the files of the former dies | measured |
-| model_boundary (project), model t_min against transistors | at most 0.1 | 0.078 | sf_cold die 2 | met |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 100 to 106% | every corner, against the files of the former dies | measured |
+| model_boundary (project), model t_min against transistors | at most 0.1 | 0.064 | ss_hot die 5 | met |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
-| trim_offset (project), code-0 pulse | at least 1 ps | 111 to 302 ps | every corner | met |
+| trim_offset (project), code-0 pulse | at least 1 ps | 126 to 328 ps | every corner | met |
 | trim_code0_fails (project) | 1 | 1 on every die | every corner | met |
-| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.261 | sf_cold | met |
-| trim_step_max (project), largest step over t_min | at most 0.75 | 0.488 | tt | met |
-| word_line_load_match (project) | at most 5% | 0.95 and 0.18% | ss_hot, ss_cold | met |
+| trim_step_min (project), smallest step over t_min | at least 0.25 | 0.292 | sf_cold | met |
+| trim_step_max (project), largest step over t_min | at most 0.75 | 0.558 | tt | met |
+| word_line_load_match (project) | at most 5% | 0.53 and 2.07% | ss_hot, ss_cold | met |
 | sense_reset (project), SO and SOB apart | at most 50 mV | 0.22 mV | ss_cold, 30 samples | met |
 | stopped_clock (project) | 1 | 1 | tt, ff_cold | met |
 | word_line_isolation (project) | at most 0.2 V | 0.015 V | tt | met |
 | delay_line_reset (project) | 1 | 1 | every corner | met |
-| bitline_equalize (column, extracted) | at most 5 mV | 1.43 to 1.66 mV | tt, ss_cold, ff_cold | met |
+| bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
 The committed model parameter files were then copied from the read runs of this CI run (`make
 model-params`), so the drift above compares the fresh files with those of the former dies.
@@ -121,20 +120,24 @@ latch without a fight, and the bitline floor').
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
 | Code (model search) | 3 | 3 | 3 | 3 | 3 |
-| Code (rule on trim die 1) | 3 | 3 | 3 | 3 | 3 |
-| CLK to START | 0.70 | 1.07 | 1.12 | 0.48 | 0.91 |
-| START to WLEN | 0.39 | 0.55 | 0.57 | 0.24 | 0.49 |
-| WLEN to word line at 50% | 0.14 | 0.18 | 0.20 | 0.09 | 0.17 |
-| Word-line pulse | 0.57 | 0.83 | 0.82 | 0.45 | 0.68 |
-| DLY to SAE | 0.12 | 0.16 | 0.17 | 0.09 | 0.15 |
-| SAE to the last Q bit | 0.60 | 0.89 | 0.94 | 0.42 | 0.85 |
-| Access (CLK to every Q bit within 10%) | 2.05 | 3.02 | 3.15 | 1.41 | 2.66 |
-| Model access | 2.00 | 2.95 | 3.10 | 1.39 | 2.61 |
-| Energy per read (pJ) | 5.94 | 4.87 | 4.64 | 7.09 | 4.56 |
-| Bitline droop (mV) | 1861 | 1620 | 1667 | 2061 | 1678 |
-| Sense pair at isolation close, trim die 1 (mV) | 512 | 382 | 347 | 615 | 334 |
+| Code (rule on trim die 1) | 2 | 2 | 3 | 2 | 3 |
+| CLK to START | 0.70 | 1.06 | 1.10 | 0.49 | 0.90 |
+| START to WLEN | 0.38 | 0.55 | 0.58 | 0.25 | 0.50 |
+| WLEN to word line at 50% | 0.12 | 0.19 | 0.19 | 0.09 | 0.17 |
+| Word-line pulse | 0.61 | 0.86 | 0.84 | 0.43 | 0.70 |
+| DLY to SAE | 0.17 | 0.26 | 0.24 | 0.12 | 0.21 |
+| SAE to the last Q bit | 0.58 | 0.86 | 0.92 | 0.41 | 0.84 |
+| Access (CLK to every Q bit within 10%) | 2.09 | 3.08 | 3.20 | 1.44 | 2.71 |
+| Model access | 2.06 | 3.03 | 3.18 | 1.44 | 2.70 |
+| Energy per read (pJ) | 5.64 | 4.64 | 4.41 | 6.73 | 4.31 |
+| Bitline droop (mV) | 1865 | 1628 | 1668 | 2060 | 1678 |
+| Sense pair at isolation close, trim die 1 (mV) | 672 | 581 | 464 | 745 | 425 |
 | CLKW below the supply outside writes (mV) | 0.65 | 0.64 | 0.62 | 0.58 | 0.55 |
-| Energy per write (pJ) | 5.57 | 4.63 | 4.26 | 6.73 | 4.12 |
+| Energy per write (pJ) | 5.48 | 4.56 | 4.19 | 6.60 | 4.07 |
+
+DLY to SAE is 0.03 to 0.10 ns longer than in the CI run of 0314786, because FIREB's gate now has a
+long channel and the SAE driver is sized to its load, and access is 0.03 to 0.06 ns longer at
+every corner.
 
 The trim bench finds each die's shortest passing word-line pulse t_min (time above half the
 supply, all 32 cases of the column), characterises the die for the model, and runs the search on
@@ -142,60 +145,77 @@ the die's model. Its figures over the 8 dies of each corner are given below.
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| t_min (ps) | 342 to 400 | 493 to 574 | 521 to 581 | 256 to 290 | 458 to 505 |
-| Model t_min (ps) | 336 to 382 | 479 to 553 | 493 to 575 | 246 to 281 | 422 to 496 |
-| Largest model error over t_min | 0.072 | 0.068 | 0.060 | 0.040 | 0.078 |
-| Code-0 pulse (ps) | 151 to 192 | 230 to 291 | 244 to 302 | 111 to 141 | 152 to 229 |
-| Code on the die's model | 2 (1 die), 3 (7) | 2 (1), 3 (7) | 2 (1), 3 (7) | 2 (1), 3 (7) | 3 (8) |
-| Pulse over t_min | 1.38 to 1.65 | 1.35 to 1.63 | 1.25 to 1.52 | 1.33 to 1.62 | 1.36 to 1.53 |
+| t_min (ps) | 290 to 329 | 406 to 473 | 479 to 550 | 214 to 248 | 400 to 456 |
+| Model t_min (ps) | 279 to 319 | 395 to 453 | 458 to 515 | 207 to 236 | 382 to 444 |
+| Largest model error over t_min | 0.052 | 0.064 | 0.063 | 0.050 | 0.048 |
+| Code-0 pulse (ps) | 171 to 202 | 256 to 313 | 282 to 328 | 126 to 151 | 207 to 242 |
+| Code on the die's model | 2 (8 dies) | 2 (8) | 2 (5), 3 (3) | 2 (8) | 2 (5), 3 (3) |
+| Pulse over t_min | 1.45 to 1.66 | 1.42 to 1.67 | 1.33 to 1.56 | 1.37 to 1.63 | 1.31 to 1.57 |
+
+Read energy meets the specification's 6 pJ with 5.64 pJ at tt, but misses the aim of 5.4 pJ of
+the design review (finding H4), which would leave 10% for drawing the row periphery and the
+control. Three changes were tried, each with its failure note: two column drawings that shortened
+the sense nodes from 9.6 to about 7.1 fF (5.74 and 5.71 pJ by themselves), and the word-line tail
+by a designed delay with the SAE driver at its load (5.86 pJ by itself). Together they give 5.64 pJ,
+against 5.94 pJ in the CI run of 0314786. The columns still draw 2.91 pJ against a budget of 2.6 pJ
+(`make energy`, doc/energy.rst), because the selected bitline swings fully while the word line
+stays up after isolation closes, which code 0 needs for a whole pulse, and because the sense nodes
+keep about 7 fF of wire in the column's row scheme. The aim stays on the pending list as
+`read_energy_aim` with that figure.
+
+The second pending row, `trim_near_zero_offset`, is the design review's finding N1. The model
+places the shortest passing pulse of every die early by up to about 50 ps at ss_cold, and a die
+whose sense offset is close to zero has about the shortest t_min, so the same error is the largest
+fraction of it there. Outside CI, 24 dies drawn with seed 7 on the circuits of 7dcf7ad held every
+trim row at tt, and at ss_cold one die of -0.08 mV reached a model error of 0.1005 against 0.1
+(`signoff sim ... trim --samples 24 --seed 7`). The 8 dies a corner of CI hold no such die. The
+model has not been changed for it yet.
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
 at ss_hot and ss_cold, the stopped clock, and the dies of every process at their fused code over
-supply and temperature, on commit 5894dc7, four runs at a time (doc/crossings.rst, with the slow,
-fast and skewed dies also in doc/fused_code.rst). All 121 runs met their rows, and every die kept
-at least 1.27 times its t_min with no bit error, so the trim procedure adds no guard code. These
-records, and `doc/fused_code.rst`, are of the dies before 0314786 moved the mismatch draws, and
-have not been run again. `make timing` measured setup and hold on the written and read word, and
-the shortest clock phases, on the circuits of 0314786 (doc/timing.csv and the datasheet, Section
-3). WE and CE need 191 to 464 ps of setup in a write, the high phase needs 3.73 ns at ss_hot and
-the low phase 3.39 ns at ss_cold, so Q is resolved at code 15 within the 4 ns high phase and the
-pair is restored within the low phase.
+supply and temperature, on commit 7dcf7ad, whose circuits are those of this CI run, three runs at a
+time (doc/crossings.rst, with the slow, fast and skewed dies also in doc/fused_code.rst). All 121
+runs met their rows, and every die kept at least 1.23 times its t_min with no bit error, so the
+trim procedure adds no guard code. `make timing` measured setup and hold on the written and read
+word, and the shortest clock phases, on the circuits of 7dcf7ad (doc/timing.csv and the datasheet,
+Section 3). WE and CE need 191 to 464 ps of setup in a write, the high phase needs 3.58 ns at
+ss_hot and the low phase 3.28 ns at ss_cold, so Q is resolved at code 15 within the 4 ns high phase
+and the pair is restored within the low phase.
 
 ## CI time
 
-The last `.ci/run` of commit 0314786 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
-bash .ci/run`, a fresh clone, an empty HOME), with nothing else running on the machine. Its test
-command took 3911 s (65 minutes), and the whole `.ci/run` 1 h 5 min 13 s, within the budget of 100
-minutes, with at most 2.6 GB resident. The time of each bench in that run, taken from its run
-folders (first to last file written, two runs sharing the two cores), is given below. Each fault is
-one rerun folder.
+The last `.ci/run` of commit 0ad6a92 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
+bash .ci/run`, a fresh clone, an empty HOME), with no other simulation on the machine. Its test
+command took 4450 s (74 minutes), and the whole `.ci/run` 1 h 14 min 12 s, within the budget of 100
+minutes. Its resident memory was not measured. The time of each bench in that run, taken from its
+run folders (first to last file written, two runs sharing the two cores), is given below. Each fault
+is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 6 | 7 | 0.3 |
-| delayline | 5 | 10 | 12 | 0.9 |
-| leakage | 1 | 9 | 9 | 0.2 |
-| pattern | 1 | 548 | 548 | 9.1 |
-| read | 5 | 607 | 867 | 50.6 |
-| rsnm | 30 | 5 | 5 | 2.5 |
-| sense | 30 | 6 | 7 | 3.1 |
-| stopped | 2 | 9 | 11 | 0.3 |
-| trim | 40 | 81 | 126 | 54.1 |
-| trim_flow | 1 | 147 | 147 | 2.4 |
+| column (column.toml) | 3 | 7 | 10 | 0.3 |
+| delayline | 5 | 11 | 14 | 0.9 |
+| leakage | 1 | 7 | 7 | 0.1 |
+| pattern | 1 | 742 | 742 | 12.4 |
+| read | 5 | 697 | 1013 | 58.1 |
+| rsnm | 30 | 6 | 8 | 2.9 |
+| sense | 30 | 7 | 10 | 3.6 |
+| stopped | 2 | 10 | 11 | 0.3 |
+| trim | 40 | 89 | 141 | 59.5 |
+| trim_flow | 1 | 140 | 140 | 2.3 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 179 | 179 | 3.0 |
-| fault trim_bits_swapped (delay line) | 1 | 50 | 50 | 0.8 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 193 | 193 | 3.2 |
+| fault trim_bits_swapped (delay line) | 1 | 51 | 51 | 0.8 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 3 | 3 | 0.0 |
 
-The last `.ci/run` of commit 31f96d2, which adds only records and a header change of `make model-params` to 0314786, ran the same way on an otherwise idle machine and ended `SIGNOFF PASS` for both configurations, its test command in 3789 s and the whole `.ci/run` in 1:03:10.
-
-In the run of 0314786 the total is about 127 run-minutes, two at a time, and the longest run, the read at ff_cold, took
-14.5 minutes. The `.ci/run` of 9a7e436, whose benches are the same, came to 4919 s on the same two
-cores while up to five single-threaded simulations (an energy record and interface-timing runs)
-shared cores 2 to 7, with 161 run-minutes in its table, so other work on the machine slows a 2-core
-run markedly. The 8-core tables of earlier runs gave 143 to 199 run-minutes for the same benches.
-CI's time is therefore measured on two cores of an otherwise idle machine at each landing.
+The total is about 145 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+16.9 minutes. The same benches came to about 127 run-minutes and 3911 s on the circuits of 0314786,
+and the growth is in the read, pattern and trim benches, which place the whole control and the
+extracted column.
+The `.ci/run` of 9a7e436 came to 4919 s on the same two cores while up to five single-threaded
+simulations shared cores 2 to 7, so other work on the machine slows a 2-core run markedly. CI's time
+is therefore measured on two cores of an otherwise idle machine at each landing.
 
 ## Use
 
@@ -210,7 +230,7 @@ and the test command, which CI runs, is
 `make test` runs the measurement tests with pytest, draws the column (`make layout`), then runs
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A single bench at
 one corner runs with, for example, `make read CORNER=ss_hot`. Outside CI, `make crossings` runs
-for about an hour on 8 cores and writes `doc/crossings.rst`, `make fused` reads the dies of the
+for about 85 minutes with three runs at a time and writes `doc/crossings.rst`, `make fused` reads the dies of the
 slow, fast and skewed processes at their fused code and writes `doc/fused_code.rst`, `make timing`
 measures setup and hold on the word written and read back, and the clock phases, into
 `doc/timing.csv` (about 90 minutes, or 35 with `TIMING_JOBS=5`), and `make plots RUN=...` draws
@@ -236,7 +256,7 @@ means that every failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 0314786 (`make model-params`) |
+| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 0ad6a92 (`make model-params`) |
 | rtl/ | the trim search, synthesisable SystemVerilog |
 | tb/ | Icarus testbenches of the model and the trim search |
 | flow/ | the trim search's OpenROAD flow settings and constraints |
