@@ -525,12 +525,18 @@ of the H3 and H4 work and is open.
        ss_cold, with little trend in the offset. The model is short by about
        that much on every die, and a die near zero offset has the shortest
        t_min, so there the same shortfall is the largest fraction of it.
+       On the die of -0.08 mV the sense pair at ISO's 50% held -1.6 mV
+       for a stored 1 at pulses of 303 to 446 ps and reached +1.5 mV only
+       at 492 ps (t_min 493 ps), where the model's line gives 87 mV. The
+       bench ramps that set the window's end start with a 20 ps current
+       step, unlike the slow start of a read's differential, and a latch
+       of near-zero offset decides within that start.
      - high
      - Open. The 8 dies of each corner in CI hold no such die, so CI does
        not show it. The fix needs a window that ends where isolation is
-       off whatever the offset, in the circuit or in the model, or a model
-       term for the differential that a read needs beyond the latch's
-       static offset, taken from the die's own reads.
+       off whatever the offset, in the circuit or in the model. One way is
+       to measure it with ramps that push against the offset plus a fixed
+       bias, so that no latch decides near the ramp's start.
      - The pending list; ``model_boundary`` and ``trim_step_max`` on
        further draws of the trim bench (``--samples 24 --seed 7`` at tt
        and ss_cold on 7dcf7ad).
