@@ -529,8 +529,9 @@ of the H3 and H4 work and is open.
        for a stored 1 at pulses of 303 to 446 ps and reached +1.5 mV only
        at 492 ps (t_min 493 ps), where the model's line gives 87 mV. The
        bench ramps that set the window's end start with a 20 ps current
-       step, unlike the slow start of a read's differential, and a latch
-       of near-zero offset decides within that start.
+       step, unlike the slow start of a read's differential. A latch of
+       near-zero offset may decide within that step, which is not yet
+       shown.
      - high
      - Open. The 8 dies of each corner in CI hold no such die, so CI does
        not show it. The fix needs a window that ends where isolation is
