@@ -110,10 +110,18 @@ def isolation_end_ps(trials, offset_mv, levels):
 
 def lags_ps(trials, end_after_iso):
     """Isolation-off and SAE lags after the word line's 50% fall, medians
-    over every read with a whole pulse."""
-    whole = [t for t in _reads(trials) if _whole(t)]
+    over the pulse sweep's reads with a whole pulse.
+
+    The sweep reads one row at every code, and the model's pulse of each
+    code is that row's, so the lags are taken on the same reads. The search
+    reads every row at code 0, where the word line falls about 20 ps sooner
+    after ISO's rise than at the longer codes (390 against 411 ps on a
+    ss_cold die); over every read, those set the median and put the
+    window's end late at every longer code.
+    """
+    whole = [t for t in _reads(trials) if _whole(t) and t["phase"] == 1]
     if not whole:
-        raise MeasureError("no trial has a whole word-line pulse")
+        raise MeasureError("no read of the pulse sweep has a whole word-line pulse")
     off = float(np.median([t["iso_ps"] - t["wl_fall_ps"] for t in whole])) + end_after_iso
     sae = float(np.median([t["sae_ps"] - t["wl_fall_ps"] for t in whole]))
     return off, sae
@@ -161,6 +169,23 @@ def cell_slews(trials, code, levels):
         slews[key] = slew
         leads[key] = run["wl_rise_ps"] - zero
     return slews, leads
+
+
+def turn_on_lead_ps(leads):
+    """The model's word-line turn-on lead: that of the cell whose bitline
+    differential starts last.
+
+    The model gives every cell one lead, and the shortest passing pulse is
+    set by the cell that starts last. On a ss_cold die the cells' leads
+    spread by about 30 ps, while their slews spread the window at 20 mV by
+    about 1 ps, so a median lead put the boundary early on nearly every die.
+    """
+    values = [float(value) for value in leads.values()]
+    if not values:
+        raise MeasureError("no cell lead was measured")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a cell lead is not a finite number")
+    return min(values)
 
 
 def latch_offset_mv(trials):
@@ -283,7 +308,7 @@ def die_parameters(text, vdd, path, margins=None):
         raise MeasureError(f"slew levels {levels} are not two rising positive levels")
     code = slew_code(figures["first_fail"])
     slews, leads = cell_slews(trials, code, levels)
-    on_lead = float(np.median(list(leads.values())))
+    on_lead = turn_on_lead_ps(leads)
     offset = latch_offset_mv(trials)
     off_lag, sae_lag = lags_ps(trials, isolation_end_ps(trials, offset, levels))
     if margins is None:

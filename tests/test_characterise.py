@@ -9,7 +9,8 @@ import pytest
 from moiret import MeasureError
 from moiret.characterise import (TRIAL_FIELDS, case_value, cell_slews, fall_extra_ps,
                                  isolation_differential_mv, isolation_end_ps, latch_offset_mv,
-                                 lags_ps, parse_trials, sense_delay_ps, sense_points, slew_code)
+                                 lags_ps, parse_trials, sense_delay_ps, sense_points, slew_code,
+                                 turn_on_lead_ps)
 
 LEVELS = (20.0, 80.0)
 
@@ -25,9 +26,9 @@ def line(record):
     return "trial " + " ".join(f"{name} {record[name]:g}" for name in TRIAL_FIELDS)
 
 
-def read(case, code=1, rise=1000.0, fall=1400.0, iso=1100.0, bl_low=1010.0, slope=2.0, **fields):
+def read(case, code=1, rise=1000.0, fall=1400.0, iso=1100.0, bl_low=1010.0, slope=2.0, phase=2, **fields):
     """A read whose bitline differential rises at slope mV/ps."""
-    return trial(phase=2, code=code, case=case, wl_rise_ps=rise, wl_fall_ps=fall, iso_ps=iso,
+    return trial(phase=phase, code=code, case=case, wl_rise_ps=rise, wl_fall_ps=fall, iso_ps=iso,
                  sae_ps=iso + 40, bl_low_ps=bl_low, bl_high_ps=bl_low + (LEVELS[1] - LEVELS[0]) / slope,
                  pulse_ps=fall - rise, **fields)
 
@@ -110,11 +111,67 @@ def test_cell_slews_need_both_levels():
         cell_slews(trials, 1, LEVELS)
 
 
+def sweep(codes=range(16), iso_after_rise=100.0):
+    """The pulse sweep's reads of case 1, one at each code."""
+    return [read(1, code=code, phase=1, rise=1000.0, fall=1200.0 + 100 * code,
+                 iso=1000.0 + iso_after_rise + 100 * code) for code in codes]
+
+
 def test_lags_known_answer():
+    # ISO rises 100 ps before the sweep's word line falls at every code
+    off, sae = lags_ps(sweep(), 5.0)
+    assert off == pytest.approx(-100 + 5)
+    assert sae == pytest.approx(-100 + 40)
+
+
+def test_lags_take_the_sweep_not_the_search():
+    # the search's reads, 50 ps nearer, outnumber the sweep's but are left out
+    trials = sweep() + every_case(iso=1350.0)
+    assert lags_ps(trials, 0.0)[0] == pytest.approx(-100)
+    assert lags_ps(list(reversed(trials)), 0.0)[0] == pytest.approx(-100)
+
+
+def test_lags_median_of_the_sweep():
+    # one code 30 ps apart moves the median not at all; three of five do
+    trials = sweep(range(5))
+    trials[0]["iso_ps"] -= 30
+    assert lags_ps(trials, 0.0)[0] == pytest.approx(-100)
+    for index in (1, 2):
+        trials[index]["iso_ps"] -= 30
+    assert lags_ps(trials, 0.0)[0] == pytest.approx(-130)
+
+
+def test_lags_need_a_whole_sweep_read():
+    with pytest.raises(MeasureError, match="sweep"):
+        lags_ps(every_case(), 0.0)
+    trials = sweep(range(3))
+    for t in trials:
+        t["wl_fall_ps"] = -1
+    with pytest.raises(MeasureError, match="sweep"):
+        lags_ps(trials, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_turn_on_lead_is_the_latest_cell_either_order(order):
+    # the cell whose differential starts 30 ps after the word line's 50% rise
+    leads = {(0, 0): -5.0, (0, 1): -30.0, (1, 0): 2.0, (1, 1): -12.0}
+    assert turn_on_lead_ps(dict(list(leads.items())[::order])) == pytest.approx(-30.0)
+
+
+def test_turn_on_lead_from_measured_reads():
+    # one case starts 15 ps late: its lead, not the median of 0, is taken
     trials = every_case()
-    off, sae = lags_ps(trials, 5.0)
-    assert off == pytest.approx(1100 - 1400 + 5)
-    assert sae == pytest.approx(1140 - 1400)
+    trials[7]["bl_low_ps"] += 15
+    trials[7]["bl_high_ps"] += 15
+    _, leads = cell_slews(trials, 1, LEVELS)
+    assert turn_on_lead_ps(leads) == pytest.approx(-15.0)
+
+
+def test_turn_on_lead_needs_leads():
+    with pytest.raises(MeasureError):
+        turn_on_lead_ps({})
+    with pytest.raises(MeasureError):
+        turn_on_lead_ps({(0, 0): float("nan")})
 
 
 # ----------------------------------------------------------------------------
