@@ -344,8 +344,11 @@ t_close        max(t_clk_fall, t_sae) + close
 =============  ===============================================================
 
 A bit reads wrongly when the overdrive is not positive, or when t_q falls after
-t_close, in which case Q keeps its old value. The cell slew and the word-line
-turn-on come from each cell's bitline differential on the trim die. The end of
+t_close, in which case Q keeps its old value. The cell slews come from each
+cell's bitline differential on the trim die, and the word-line turn-on is that
+of the cell whose differential starts last, which sets the shortest passing
+pulse. The isolation-off and SAE lags are medians over the pulse sweep's
+reads, whose pulses the model uses. The end of
 the window is measured on the latch itself, with a bench current that ramps a
 bitline at the cells' slew from a start bisected against the latch. The sense
 delay is timed on the die's reads of a 1 and on its bench ramps, and the extra
@@ -381,11 +384,8 @@ within its 100-minute budget on two cores (4450 s, CI run of 0ad6a92). The
 stretch row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
 (3.20 ns at ss_cold), and gates nothing.
 
-The following are known and not yet fixed. Both stand on the pending list.
+The following is known and not yet fixed. It stands on the pending list.
 
 - Read energy is 5.64 pJ at tt, against the design review's aim of 5.4 pJ,
   which leaves room for drawing the row periphery and the control. The
   columns still draw 2.91 pJ against their budget of 2.6 pJ.
-- The model places each die's shortest passing pulse early, by up to about
-  50 ps at ss_cold, and on a die of near-zero sense offset this reached
-  0.1005 t_min, outside CI (design review, finding N1).

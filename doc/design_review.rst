@@ -452,7 +452,7 @@ a reviewer outside the work.
 The landed commit 070e973 was reviewed by runs of the whole macro with its
 inputs at chosen times against the rising edge. The review reported H1 to
 H5, given below with their fixes and tests. N1 was found by the trim runs
-of the H3 and H4 work and is open.
+of the H3 and H4 work.
 
 .. list-table::
    :header-rows: 1
@@ -529,18 +529,26 @@ of the H3 and H4 work and is open.
        for a stored 1 at pulses of 303 to 446 ps and reached +1.5 mV only
        at 492 ps (t_min 493 ps), where the model's line gives 87 mV. The
        bench ramps that set the window's end start with a 20 ps current
-       step, unlike the slow start of a read's differential. A latch of
-       near-zero offset may decide within that step, which is not yet
-       shown.
+       step, unlike the slow start of a read's differential, which was
+       suspected. Runs of that die (failure note 'Model boundary early on a
+       die of near-zero offset') showed most of the shortfall in the
+       characterisation instead: the model gave every cell the median
+       turn-on lead, 19.1 ps less than that of the cell that starts last,
+       and took the lags over every read, where the search's code-0 reads
+       put the window's end 3.9 ps late.
      - high
-     - Open. The 8 dies of each corner in CI hold no such die, so CI does
-       not show it. The fix needs a window that ends where isolation is
-       off whatever the offset, in the circuit or in the model. One way is
-       to measure it with ramps that push against the offset plus a fixed
-       bias, so that no latch decides near the ramp's start.
-     - The pending list; ``model_boundary`` and ``trim_step_max`` on
-       further draws of the trim bench (``--samples 24 --seed 7`` at tt
-       and ss_cold on 7dcf7ad).
+     - The model's turn-on lead is that of the cell that starts last, and
+       the isolation and SAE lags are medians over the pulse sweep's reads,
+       whose pulses the model uses. On the same 24 ss_cold dies
+       (commit 7bf7659) model_boundary is at most 0.054, signed -0.054 to
+       +0.021, and the model's code equals the rule's on every die, against
+       three dies one code low before. The bench ramps are unchanged, and on
+       the die of -0.08 mV the model still lies 3 to 27 ps below its
+       threshold.
+     - ``model_boundary`` of the trim bench at every corner in CI (8 dies);
+       the draw ``--samples 24 --seed 7`` at ss_cold on 7bf7659.
+       ``tests/test_characterise.py`` checks the latest cell's lead and the
+       sweep's lags. The 24-die draw at tt was not run again.
    * - H5
      - The 2-core time of CI was estimated from the 8-core CPU table, and
        the same benches gave 143 and 191 run-minutes in two tables.

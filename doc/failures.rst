@@ -1042,3 +1042,52 @@ not the cause. The fix, a window that ends where isolation is off
 whatever the offset, is not done. The trim bench was not run on 5359a81 at tt,
 nor at ss_hot, ff_cold or sf_cold on either redraw, and the read bench was
 not run on 5359a81.
+
+30. Model boundary early on a die of near-zero offset
+=====================================================
+
+Among 24 trim dies drawn with seed 7 at ss_cold on commit 832c6d3 (``signoff
+sim signoff/moiret.toml trim --corner ss_cold --samples 24 --seed 7``), die
+10, with a sense offset of -0.08 mV, had model_boundary 0.1005 against 0.1:
+a shortest passing pulse of 493 ps and a model boundary of 444 ps. The model's
+boundary was the shorter on 23 of the 24 dies, by 0.050 t_min on average, and
+on 3 dies the model's search chose one code below the rule's (design review,
+finding N1).
+
+A copy of the trim deck outside the repository, run on die 10, printed for
+each trial the bitline and sense-pair differentials at the 50% rise of ISO
+and of SAE, and the times at which the bitline differential passes 1, 2, 5
+and 10 mV. It showed two terms in the model's characterisation, both the
+same sign:
+
+- The model gives every cell one turn-on lead, and it was the median over
+  the 32 cells. On die 10 the cells' lines cross zero differential 14.5 to
+  48.0 ps after the word line's 50% rise, with a median of 28.9 ps, and the
+  cell that starts last, row 1 storing 1, is the one that failed at the last
+  failing pulse of the bench's bisection of t_min. The cells' slews, 1.67
+  to 1.83 mV/ps, spread the window at 20 mV by only about 1 ps, so the
+  largest margin over slew did not pick that cell out, and with an offset
+  near zero the margin adds nothing at all. The median lead made the window
+  19.1 ps too long.
+- The isolation and SAE lags after the word line's fall were medians over
+  every read with a whole pulse, and the search reads every row at code 0,
+  where the word line falls 390 ps after ISO's 50% rise against 410.5 ps in
+  the pulse sweep, whose pulses the model uses. That put the window's end
+  3.9 ps late.
+
+The model's lead is now that of the cell that starts last, and both lags are
+medians over the pulse sweep's reads. On the same 24 dies (``signoff sim``,
+the same command, commit 7bf7659) model_boundary is at most 0.054, on die
+10, with signed errors from -0.054 to +0.021 and a mean of -0.013; the model's
+code equals the rule's on every die, and trim_ratio is 1.33 to 1.67. The
+circuits did not change, so the other trim rows are as before.
+
+On die 10 the model now puts the boundary at 467 ps, against a last failing
+pulse of 469 ps and a first passing one of 493 ps in the bench's bisection,
+so it lies 3 to 27 ps early. The bench ramps that set the window's end were
+read up to a start whose line crosses zero 5 to 11 ps before ISO's 50% rise,
+and the slowest cell's reads bracket its threshold between 13.6 and 35.7 ps;
+that part is left, and the ramps are unchanged. On the circuits of note 19 a
+turn-on for each cell had made no difference on sf_cold die 2, whose boundary
+was late for another cause. The draw of 24 dies at tt was not run again with
+this change; CI runs 8 dies at each of the five corners.

@@ -116,8 +116,8 @@ def lags_ps(trials, end_after_iso):
     code is that row's, so the lags are taken on the same reads. The search
     reads every row at code 0, where the word line falls about 20 ps sooner
     after ISO's rise than at the longer codes (390 against 411 ps on a
-    ss_cold die); over every read, those set the median and put the
-    window's end late at every longer code.
+    ss_cold die); over every read, those moved the median 4 ps toward ISO
+    on that die and put the window's end late at every longer code.
     """
     whole = [t for t in _reads(trials) if _whole(t) and t["phase"] == 1]
     if not whole:

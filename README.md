@@ -163,13 +163,14 @@ stays up after isolation closes, which code 0 needs for a whole pulse, and becau
 keep about 7 fF of wire in the column's row scheme. The aim stays on the pending list as
 `read_energy_aim` with that figure.
 
-The second pending row, `trim_near_zero_offset`, is the design review's finding N1. The model
-places the shortest passing pulse of every die early by up to about 50 ps at ss_cold, and a die
-whose sense offset is close to zero has about the shortest t_min, so the same error is the largest
-fraction of it there. Outside CI, 24 dies drawn with seed 7 on the circuits of 7dcf7ad held every
-trim row at tt, and at ss_cold one die of -0.08 mV reached a model error of 0.1005 against 0.1
-(`signoff sim ... trim --samples 24 --seed 7`). The 8 dies a corner of CI hold no such die. The
-model has not been changed for it yet.
+The design review's finding N1, a model boundary early by up to about 50 ps at ss_cold and most of
+all on a die of near-zero sense offset (0.1005 on one of 24 dies drawn with seed 7 on commit
+832c6d3), came from the model's characterisation: it gave every cell the median turn-on lead, not
+that of the cell whose differential starts last, and it took the isolation lag over the search's
+code-0 reads as well as the pulse sweep's. With both changed (commit 7bf7659), the same 24 ss_cold
+dies gave model_boundary 0.054 at most (`signoff sim signoff/moiret.toml trim --corner ss_cold
+--samples 24 --seed 7`), and the model's code equals the rule's on each of them. That draw was not
+run again at tt (failure note 'Model boundary early on a die of near-zero offset').
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
