@@ -17,8 +17,9 @@ Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic, or the extracted drawn column inside the
 schematic rest of the macro. Runs named CI are ``.ci/run`` in a fresh clone
 with an empty HOME. Every figure marked CI comes from the CI run of commit
-0ad6a92 on 2026-12-25, which ended SIGNOFF PASS, and the plots of Sections 3
-to 6 are drawn from the same run.
+c6dc087 on 2026-12-25, which ended SIGNOFF PASS, and the plots of Sections 3
+to 6 are drawn from the same run. That run and the CI run of 0ad6a92 simulate
+the same circuits, and only the model's figures differ between them.
 
 1. Ports
 ========
@@ -215,7 +216,7 @@ Write energy has no limit in the specification.
 
 The table below gives the read energy of each block at tt and code 3,
 against the plan's budget (``make energy`` on the read run of the CI run of
-0ad6a92, doc/energy.rst).
+c6dc087, doc/energy.rst).
 
 =========================================  ========  ========
 Block                                      pJ        Budget
@@ -272,8 +273,9 @@ Code-0 pulse (ps)                       171 to 202    256 to 313    282 to 328  
 Code-15 pulse (ps)                      2143 to 2289  3095 to 3287  2825 to 3021  1418 to 1519  2327 to 2523
 Smallest step over t_min                0.39          0.39          0.30          0.32          0.29
 Largest step over t_min                 0.56          0.56          0.43          0.54          0.50
-Code chosen on the die's model          2 (8)         2 (8)         2 (5), 3 (3)  2 (8)         2 (5), 3 (3)
-Pulse over t_min at that code           1.45 to 1.66  1.42 to 1.67  1.33 to 1.56  1.37 to 1.63  1.31 to 1.57
+Code chosen on the die's model          2 (8)         2 (8)         2 (5), 3 (3)  2 (8)         2 (1), 3 (7)
+Code of the rule on the die             2 (8)         2 (8)         2 (5), 3 (3)  2 (8)         2 (4), 3 (4)
+Pulse over t_min at that code           1.45 to 1.66  1.42 to 1.67  1.33 to 1.56  1.37 to 1.63  1.39 to 1.74
 ======================================  ============  ============  ============  ============  ============
 
 Every die fails at code 0, and no die raises the search's fail flag. The specification's window of 1.2 to 2.5 times t_min holds
@@ -324,11 +326,12 @@ ports. It reads a parameter file written for each corner by the read bench's
 block simulations of that corner: the path deck (clock to START, and clock
 fall to output-latch close) and trim die 1. The files of the five corners are
 committed as model/moiret_<corner>.params, copied by ``make model-params``
-from the read runs of CI 0ad6a92, so that the model runs without a sign-off
+from the read runs of CI c6dc087, so that the model runs without a sign-off
 run. The read bench prints the largest difference of one parameter between
 its fresh file and the committed one (model_params_diff_pct). In the CI run
-of 0ad6a92 it was 100 to 106%, because the files then committed were of the
-former trim die 1. A read of row R at code K, bit B
+of c6dc087 it was 30 to 99%, in on_lead_ps at every corner, because the files
+then committed were those of the CI run of 0ad6a92, whose characterisation
+gave every cell the median turn-on lead. A read of row R at code K, bit B
 storing V, follows the equations below.
 
 =============  ===============================================================
@@ -363,15 +366,19 @@ Figure                                      tt       ss_hot   ss_cold  ff_cold  
 ==========================================  =======  =======  =======  =======  =======
 Access, transistors (ns)                    2.09     3.08     3.20     1.44     2.71
 Access, model (ns)                          2.06     3.03     3.18     1.44     2.70
-Model error (%)                             1.6      1.7      0.5      0.4      0.3
-Largest boundary error over t_min, 8 dies   0.052    0.064    0.063    0.050    0.048
+Model error (%)                             1.6      1.6      0.4      0.3      0.3
+Largest boundary error over t_min, 8 dies   0.030    0.037    0.043    0.033    0.036
 ==========================================  =======  =======  =======  =======  =======
 
 The model's shortest passing pulse lies within 0.1 t_min of the transistors'
-on all 40 dies. The largest error is 0.064, on die 5 at ss_hot. On 39 of the
-40 dies the model's pulse is the shorter of the two. Outside CI, among 24
-dies drawn with seed 7 at ss_cold, one whose sense offset is -0.08 mV reached
-0.1005 (design review, finding N1). Where a die's boundary falls while the word line is still rising
+on all 40 dies. The largest error is 0.043, on die 1 at ss_cold, and on 19
+of the 40 dies the model's pulse is the longer of the two. With the median
+turn-on lead of the cells, the CI run of 0ad6a92 gave 0.064, with the model's
+pulse the shorter on 39 dies, and outside CI, among 24 dies drawn with seed 7
+at ss_cold, a die whose sense offset is -0.08 mV reached 0.1005 (design
+review, finding N1). The same 24 dies give 0.054 at most with the lead of the
+cell that starts last (failure note 'Model boundary early on a die of
+near-zero offset'). Where a die's boundary falls while the word line is still rising
 as isolation closes, the cell's bitline slew grows through the window, which
 the model's one slew for each cell does not follow (failure note 'Model
 boundary beyond 0.1 t_min on one sf_cold die').
@@ -380,7 +387,7 @@ boundary beyond 0.1 t_min on one sf_cold die').
 =============
 
 Every row of the specification and of the project is met in CI. CI ends
-within its 100-minute budget on two cores (4450 s, CI run of 0ad6a92). The
+within its 100-minute budget on two cores (3523 s, CI run of c6dc087). The
 stretch row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
 (3.20 ns at ss_cold), and gates nothing.
 

@@ -542,9 +542,10 @@ of the H3 and H4 work.
        whose pulses the model uses. On the same 24 ss_cold dies
        (commit 7bf7659) model_boundary is at most 0.054, signed -0.054 to
        +0.021, and the model's code equals the rule's on every die, against
-       three dies one code low before. The bench ramps are unchanged, and on
-       the die of -0.08 mV the model still lies 3 to 27 ps below its
-       threshold.
+       three dies one code low before. In the CI run of c6dc087 the 40 dies
+       gave 0.043 at most, against 0.064 in that of 0ad6a92. The bench ramps
+       are unchanged, and on the die of -0.08 mV the model still lies 3 to
+       27 ps below its threshold.
      - ``model_boundary`` of the trim bench at every corner in CI (8 dies);
        the draw ``--samples 24 --seed 7`` at ss_cold on 7bf7659.
        ``tests/test_characterise.py`` checks the latest cell's lead and the

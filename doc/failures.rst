@@ -1080,7 +1080,10 @@ medians over the pulse sweep's reads. On the same 24 dies (``signoff sim``,
 the same command, commit 7bf7659) model_boundary is at most 0.054, on die
 10, with signed errors from -0.054 to +0.021 and a mean of -0.013; the model's
 code equals the rule's on every die, and trim_ratio is 1.33 to 1.67. The
-circuits did not change, so the other trim rows are as before.
+circuits did not change, so the other trim rows are as before. In the CI run
+of c6dc087 the 40 dies of the five corners gave model_boundary 0.043 at most,
+with the model's pulse the longer on 19 of them, against 0.064 and 1 die in
+the CI run of 0ad6a92.
 
 On die 10 the model now puts the boundary at 467 ps, against a last failing
 pulse of 469 ps and a first passing one of 493 ps in the bench's bisection,

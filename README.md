@@ -46,10 +46,12 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-25 on commit 0ad6a92, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-25 on commit c6dc087, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
-configurations. Its pending list holds two rows of the project's own, which gate nothing in CI and
-are described below the tables. The macro benches (pattern, read, trim, stopped) simulate the
+configurations. Its pending list holds one row of the project's own, which gates nothing in CI and
+is described below the tables. Since the CI run of 0ad6a92 only the model's characterisation
+changed (failure note 'Model boundary early on a die of near-zero offset'), so every figure of the
+transistors is as in that run, and the rows of the model moved. The macro benches (pattern, read, trim, stopped) simulate the
 extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
 the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
 (doc/datasheet.rst) gives the same figures by corner with the interface timing and the model.
@@ -66,9 +68,9 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | read_access at the searched code | at most 3.5 ns | 1.44 to 3.20 ns | ff_cold to ss_cold | met |
 | read_snm, smallest of 30 samples | at least 90 mV | 203.5 mV | sf_cold | met |
 | sense_offset, largest of 30 samples | at most 100 mV | 29.3 mV | ss_cold | met |
-| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.31 to 1.67 | every corner | met |
+| trim_ratio, 8 dies a corner, at the model's code | 1.2 to 2.5 | 1.33 to 1.74 | every corner | met |
 | read_energy at the searched code | at most 6 pJ | 5.64 pJ | tt | met |
-| model_agreement, model access against transistors | at most 10% | 0.28 to 1.68% | every corner | met |
+| model_agreement, model access against transistors | at most 10% | 0.28 to 1.65% | every corner | met |
 | trim_bench, failed checks of the search's bench | 0 | 0 | Icarus | met |
 | trim_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
 | trim_setup_slack, slow and fast Liberty, 5% derate | at least 0 | 0.343 ns | routed trim logic | met |
@@ -80,8 +82,8 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1628 to 2060 mV | ss_hot to ff_cold | measured |
 | sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 425 to 745 mV | sf_cold to ff_cold | measured |
 | write_clock_dip (project), fall of CLKW below the supply in a cycle that does not write | none | 0.55 to 0.65 mV | sf_cold to tt | measured |
-| model_parameter_drift (project), fresh model parameters against the committed file | none | 100 to 106% | every corner, against the files of the former dies | measured |
-| model_boundary (project), model t_min against transistors | at most 0.1 | 0.064 | ss_hot die 5 | met |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 30 to 99% | every corner, against the files of the CI run of 0ad6a92 | measured |
+| model_boundary (project), model t_min against transistors | at most 0.1 | 0.043 | ss_cold die 1 | met |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
 | trim_offset (project), code-0 pulse | at least 1 ps | 126 to 328 ps | every corner | met |
 | trim_code0_fails (project) | 1 | 1 on every die | every corner | met |
@@ -95,7 +97,9 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
 The committed model parameter files were then copied from the read runs of this CI run (`make
-model-params`), so the drift above compares the fresh files with those of the former dies.
+model-params`), so the drift above compares the fresh files with those of the run of 0ad6a92, whose
+characterisation gave every cell the median turn-on lead; the largest difference is in that lead,
+on_lead_ps, at every corner.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
@@ -146,11 +150,19 @@ the die's model. Its figures over the 8 dies of each corner are given below.
 | Corner | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
 | t_min (ps) | 290 to 329 | 406 to 473 | 479 to 550 | 214 to 248 | 400 to 456 |
-| Model t_min (ps) | 279 to 319 | 395 to 453 | 458 to 515 | 207 to 236 | 382 to 444 |
-| Largest model error over t_min | 0.052 | 0.064 | 0.063 | 0.050 | 0.048 |
+| Model t_min (ps) | 291 to 323 | 415 to 461 | 482 to 526 | 217 to 240 | 406 to 453 |
+| Largest model error over t_min | 0.030 | 0.037 | 0.043 | 0.033 | 0.036 |
+| Dies whose model t_min is the longer | 4 | 4 | 2 | 4 | 5 |
 | Code-0 pulse (ps) | 171 to 202 | 256 to 313 | 282 to 328 | 126 to 151 | 207 to 242 |
-| Code on the die's model | 2 (8 dies) | 2 (8) | 2 (5), 3 (3) | 2 (8) | 2 (5), 3 (3) |
-| Pulse over t_min | 1.45 to 1.66 | 1.42 to 1.67 | 1.33 to 1.56 | 1.37 to 1.63 | 1.31 to 1.57 |
+| Code on the die's model | 2 (8 dies) | 2 (8) | 2 (5), 3 (3) | 2 (8) | 2 (1), 3 (7) |
+| Code of the rule on the die | 2 (8 dies) | 2 (8) | 2 (5), 3 (3) | 2 (8) | 2 (4), 3 (4) |
+| Pulse over t_min | 1.45 to 1.66 | 1.42 to 1.67 | 1.33 to 1.56 | 1.37 to 1.63 | 1.39 to 1.74 |
+
+Before the change of the model's lead and lags, the CI run of 0ad6a92 put the model's t_min the
+shorter on 39 of these 40 dies, with a largest error of 0.064. Now 19 of the 40 lie on the long
+side. On three sf_cold dies (2, 7 and 8) the search on the die's model takes code 3 where the rule
+on its transistors takes 2, which gives those dies more pulse, not less; on dies 2 and 8 the model's
+t_min is the longer, by 0.026 and 0.036 of t_min, and on die 7 the shorter, by 0.007.
 
 Read energy meets the specification's 6 pJ with 5.64 pJ at tt, but misses the aim of 5.4 pJ of
 the design review (finding H4), which would leave 10% for drawing the row periphery and the
@@ -170,7 +182,8 @@ that of the cell whose differential starts last, and it took the isolation lag o
 code-0 reads as well as the pulse sweep's. With both changed (commit 7bf7659), the same 24 ss_cold
 dies gave model_boundary 0.054 at most (`signoff sim signoff/moiret.toml trim --corner ss_cold
 --samples 24 --seed 7`), and the model's code equals the rule's on each of them. That draw was not
-run again at tt (failure note 'Model boundary early on a die of near-zero offset').
+run again at tt (failure note 'Model boundary early on a die of near-zero offset'). In the CI run
+of c6dc087 the 40 dies gave 0.043 at most.
 
 Outside CI, `make crossings` ran the blocks' shortest benches at eleven crossings of the supply and
 temperature ranges, the write flip at fs, 1.62 V, -40 C over 30 samples, the pattern at code 15
@@ -186,34 +199,35 @@ and the pair is restored within the low phase.
 
 ## CI time
 
-The last `.ci/run` of commit 0ad6a92 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
+The last `.ci/run` of commit c6dc087 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
 bash .ci/run`, a fresh clone, an empty HOME), with no other simulation on the machine. Its test
-command took 4450 s (74 minutes), and the whole `.ci/run` 1 h 14 min 12 s, within the budget of 100
-minutes. Its resident memory was not measured. The time of each bench in that run, taken from its
-run folders (first to last file written, two runs sharing the two cores), is given below. Each fault
-is one rerun folder.
+command took 3523 s (59 minutes), and the whole `.ci/run` 58 min 44 s, within the budget of 100
+minutes. Its largest process held 2.58 GB (maximum resident set size, `/usr/bin/time -v`). The time
+of each bench in that run, taken from its run folders (first to last file written, two runs sharing
+the two cores), is given below. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 7 | 10 | 0.3 |
-| delayline | 5 | 11 | 14 | 0.9 |
-| leakage | 1 | 7 | 7 | 0.1 |
-| pattern | 1 | 742 | 742 | 12.4 |
-| read | 5 | 697 | 1013 | 58.1 |
-| rsnm | 30 | 6 | 8 | 2.9 |
-| sense | 30 | 7 | 10 | 3.6 |
-| stopped | 2 | 10 | 11 | 0.3 |
-| trim | 40 | 89 | 141 | 59.5 |
-| trim_flow | 1 | 140 | 140 | 2.3 |
+| column (column.toml) | 3 | 4 | 6 | 0.2 |
+| delayline | 5 | 10 | 14 | 0.9 |
+| leakage | 1 | 8 | 8 | 0.1 |
+| pattern | 1 | 529 | 529 | 8.8 |
+| read | 5 | 633 | 903 | 52.7 |
+| rsnm | 30 | 4 | 4 | 1.8 |
+| sense | 30 | 4 | 5 | 2.1 |
+| stopped | 2 | 9 | 11 | 0.3 |
+| trim | 40 | 61 | 131 | 40.8 |
+| trim_flow | 1 | 133 | 133 | 2.2 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 193 | 193 | 3.2 |
-| fault trim_bits_swapped (delay line) | 1 | 51 | 51 | 0.8 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 3 | 3 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 182 | 182 | 3.0 |
+| fault trim_bits_swapped (delay line) | 1 | 51 | 51 | 0.9 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 145 run-minutes, two at a time, and the longest run, the read at ff_cold, took
-16.9 minutes. The same benches came to about 127 run-minutes and 3911 s on the circuits of 0314786,
-and the growth is in the read, pattern and trim benches, which place the whole control and the
-extracted column.
+The total is about 114 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+15.1 minutes. The `.ci/run` of 0ad6a92, on the same cores with the same circuits and decks, took
+4450 s and about 145 run-minutes, with nearly every bench slower, so the same run varies by about
+a quarter on this machine from one time to another. The budget leaves 41 minutes against this run and 26
+against that one.
 The `.ci/run` of 9a7e436 came to 4919 s on the same two cores while up to five single-threaded
 simulations shared cores 2 to 7, so other work on the machine slows a 2-core run markedly. CI's time
 is therefore measured on two cores of an otherwise idle machine at each landing.
@@ -257,7 +271,7 @@ means that every failing item is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block |
-| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of 0ad6a92 (`make model-params`) |
+| model/ | the real-number SystemVerilog model of the macro, and its parameter file of each corner from the CI run of c6dc087 (`make model-params`) |
 | rtl/ | the trim search, synthesisable SystemVerilog |
 | tb/ | Icarus testbenches of the model and the trim search |
 | flow/ | the trim search's OpenROAD flow settings and constraints |
