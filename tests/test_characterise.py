@@ -111,10 +111,11 @@ def test_cell_slews_need_both_levels():
         cell_slews(trials, 1, LEVELS)
 
 
-def sweep(codes=range(16), iso_after_rise=100.0):
-    """The pulse sweep's reads of case 1, one at each code."""
+def sweep(codes=range(16)):
+    """The pulse sweep's reads of case 1, one at each code, ISO 100 ps before
+    the word line's fall."""
     return [read(1, code=code, phase=1, rise=1000.0, fall=1200.0 + 100 * code,
-                 iso=1000.0 + iso_after_rise + 100 * code) for code in codes]
+                 iso=1100.0 + 100 * code) for code in codes]
 
 
 def test_lags_known_answer():
