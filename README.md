@@ -46,13 +46,15 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-25 on commit c6dc087, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-25 on commit 4abe90d, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
 configurations. Its pending list holds one row of the project's own, which gates nothing in CI and
-is described below the tables. Since the CI run of 0ad6a92 only the model's characterisation
+is described below the tables. Every figure equals that of the CI run of c6dc087, from which the
+model parameter files, the plots and the energy record were made, except model_parameter_drift,
+which compares with those files. Since the CI run of 0ad6a92 only the model's characterisation
 changed (failure note 'Model boundary early on a die of near-zero offset'), so every figure of the
-transistors is as in that run, and the rows of the model moved. The macro benches (pattern, read, trim, stopped) simulate the
-extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
+transistors is as in that run, and the rows of the model moved. The macro benches (pattern, read,
+trim, stopped) simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
 the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
 (doc/datasheet.rst) gives the same figures by corner with the interface timing and the model.
 Since the CI run of 0314786 the word lines end through a gate and a delay of their own, the SAE
@@ -82,7 +84,7 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1628 to 2060 mV | ss_hot to ff_cold | measured |
 | sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 425 to 745 mV | sf_cold to ff_cold | measured |
 | write_clock_dip (project), fall of CLKW below the supply in a cycle that does not write | none | 0.55 to 0.65 mV | sf_cold to tt | measured |
-| model_parameter_drift (project), fresh model parameters against the committed file | none | 30 to 99% | every corner, against the files of the CI run of 0ad6a92 | measured |
+| model_parameter_drift (project), fresh model parameters against the committed file | none | 0% | every corner, against the files of the CI run of c6dc087 | measured |
 | model_boundary (project), model t_min against transistors | at most 0.1 | 0.043 | ss_cold die 1 | met |
 | delay_line_step (project) | at least 1 ps | 79 ps | ff_cold | met |
 | trim_offset (project), code-0 pulse | at least 1 ps | 126 to 328 ps | every corner | met |
@@ -96,10 +98,10 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | delay_line_reset (project) | 1 | 1 | every corner | met |
 | bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
-The committed model parameter files were then copied from the read runs of this CI run (`make
-model-params`), so the drift above compares the fresh files with those of the run of 0ad6a92, whose
-characterisation gave every cell the median turn-on lead; the largest difference is in that lead,
-on_lead_ps, at every corner.
+The committed model parameter files were copied from the read runs of the CI run of c6dc087 (`make
+model-params`), and the run of 4abe90d reproduced them exactly. In the run of c6dc087 the drift
+against the files of the run of 0ad6a92, whose characterisation gave every cell the median turn-on
+lead, was 30 to 99%, each in that lead, on_lead_ps.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
@@ -199,35 +201,35 @@ and the pair is restored within the low phase.
 
 ## CI time
 
-The last `.ci/run` of commit c6dc087 ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
-bash .ci/run`, a fresh clone, an empty HOME), with no other simulation on the machine. Its test
-command took 3523 s (59 minutes), and the whole `.ci/run` 58 min 44 s, within the budget of 100
-minutes. Its largest process held 2.58 GB (maximum resident set size, `/usr/bin/time -v`). The time
-of each bench in that run, taken from its run folders (first to last file written, two runs sharing
-the two cores), is given below. Each fault is one rerun folder.
+The last `.ci/run` of commit 4abe90d ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
+bash .ci/run`, a fresh clone beside ../shared, an empty HOME), with no other simulation on the
+machine. Its test command took 3710 s (62 minutes), and the whole `.ci/run` 1 h 1 min 51 s, within
+the budget of 100 minutes. Its largest process held 2.58 GB (maximum resident set size, `/usr/bin/time
+-v`). The time of each bench in that run, taken from its run folders (first to last file written,
+two runs sharing the two cores), is given below. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 4 | 6 | 0.2 |
-| delayline | 5 | 10 | 14 | 0.9 |
-| leakage | 1 | 8 | 8 | 0.1 |
-| pattern | 1 | 529 | 529 | 8.8 |
-| read | 5 | 633 | 903 | 52.7 |
-| rsnm | 30 | 4 | 4 | 1.8 |
-| sense | 30 | 4 | 5 | 2.1 |
-| stopped | 2 | 9 | 11 | 0.3 |
-| trim | 40 | 61 | 131 | 40.8 |
-| trim_flow | 1 | 133 | 133 | 2.2 |
+| column (column.toml) | 3 | 5 | 7 | 0.2 |
+| delayline | 5 | 11 | 14 | 0.9 |
+| leakage | 1 | 10 | 10 | 0.2 |
+| pattern | 1 | 608 | 608 | 10.1 |
+| read | 5 | 672 | 958 | 56.0 |
+| rsnm | 30 | 4 | 5 | 2.1 |
+| sense | 30 | 4 | 6 | 2.2 |
+| stopped | 2 | 10 | 13 | 0.3 |
+| trim | 40 | 65 | 106 | 43.5 |
+| trim_flow | 1 | 130 | 130 | 2.2 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 182 | 182 | 3.0 |
-| fault trim_bits_swapped (delay line) | 1 | 51 | 51 | 0.9 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 142 | 142 | 2.4 |
+| fault trim_bits_swapped (delay line) | 1 | 46 | 46 | 0.8 |
 | fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 114 run-minutes, two at a time, and the longest run, the read at ff_cold, took
-15.1 minutes. The `.ci/run` of 0ad6a92, on the same cores with the same circuits and decks, took
-4450 s and about 145 run-minutes, with nearly every bench slower, so the same run varies by about
-a quarter on this machine from one time to another. The budget leaves 41 minutes against this run and 26
-against that one.
+The total is about 121 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+16.0 minutes. With the same circuits and decks, the `.ci/run` of c6dc087 took 3523 s (114
+run-minutes) and that of 0ad6a92 4450 s (145 run-minutes), with nearly every bench slower, so the
+same run varies by about a quarter on this machine from one time to another. The budget leaves 38
+minutes against this run and 26 against the slowest of the three.
 The `.ci/run` of 9a7e436 came to 4919 s on the same two cores while up to five single-threaded
 simulations shared cores 2 to 7, so other work on the machine slows a 2-core run markedly. CI's time
 is therefore measured on two cores of an otherwise idle machine at each landing.
