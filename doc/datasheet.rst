@@ -29,19 +29,19 @@ model_params_diff_pct 0% against the files made from c6dc087.
 The macro subcircuit moiret_macro and its model moiret_model have the ports
 below. Inputs are captured on the rising edge of CLK.
 
-=====  =========  =====  ===================================================
+=====  =========  =====  ============================================================================================
 Port   Direction  Width  Function
-=====  =========  =====  ===================================================
+=====  =========  =====  ============================================================================================
 CLK    input      1      clock, an access starts on the rising edge
 CE     input      1      access enable, high to read or write
 WE     input      1      high to write D, low to read
 A      input      4      word address
 D      input      16     write data
 TRIM   input      4      read pulse code, 0 shortest, 15 longest
-Q      output     16     read data, held until the next read
+Q      output     16     read data, held until the next read; the timing and energy figures are for 12 fF on each Q
 VDD    supply            1.62 to 1.98 V
 VSS    supply            ground
-=====  =========  =====  ===================================================
+=====  =========  =====  ============================================================================================
 
 The trim search moiret_trim (sky130_fd_sc_hd) sits between the user and the
 macro and has the ports below.
@@ -153,9 +153,10 @@ allowed, because SAE falls later still.
 
 Access is measured from CLK at 50% to every Q bit within 10% of its final
 level, over the 33 reads of the checkerboard pattern, on the whole macro with
-the extracted column (CI, read bench). The code is the one that the trim
-search finds on a model die whose sense amplifiers carry the specification's
-largest offset, 100 mV against each bit. The specification's limit is 3.5 ns,
+the extracted column and 12 fF on each Q, 10 fF of wire and one flip-flop D
+pin (CI, read bench). The code is the one that the trim search finds on a
+model die whose sense amplifiers carry the specification's largest offset,
+100 mV against each bit. The specification's limit is 3.5 ns,
 and the stretch goal is 2.5 ns. Figure read_access.png shows the same figures.
 
 The table below gives the code, the access time and the segments of the
@@ -191,9 +192,10 @@ designed delay, and the SAE driver at its load').
 =====================
 
 Energy is taken from the supply over a whole clock cycle, averaged over the
-reads and over the writes of the pattern, at the read bench's code (CI, read
-bench, whole macro with the extracted column). The specification's limit on
-read energy at typical is 6 pJ, and it is met with 5.64 pJ. The selected
+reads and over the writes of the pattern, with 12 fF on each Q, at the read
+bench's code (CI, read bench, whole macro with the extracted column). The
+specification's limit on read energy at typical is 6 pJ, and it is met with
+5.64 pJ. The selected
 bitlines and the sense nodes still swing fully at the searched code, because
 the word line stays up for 0.21 to 0.41 ns after isolation closes (0.27 ns
 at tt, trim die 1 of the CI run) so that code 0
@@ -254,8 +256,9 @@ Sense pair at isolation close (mV)     672      581      464      745      425
 
 .. image:: read_bitlines.png
 
-Whole-array leakage with every word line low is 0.084 uA at ff, 1.98 V and
-125 C (CI, leakage bench, schematic), against the stretch goal of 1 uA.
+Whole-array leakage with every word line low is 0.084 uA for 256 nominal
+cells without mismatch at ff, 1.98 V and 125 C (CI, leakage bench,
+schematic), against the stretch goal of 1 uA.
 
 5. Trim
 =======

@@ -55,7 +55,7 @@ which compares with those files. Since the CI run of 0ad6a92 only the model's ch
 changed (failure note 'Model boundary early on a die of near-zero offset'), so every figure of the
 transistors is as in that run, and the rows of the model moved. The macro benches (pattern, read,
 trim, stopped) simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
-the columns. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
+the columns and 12 fF on each Q. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
 (doc/datasheet.rst) gives the same figures by corner with the interface timing and the model.
 Since the CI run of 0314786 the word lines end through a gate and a delay of their own, the SAE
 driver is sized to its load and FIREB's gate was resized (failure note 'The code-0 word-line tail by
@@ -79,7 +79,7 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | trim_hold_slack, slow and fast Liberty, 5% derate | at least 0 | 0.158 ns | routed trim logic | met |
 | trim_route, detailed-route violations | 0 | 0 | routed trim logic | met |
 | read_access_stretch | at most 2.5 ns | 3.08, 3.20 and 2.71 ns | ss_hot, ss_cold, sf_cold | missed (stretch) |
-| array_leakage | at most 1 uA | 0.084 uA | ff, 1.98 V, 125 C | met (stretch) |
+| array_leakage | at most 1 uA | 0.084 uA (nominal cells, no mismatch) | ff, 1.98 V, 125 C | met (stretch) |
 | column_area | none | 532.82 um2 | drawn column | measured (stretch) |
 | bitline_droop (project), largest fall of a bitline of columns 0, 7 and 15 | none | 1628 to 2060 mV | ss_hot to ff_cold | measured |
 | sense_differential (project), sense pair toward the stored value as ISO closes, trim die 1 | none | 425 to 745 mV | sf_cold to ff_cold | measured |
