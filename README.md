@@ -49,7 +49,9 @@ bitline once SAE has fallen.
 The tables below are from the CI run of 2026-12-25 on commit 4abe90d, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
 configurations. Its pending list holds one row of the project's own, which gates nothing in CI and
-is described below the tables. Every figure equals that of the CI run of c6dc087, from which the
+is described below the tables. The last CI run, of commit 2f5d263 on 2026-12-26, which changed only
+the datasheet and this file, gave every figure of the tables again. Every figure equals that of the
+CI run of c6dc087, from which the
 model parameter files, the plots and the energy record were made, except model_parameter_drift,
 which compares with those files. Since the CI run of 0ad6a92 only the model's characterisation
 changed (failure note 'Model boundary early on a die of near-zero offset'), so every figure of the
@@ -99,7 +101,7 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
 The committed model parameter files were copied from the read runs of the CI run of c6dc087 (`make
-model-params`), and the run of 4abe90d reproduced them exactly. In the run of c6dc087 the drift
+model-params`), and the runs of 4abe90d and 2f5d263 reproduced them exactly. In the run of c6dc087 the drift
 against the files of the run of 0ad6a92, whose characterisation gave every cell the median turn-on
 lead, was 30 to 99%, each in that lead, on_lead_ps.
 
@@ -201,35 +203,36 @@ and the pair is restored within the low phase.
 
 ## CI time
 
-The last `.ci/run` of commit 4abe90d ran on cores 0 and 1 of this 8-core machine (`taskset -c 0,1
-bash .ci/run`, a fresh clone beside ../shared, an empty HOME), with no other simulation on the
-machine. Its test command took 3710 s (62 minutes), and the whole `.ci/run` 1 h 1 min 51 s, within
-the budget of 100 minutes. Its largest process held 2.58 GB (maximum resident set size, `/usr/bin/time
--v`). The time of each bench in that run, taken from its run folders (first to last file written,
-two runs sharing the two cores), is given below. Each fault is one rerun folder.
+The last `.ci/run`, of commit 2f5d263 on 2026-12-26, ran on cores 0 and 1 of this 8-core machine
+(`taskset -c 0,1 bash .ci/run`, a fresh clone beside ../shared, an empty HOME), with no other
+simulation on the machine. Its test command took 3799 s (63 minutes), and the whole `.ci/run` 1 h 3
+min 28 s, within the budget of 100 minutes. Its largest process held 2.58 GB (maximum resident set
+size, `/usr/bin/time -v`). The time of each bench in that run, taken from its run folders (first to
+last file written, two runs sharing the two cores), is given below. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 5 | 7 | 0.2 |
+| column (column.toml) | 3 | 4 | 7 | 0.2 |
 | delayline | 5 | 11 | 14 | 0.9 |
-| leakage | 1 | 10 | 10 | 0.2 |
-| pattern | 1 | 608 | 608 | 10.1 |
-| read | 5 | 672 | 958 | 56.0 |
-| rsnm | 30 | 4 | 5 | 2.1 |
-| sense | 30 | 4 | 6 | 2.2 |
-| stopped | 2 | 10 | 13 | 0.3 |
-| trim | 40 | 65 | 106 | 43.5 |
-| trim_flow | 1 | 130 | 130 | 2.2 |
+| leakage | 1 | 6 | 6 | 0.1 |
+| pattern | 1 | 631 | 631 | 10.5 |
+| read | 5 | 687 | 984 | 57.2 |
+| rsnm | 30 | 4 | 5 | 2.2 |
+| sense | 30 | 5 | 6 | 2.7 |
+| stopped | 2 | 9 | 10 | 0.3 |
+| trim | 40 | 66 | 101 | 44.2 |
+| trim_flow | 1 | 125 | 125 | 2.1 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 142 | 142 | 2.4 |
-| fault trim_bits_swapped (delay line) | 1 | 46 | 46 | 0.8 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 154 | 154 | 2.6 |
+| fault trim_bits_swapped (delay line) | 1 | 44 | 44 | 0.7 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
 
-The total is about 121 run-minutes, two at a time, and the longest run, the read at ff_cold, took
-16.0 minutes. With the same circuits and decks, the `.ci/run` of c6dc087 took 3523 s (114
-run-minutes) and that of 0ad6a92 4450 s (145 run-minutes), with nearly every bench slower, so the
-same run varies by about a quarter on this machine from one time to another. The budget leaves 38
-minutes against this run and 26 against the slowest of the three.
+The total is about 124 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+16.4 minutes. With the same circuits and decks, the `.ci/run` of 4abe90d took 3710 s (121
+run-minutes), that of c6dc087 3523 s (114 run-minutes) and that of 0ad6a92 4450 s (145
+run-minutes), with nearly every bench slower, so the same run varies by about a quarter on this
+machine from one time to another. The budget leaves 36 minutes against this run and 26 against the
+slowest of the four.
 The `.ci/run` of 9a7e436 came to 4919 s on the same two cores while up to five single-threaded
 simulations shared cores 2 to 7, so other work on the machine slows a 2-core run markedly. CI's time
 is therefore measured on two cores of an otherwise idle machine at each landing.
