@@ -46,24 +46,23 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-25 on commit 4abe90d, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-26 on commit 2f5d263, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
 configurations. Its pending list holds one row of the project's own, which gates nothing in CI and
-is described below the tables. The last CI run, of commit 2f5d263 on 2026-12-26, which changed only
-the datasheet and this file, gave every figure of the tables again. Every figure equals that of the
-CI run of c6dc087, from which the
-model parameter files, the plots and the energy record were made, except model_parameter_drift,
-which compares with those files. Since the CI run of 0ad6a92 only the model's characterisation
-changed (failure note 'Model boundary early on a die of near-zero offset'), so every figure of the
-transistors is as in that run, and the rows of the model moved. The macro benches (pattern, read,
-trim, stopped) simulate the extracted drawn column inside the schematic rest of the macro, with estimated wire loads outside
-the columns and 12 fF on each Q. The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet
-(doc/datasheet.rst) gives the same figures by corner with the interface timing and the model.
-Since the CI run of 0314786 the word lines end through a gate and a delay of their own, the SAE
-driver is sized to its load and FIREB's gate was resized (failure note 'The code-0 word-line tail by
-a designed delay, and the SAE driver at its load'), and the column was redrawn so that its sense
-nodes carry 7.1 fF against 9.6 fF (failure note 'Long sense nodes in the drawn column'). Both move
-the mismatch draws, so the trim dies and the read bench's trim die 1 are new samples.
+is described below the tables. Every figure equals that of the CI run of 4abe90d, and that of the CI
+run of c6dc087, from which the model parameter files, the plots and the energy record were made,
+except model_parameter_drift, which compares with those files. Since the CI run of 0ad6a92 only the
+model's characterisation changed (failure note 'Model boundary early on a die of near-zero offset'),
+so every figure of the transistors is as in that run, and the rows of the model moved. The macro
+benches (pattern, read, trim, stopped) simulate the extracted drawn column inside the schematic rest
+of the macro, with estimated wire loads outside the columns and 12 fF on each Q. The sense,
+read-SNM, leakage and delay-line benches are schematic. The datasheet (doc/datasheet.rst) gives the
+same figures by corner with the interface timing and the model. Since the CI run of 0314786 the word
+lines end through a gate and a delay of their own, the SAE driver is sized to its load and FIREB's
+gate was resized (failure note 'The code-0 word-line tail by a designed delay, and the SAE driver at
+its load'), and the column was redrawn so that its sense nodes carry 7.1 fF against 9.6 fF (failure
+note 'Long sense nodes in the drawn column'). Both move the mismatch draws, so the trim dies and the
+read bench's trim die 1 are new samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -101,9 +100,9 @@ the mismatch draws, so the trim dies and the read bench's trim die 1 are new sam
 | bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
 The committed model parameter files were copied from the read runs of the CI run of c6dc087 (`make
-model-params`), and the runs of 4abe90d and 2f5d263 reproduced them exactly. In the run of c6dc087 the drift
-against the files of the run of 0ad6a92, whose characterisation gave every cell the median turn-on
-lead, was 30 to 99%, each in that lead, on_lead_ps.
+model-params`), and the runs of 4abe90d and 2f5d263 reproduced them exactly. In the run of c6dc087
+the drift against the files of the run of 0ad6a92, whose characterisation gave every cell the median
+turn-on lead, was 30 to 99%, each in that lead, on_lead_ps.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
