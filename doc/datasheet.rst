@@ -20,8 +20,9 @@ with an empty HOME. Every figure marked CI comes from the CI run of commit
 c6dc087 on 2026-12-25, which ended SIGNOFF PASS, and the plots of Sections 3
 to 6 are drawn from the same run. That run and the CI run of 0ad6a92 simulate
 the same circuits, and only the model's figures differ between them. The CI
-runs of commits 4abe90d and 2f5d263, the last, gave every figure of c6dc087
-again, with model_params_diff_pct 0% against the files made from c6dc087.
+runs of commits 4abe90d, 2f5d263 and 7e2d368, the last, gave every figure of
+c6dc087 again, with model_params_diff_pct 0% against the files made from
+c6dc087.
 
 1. Ports
 ========
@@ -392,7 +393,7 @@ boundary beyond 0.1 t_min on one sf_cold die').
 =============
 
 Every row of the specification and of the project is met in CI. CI ends
-within its 100-minute budget on two cores (3799 s, CI run of 2f5d263). The
+within its 100-minute budget on two cores (3575 s, CI run of 7e2d368). The
 stretch row on access time, 2.5 ns, is missed at ss_hot, ss_cold and sf_cold
 (3.20 ns at ss_cold), and gates nothing.
 

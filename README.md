@@ -46,23 +46,23 @@ bitline once SAE has fallen.
 
 ## Results
 
-The tables below are from the CI run of 2026-12-26 on commit 2f5d263, `.ci/run` in a fresh clone
+The tables below are from the CI run of 2026-12-26 on commit 7e2d368, `.ci/run` in a fresh clone
 with an empty HOME on two cores (Section 'CI time'). It ended `SIGNOFF PASS` for both
 configurations. Its pending list holds one row of the project's own, which gates nothing in CI and
-is described below the tables. Every figure equals that of the CI run of 4abe90d, and that of the CI
-run of c6dc087, from which the model parameter files, the plots and the energy record were made,
-except model_parameter_drift, which compares with those files. Since the CI run of 0ad6a92 only the
-model's characterisation changed (failure note 'Model boundary early on a die of near-zero offset'),
-so every figure of the transistors is as in that run, and the rows of the model moved. The macro
-benches (pattern, read, trim, stopped) simulate the extracted drawn column inside the schematic rest
-of the macro, with estimated wire loads outside the columns and 12 fF on each Q. The sense,
-read-SNM, leakage and delay-line benches are schematic. The datasheet (doc/datasheet.rst) gives the
-same figures by corner with the interface timing and the model. Since the CI run of 0314786 the word
-lines end through a gate and a delay of their own, the SAE driver is sized to its load and FIREB's
-gate was resized (failure note 'The code-0 word-line tail by a designed delay, and the SAE driver at
-its load'), and the column was redrawn so that its sense nodes carry 7.1 fF against 9.6 fF (failure
-note 'Long sense nodes in the drawn column'). Both move the mismatch draws, so the trim dies and the
-read bench's trim die 1 are new samples.
+is described below the tables. Every figure equals that of the CI runs of 2f5d263 and 4abe90d, and
+that of the CI run of c6dc087, from which the model parameter files, the plots and the energy record
+were made, except model_parameter_drift, which compares with those files. Since the CI run of
+0ad6a92 only the model's characterisation changed (failure note 'Model boundary early on a die of
+near-zero offset'), so every figure of the transistors is as in that run, and the rows of the model
+moved. The macro benches (pattern, read, trim, stopped) simulate the extracted drawn column inside
+the schematic rest of the macro, with estimated wire loads outside the columns and 12 fF on each Q.
+The sense, read-SNM, leakage and delay-line benches are schematic. The datasheet (doc/datasheet.rst)
+gives the same figures by corner with the interface timing and the model. Since the CI run of
+0314786 the word lines end through a gate and a delay of their own, the SAE driver is sized to its
+load and FIREB's gate was resized (failure note 'The code-0 word-line tail by a designed delay, and
+the SAE driver at its load'), and the column was redrawn so that its sense nodes carry 7.1 fF
+against 9.6 fF (failure note 'Long sense nodes in the drawn column'). Both move the mismatch draws,
+so the trim dies and the read bench's trim die 1 are new samples.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -100,9 +100,9 @@ read bench's trim die 1 are new samples.
 | bitline_equalize (column, extracted) | at most 5 mV | 1.56 to 1.76 mV | tt, ss_cold, ff_cold | met |
 
 The committed model parameter files were copied from the read runs of the CI run of c6dc087 (`make
-model-params`), and the runs of 4abe90d and 2f5d263 reproduced them exactly. In the run of c6dc087
-the drift against the files of the run of 0ad6a92, whose characterisation gave every cell the median
-turn-on lead, was 30 to 99%, each in that lead, on_lead_ps.
+model-params`), and the runs of 4abe90d, 2f5d263 and 7e2d368 reproduced them exactly. In the run of
+c6dc087 the drift against the files of the run of 0ad6a92, whose characterisation gave every cell
+the median turn-on lead, was 30 to 99%, each in that lead, on_lead_ps.
 
 The four planted faults were each caught: a sense input device at half width (sense_offset), the
 gates of trim bits 2 and 3 swapped in the delay line (delay_line_step), the search setting f + 1
@@ -202,36 +202,36 @@ and the pair is restored within the low phase.
 
 ## CI time
 
-The last `.ci/run`, of commit 2f5d263 on 2026-12-26, ran on cores 0 and 1 of this 8-core machine
+The last `.ci/run`, of commit 7e2d368 on 2026-12-26, ran on cores 0 and 1 of this 8-core machine
 (`taskset -c 0,1 bash .ci/run`, a fresh clone beside ../shared, an empty HOME), with no other
-simulation on the machine. Its test command took 3799 s (63 minutes), and the whole `.ci/run` 1 h 3
-min 28 s, within the budget of 100 minutes. Its largest process held 2.58 GB (maximum resident set
+simulation on the machine. Its test command took 3575 s (60 minutes), and the whole `.ci/run` 59 min
+36 s, within the budget of 100 minutes. Its largest process held 2.58 GB (maximum resident set
 size, `/usr/bin/time -v`). The time of each bench in that run, taken from its run folders (first to
 last file written, two runs sharing the two cores), is given below. Each fault is one rerun folder.
 
 | Bench | Runs | Mean (s) | Longest (s) | Total (min) |
 |---|---|---|---|---|
-| column (column.toml) | 3 | 4 | 7 | 0.2 |
-| delayline | 5 | 11 | 14 | 0.9 |
-| leakage | 1 | 6 | 6 | 0.1 |
-| pattern | 1 | 631 | 631 | 10.5 |
-| read | 5 | 687 | 984 | 57.2 |
-| rsnm | 30 | 4 | 5 | 2.2 |
-| sense | 30 | 5 | 6 | 2.7 |
-| stopped | 2 | 9 | 10 | 0.3 |
-| trim | 40 | 66 | 101 | 44.2 |
-| trim_flow | 1 | 125 | 125 | 2.1 |
+| column (column.toml) | 3 | 4 | 6 | 0.2 |
+| delayline | 5 | 9 | 13 | 0.8 |
+| leakage | 1 | 7 | 7 | 0.1 |
+| pattern | 1 | 597 | 597 | 9.9 |
+| read | 5 | 645 | 954 | 53.7 |
+| rsnm | 30 | 4 | 5 | 2.0 |
+| sense | 30 | 5 | 6 | 2.3 |
+| stopped | 2 | 9 | 11 | 0.3 |
+| trim | 40 | 62 | 101 | 41.4 |
+| trim_flow | 1 | 129 | 129 | 2.2 |
 | trim_logic, trim_reset | 2 | 1 | 1 | 0.0 |
-| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 154 | 154 | 2.6 |
-| fault trim_bits_swapped (delay line) | 1 | 44 | 44 | 0.7 |
-| fault search_f_plus_one, sense_gate_swap | 2 | 1 | 1 | 0.0 |
+| fault sense_pair_unequal (sense at ss_cold, 30 samples) | 1 | 152 | 152 | 2.5 |
+| fault trim_bits_swapped (delay line) | 1 | 46 | 46 | 0.8 |
+| fault search_f_plus_one, sense_gate_swap | 2 | 2 | 2 | 0.0 |
 
-The total is about 124 run-minutes, two at a time, and the longest run, the read at ff_cold, took
-16.4 minutes. With the same circuits and decks, the `.ci/run` of 4abe90d took 3710 s (121
-run-minutes), that of c6dc087 3523 s (114 run-minutes) and that of 0ad6a92 4450 s (145
-run-minutes), with nearly every bench slower, so the same run varies by about a quarter on this
-machine from one time to another. The budget leaves 36 minutes against this run and 26 against the
-slowest of the four.
+The total is about 116 run-minutes, two at a time, and the longest run, the read at ff_cold, took
+15.9 minutes. With the same circuits and decks, the `.ci/run` of 2f5d263 took 3799 s (124
+run-minutes), that of 4abe90d 3710 s (121 run-minutes), that of c6dc087 3523 s (114 run-minutes)
+and that of 0ad6a92 4450 s (145 run-minutes), with nearly every bench slower, so the same run
+varies by about a quarter on this machine from one time to another. The budget leaves 40 minutes
+against this run and 26 against the slowest of the five.
 The `.ci/run` of 9a7e436 came to 4919 s on the same two cores while up to five single-threaded
 simulations shared cores 2 to 7, so other work on the machine slows a 2-core run markedly. CI's time
 is therefore measured on two cores of an otherwise idle machine at each landing.
